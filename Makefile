@@ -1,0 +1,54 @@
+# veering: make targets a designer types.
+#   make stage     the first central cells (mpro_stage, mpro_tail): layout, then their sign-off
+#   make layout    Magic leaf-cell layouts -> build/gds/<cell>.gds
+#   make signoff   signoff run on the stage configuration and on mpro4
+#   make test      everything CI runs; prints signoff/pending at the end
+SHELL := /bin/bash
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LEAVES := mpro_stage mpro_tail
+
+.PHONY: all stage layout signoff signoff-stage signoff-mpro4 test test-benches pending clean review-stacked-tail
+all: layout
+
+layout: $(foreach c,$(LEAVES),build/gds/$(c).gds)
+
+# A leaf layout: the Magic Tcl script draws the cell with the kit's device generators
+# and writes build/gds/<cell>.gds; Magic's output goes to build/gds/<cell>.log.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null; \
+	  rc=$$?; if [ $$rc -ne 0 ] || [ ! -s $*.gds ]; then tail -20 $*.log; echo "layout $*: magic failed (rc $$rc)"; rm -f $*.gds; exit 1; fi
+
+stage: layout signoff-stage
+
+signoff-stage: layout
+	signoff run signoff/mpro_stage.toml
+
+signoff-mpro4: layout
+	signoff run signoff/mpro4.toml
+
+signoff: signoff-stage signoff-mpro4
+
+# Everything CI runs. Each signoff run fails the target on SIGNOFF FAIL or ERROR
+# (exit 1 or 2); SIGNOFF OPEN (all failures listed on signoff/pending) exits 0.
+test: layout test-benches
+	signoff run signoff/mpro_stage.toml
+	signoff run signoff/mpro4.toml
+	@$(MAKE) --no-print-directory pending
+
+# The benches' own measurement code, on fixture cells (tests/fixtures/).
+test-benches:
+	python3 tests/benches/ring4_test.py
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+
+clean:
+	rm -rf build
+
+# Review decks (docs/review.md): plain ngspice runs outside sign-off, in build/review/.
+review-stacked-tail:
+	@mkdir -p build/review && cd build/review && printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > .spiceinit && \
+	  { echo '* stacked_tail at ss'; echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss'; sed 1d ../../benches/review/stacked_tail.sp; } > stacked_tail.sp && \
+	  ngspice -b stacked_tail.sp > stacked_tail.log 2>&1; grep -E '^(itot|alpha)' stacked_tail.log

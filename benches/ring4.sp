@@ -1,0 +1,260 @@
+* ring4: four mpro_stage + mpro_tail pairs in a ring, vctl searched for 2.000 GHz
+*
+* What it measures: the stage's proof that the ring's binding rows are within
+* reach. Four stages and their tails wired as the ring of the plan (architecture,
+* section 1): stage k's main inputs from stage k-1, its forward inputs from stage
+* k-2, the p/n swap on every path that crosses from S3 or S2 back to S0 and S1.
+* Node pk is stage k's outp and p(k+4) its outn (k = 0..3), so pk lies at k x 45
+* degrees. Each phase node carries 10 fF to vss (the interpolator's input).
+* vtail comes from a 25 uA bench current into one tail unit wired as a diode
+* (nfet_01v8 W = 4 um, L = 1 um), vref from a 1.2 V bench source: mpro_bias,
+* which makes both on the block, is not drawn yet.
+*
+* The search (architecture, section 7; design review DR10), at most 5 transients
+* of 10 ns each, measured over the last 4 ns:
+*   0. a DC sweep of vctl over 0 .. vdd reads the tail split alpha(vctl) of
+*      stage 0 (zero-volt sources in its sm and sf wires); it is no transient.
+*   1. vctl = 0 and vctl = vdd: f_lo_ghz and f_hi_ghz.
+*   2. A search on u = x(alpha) = 1 + sqrt(2) alpha / (1 - alpha), the
+*      normalised frequency of the plan's section 3 closed form (the paper,
+*      section III.1), in which the ring's frequency is nearly linear: a secant
+*      through the last two runs, or Illinois regula falsi on the bracket when
+*      the secant leaves it; each new u is mapped back to vctl through the DC
+*      alpha(vctl) curve.
+*      It stops inside 2.000 GHz +- 0.2 % or after the fifth transient.
+*   If 2.0 GHz lies outside [f_lo, f_hi] the search ends after the two rail runs
+*   and f_lock_ghz is the nearer rail's frequency (which fails the row).
+* A dead ring (differential swing under 50 mV) gives f = 0, never an error.
+* Each transient starts from a full-swing differential .ic in the wanted mode.
+*
+* Prints: f_lo_ghz, f_hi_ghz, f_lock_ghz, vctl_lock, swing_mvpp (least over the
+* four differential outputs pk - p(k+4) at the locked point, peak to peak),
+* alpha_lock (stage 0's tail split there), idd_ma (mean supply current at the
+* locked point, the bench's 25 uA included), n_tran (transients run).
+.option rshunt=1e12
+Vdd vdd 0 {vdd}
+Ibias vdd vtail 25u
+XDB vtail vtail 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+Vref vref 0 1.2
+Vctl vctl 0 0
+*          vdd vss inp inn fp fn outp outn sm sf
+X0 vdd 0 p7 p3 p6 p2 p0 p4 sm0 sf0 mpro_stage
+X1 vdd 0 p0 p4 p7 p3 p1 p5 sm1 sf1 mpro_stage
+X2 vdd 0 p1 p5 p0 p4 p2 p6 sm2 sf2 mpro_stage
+X3 vdd 0 p2 p6 p1 p5 p3 p7 sm3 sf3 mpro_stage
+*          vdd vss vtail vctl vref sm sf
+XT0 vdd 0 vtail vctl vref tm0 tf0 mpro_tail
+XT1 vdd 0 vtail vctl vref sm1 sf1 mpro_tail
+XT2 vdd 0 vtail vctl vref sm2 sf2 mpro_tail
+XT3 vdd 0 vtail vctl vref sm3 sf3 mpro_tail
+Vam0 sm0 tm0 0
+Vaf0 sf0 tf0 0
+C0 p0 0 10f
+C1 p1 0 10f
+C2 p2 0 10f
+C3 p3 0 10f
+C4 p4 0 10f
+C5 p5 0 10f
+C6 p6 0 10f
+C7 p7 0 10f
+* full-swing differential start in the wanted mode (stage k at -k x 45 degrees)
+.ic v(p0)={vdd} v(p4)={vdd-0.6} v(p1)={vdd-0.04} v(p5)={vdd-0.56} v(p2)={vdd-0.3} v(p6)={vdd-0.3} v(p3)={vdd-0.56} v(p7)={vdd-0.04}
+.control
+set num_threads=1
+op
+let vsup = v(vdd)
+set s_vs = "$&vsup"
+* 0. the tail split of stage 0 against vctl
+dc Vctl 0 $s_vs 0.01
+let dcal = i(vaf0) / (i(vam0) + i(vaf0))
+let dcu = 1 + sqrt(2) * dcal / (1 - dcal)
+let dcv = v(vctl)
+let npts = length(dcv)
+let u0 = dcu[0]
+let u1 = dcu[npts - 1]
+* the search state lives in variables, which every plot sees
+set s_u0 = "$&u0"
+set s_u1 = "$&u1"
+set s_n = 0
+set s_fa = 0
+set s_fb = 0
+set s_ua = 0
+set s_ub = 0
+set s_side = 0
+set s_flo = 0
+set s_fhi = 0
+set s_stop = 0
+set s_besterr = 1e9
+set s_ul = 0
+set s_fl = 0
+set s_ul2 = 0
+set s_fl2 = 0
+set s_bestf = 0
+set s_bestv = 0
+set s_bestsw = 0
+set s_bestidd = 0
+while $s_stop = 0
+  let ftarget = 2.0
+  let n = $s_n
+  let fa = $s_fa
+  let fb = $s_fb
+  let ua = $s_ua
+  let ub = $s_ub
+  let side = $s_side
+  let unew = 0
+  * the vctl of this run: the two rails first, then the search
+  let vc = 0
+  if n = 1
+    let vc = $s_vs
+  end
+  if n > 1
+    * secant through the last two runs; regula falsi (Illinois) on the
+    * bracket when the secant leaves it
+    let u1 = $s_ul
+    let f1 = $s_fl
+    let u2 = $s_ul2
+    let f2 = $s_fl2
+    let unew = ua + (ftarget - fa) * (ub - ua) / (fb - fa)
+    if abs(f1 - f2) > 1e-6
+      let us = u1 + (ftarget - f1) * (u2 - u1) / (f2 - f1)
+      if (us > ua) & (us < ub)
+        let unew = us
+      end
+    end
+    let k = 0
+    while (dc1.dcu[k] < unew) & (k < dc1.npts - 1)
+      let k = k + 1
+    end
+    if k > 0
+      let du = dc1.dcu[k] - dc1.dcu[k - 1]
+      let vc = dc1.dcv[k]
+      if du > 0
+        let vc = dc1.dcv[k - 1] + (unew - dc1.dcu[k - 1]) / du * (dc1.dcv[k] - dc1.dcv[k - 1])
+      end
+    end
+  end
+  set s_vc = "$&vc"
+  set s_unew = "$&unew"
+  alter Vctl dc = $s_vc
+  tran 2p 10n 0 5p
+  let n = $s_n + 1
+  set s_n = "$&n"
+  let d0 = v(p0) - v(p4)
+  let d1 = v(p1) - v(p5)
+  let d2 = v(p2) - v(p6)
+  let d3 = v(p3) - v(p7)
+  meas tran d0max max d0 from=6n to=10n
+  meas tran d0min min d0 from=6n to=10n
+  meas tran d1max max d1 from=6n to=10n
+  meas tran d1min min d1 from=6n to=10n
+  meas tran d2max max d2 from=6n to=10n
+  meas tran d2min min d2 from=6n to=10n
+  meas tran d3max max d3 from=6n to=10n
+  meas tran d3min min d3 from=6n to=10n
+  meas tran iddavg avg i(Vdd) from=6n to=10n
+  let sw = d0max - d0min
+  if d1max - d1min < sw
+    let sw = d1max - d1min
+  end
+  if d2max - d2min < sw
+    let sw = d2max - d2min
+  end
+  if d3max - d3min < sw
+    let sw = d3max - d3min
+  end
+  * a dead ring (under 50 mV differential) has f = 0
+  let fr = 0
+  if sw > 0.05
+    meas tran tc1 when d0=0 rise=1 from=6n
+    meas tran tc2 when d0=0 rise=2 from=6n
+    meas tran tcl when d0=0 rise=last from=6n
+    let ncyc = floor((tcl - tc1) / (tc2 - tc1) + 0.5)
+    if ncyc > 0
+      let fr = ncyc / (tcl - tc1) / 1e9
+    end
+  end
+  echo "run $s_n: vctl $s_vc f_ghz $&fr swing_v $&sw"
+  * keep the run nearest the target
+  let ftarget = 2.0
+  let err = abs(fr - ftarget)
+  if err < $s_besterr
+    set s_besterr = "$&err"
+    set s_bestf = "$&fr"
+    set s_bestv = $s_vc
+    set s_bestsw = "$&sw"
+    let idd = -iddavg
+    set s_bestidd = "$&idd"
+  end
+  * the last two runs, for the secant
+  set s_ul2 = $s_ul
+  set s_fl2 = $s_fl
+  set s_fl = "$&fr"
+  set s_ul = $s_unew
+  if n = 1
+    set s_ul = $s_u0
+  end
+  if n = 2
+    set s_ul = $s_u1
+  end
+  * the bracket and the next step
+  if n = 1
+    set s_flo = "$&fr"
+    set s_fa = "$&fr"
+    set s_ua = $s_u0
+  end
+  if n = 2
+    set s_fhi = "$&fr"
+    set s_fb = "$&fr"
+    set s_ub = $s_u1
+    let fa = $s_fa
+    * 2.0 GHz outside the rails (or rails equal): the nearer rail is the figure
+    if (ftarget < fa) | (ftarget > fr) | (fr - fa < 1e-6)
+      set s_stop = 1
+    end
+  end
+  if n > 2
+    let besterr = $s_besterr
+    if besterr < 0.004
+      set s_stop = 1
+    end
+    let side = $s_side
+    if fr < ftarget
+      set s_ua = $s_unew
+      set s_fa = "$&fr"
+      if side = -1
+        let fb = $s_fb
+        let fb = ftarget + (fb - ftarget) / 2
+        set s_fb = "$&fb"
+      end
+      set s_side = -1
+    else
+      set s_ub = $s_unew
+      set s_fb = "$&fr"
+      if side = 1
+        let fa = $s_fa
+        let fa = ftarget - (ftarget - fa) / 2
+        set s_fa = "$&fa"
+      end
+      set s_side = 1
+    end
+  end
+  if n >= 5
+    set s_stop = 1
+  end
+end
+* the tail split of stage 0 at the locked vctl, from the DC sweep
+let bv = $s_bestv
+let k = floor(bv / 0.01 + 0.5)
+if k > dc1.npts - 1
+  let k = dc1.npts - 1
+end
+let alpha_lock = dc1.dcal[k]
+let f_lo_ghz = $s_flo
+let f_hi_ghz = $s_fhi
+let f_lock_ghz = $s_bestf
+let vctl_lock = $s_bestv
+let swing_mvpp = $s_bestsw * 1000
+let idd_ma = $s_bestidd * 1000
+let n_tran = $s_n
+print f_lo_ghz f_hi_ghz f_lock_ghz vctl_lock swing_mvpp alpha_lock idd_ma n_tran
+.endc

@@ -1,0 +1,42 @@
+# veering
+
+veering turns a target frequency into a signed-off four-stage CML multipath ring
+oscillator on SKY130, with eight phases for a phase interpolator: a Rust
+command-line tool and library, and the block it makes (mpro4). The model behind
+it is the paper "The Oscillation Frequency of CML-based Multipath Ring
+Oscillators" (Song, Kim, Xiong). Everything drawn is the project's own circuit:
+SKY130 devices from the kit's models and Magic's device generators.
+
+This first release holds the two central cells of the ring, **mpro_stage** (the
+summer and its pole) and **mpro_tail** (the stage's tail current, steered by
+vctl between the main and forward pairs), with their layouts, benches and
+sign-off. The Rust tool (solver, gm/ID tables, sizer, netlister, tiler,
+measurement) is not built yet: `signoff/pending` lists every open step.
+
+## What you need
+
+- ngspice, Magic, netgen and KLayout on PATH, and `$PDK_ROOT` holding sky130A.
+- **signoff**, the project's sign-off tool (`signoff help`). The project needs
+  it: it runs DRC (Magic and KLayout), LVS (Magic and netgen), extraction, every
+  specification row at every corner on the extracted netlists, and the planted
+  faults. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF
+  OPEN` means everything that failed is on `signoff/pending`.
+
+## Commands
+
+    make stage    # lay out mpro_stage and mpro_tail, then sign them off
+    make test     # everything CI runs; prints signoff/pending at the end
+
+Other targets: `make layout` (Magic leaf layouts to build/gds/), `make signoff`
+(both configurations). CI runs `.ci/run`, which calls `make test`.
+
+## Files
+
+| folder | what |
+|---|---|
+| cells/ | schematic netlists of the cells (SPICE subcircuits) |
+| layout/ | Magic Tcl leaf-cell layout scripts, parameters at the top |
+| benches/ | ngspice decks: stage_ac, tail_dc, ring4 |
+| signoff/ | mpro_stage.toml (the stage's own configuration), mpro4.toml and the locked specification mpro4.limits.toml, pending |
+| tests/faults/ | planted faults (patches applied to a copy, never a switch in the product) |
+| docs/ | stage-sizing.md (the hand sizing and measured figures), review.md (design review findings and their tests) |
