@@ -2,8 +2,8 @@
 *
 * What it measures: the DC gain A_DC and the pole f0 of one stage, the two
 * numbers of the paper's stage model H = A / (1 + j f/f0) (section II.2), at
-* alpha = 0, 0.2 and a_hi = 10/24 (the tail split that mpro_tail reaches at
-* vctl = vdd). The tail current I_T = 0.6 mA is forced by ideal currents:
+* alpha = 0, 0.2 and a_hi = 12/26 (the tail split that mpro_tail reaches at
+* vctl = vdd). The tail current I_T = 0.65 mA is forced by ideal currents:
 * (1 - alpha) I_T into sm and alpha I_T into sf (architecture, section 7).
 * Both input pairs get the same differential AC input (the summer's weights add
 * to one), so the gain is the whole stage's. Each output is loaded as in the
@@ -15,7 +15,7 @@
 * -3 dB frequency) and fmodel_<a>_ghz = x(a) f0 with x(a) = 1 + sqrt(2) a/(1-a),
 * the ring frequency that the plan's section 3 closed form predicts.
 .option rshunt=1e12
-.param alpha=0 itail=0.6m
+.param alpha=0 itail=0.65m
 Vdd vdd 0 {vdd}
 * the input common mode follows the stage's own output common mode
 Ecm cm 0 vol='(v(outp)+v(outn))/2'
@@ -38,7 +38,7 @@ Cp outp 0 10f
 Cn outn 0 10f
 .control
 set num_threads=1
-foreach a 0 0.2 0.4166667
+foreach a 0 0.2 0.4615385
   alterparam alpha = $a
   reset
   ac dec 40 1e6 100e9

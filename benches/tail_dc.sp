@@ -2,7 +2,7 @@
 *
 * What it measures: whether mpro_tail bounds alpha by construction (design
 * review DR1): alpha = I(sf) / (I(sm) + I(sf)) at vctl = 0 (a_lo = 0) and at
-* vctl = vdd (a_hi = 10/24), that it rises monotonically in between, and that
+* vctl = vdd (a_hi = 12/26), that it rises monotonically in between, and that
 * the total tail current stays constant over the sweep (the stage model keeps
 * the current fixed and moves only alpha: architecture, section 1).
 * Conditions: vtail from a 25 uA bench current into one tail unit wired as a

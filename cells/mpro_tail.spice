@@ -1,10 +1,10 @@
 * mpro_tail: the tail current I_T of one mpro_stage, in matched units
 * (architecture, section 1; design review DR1 and DR10; the second review's case 1).
 * Unit: nfet_01v8 W = 4 um, L = 1 um, mirrored from vtail (25 uA a unit with the
-* bench's 25 uA diode of one unit). I_T = 24 units = 0.6 mA.
-*   fixed into sm   14 units   (1 - a_hi) I_T, a_hi = 10/24 = 0.417
+* bench's 25 uA diode of one unit). I_T = 26 units = 0.65 mA.
+*   fixed into sm   14 units   (1 - a_hi) I_T, a_hi = 12/26 = 0.4615
 *   fixed into sf    0 units   a_lo I_T, a_lo = 0
-*   steered         10 units into sm (gate dm) and 10 units into sf (gate df),
+*   steered         12 units into sm (gate dm) and 12 units into sf (gate df),
 *                   of which only one side conducts at each end of vctl
 * The steering pair Sa (vctl) / Sb (vref), nfet_01v8 with a degeneration resistor
 * between its two unit tails Ta and Tb, splits 2 units of current between two lvt
@@ -18,8 +18,8 @@
 * fixed units into sm
 XMF sm vtail vss vss sky130_fd_pr__nfet_01v8 W=56 L=1 nf=14
 * steered units and their diodes
-XUM sm dm vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=10
-XUF sf df vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=10
+XUM sm dm vss vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=12
+XUF sf df vss vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=12
 XDM dm dm vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2
 XDF df df vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2
 * steering pair with its unit tails and degeneration

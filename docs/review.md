@@ -1,0 +1,31 @@
+# Review table
+
+Each finding of the design review of the plan ("veering: design review of the
+plan", its table), and each case of the second review of the plan (the issue
+"Cases from a second review of the plan"), with the test or run that shows it
+and its result now. A figure names the run that made it; "not built yet" names
+the step of the plan's order of work (architecture, section 17) that builds it.
+
+## Design review findings
+
+| ID | what is guarded | test or run | result now |
+|---|---|---|---|
+| DR1 | alpha bounded by construction: a_lo at vctl = 0, a_hi at vctl = vdd, monotonic | rows tail_alpha_lo, tail_alpha_hi, tail_monotonic of signoff/mpro_stage.toml (bench tail_dc on the extracted mpro_tail, 3 corners x 3 temperatures x 3 supplies); ring4 rail runs f_lo_ghz, f_hi_ghz | RESULT_DR1 |
+| DR2 | differential trim sized (C_L - C_par)/2 | hand sizing in docs/stage-sizing.md (section "Pole and trim") against stage_ac's f0 on the extracted stage; the sizer's test is not built yet (step 4) | RESULT_DR2 |
+| DR3 | gain at every process and temperature, worst ss/85 C; headroom at 1.62 V, ss, -40 C | rows gain_a0, gain_a20, gain_ahi (stage_ac, 27 points, at least 1.3 A_min); row tail_current and ring4 at 1.62 V, -40 C of every corner | RESULT_DR3 |
+| DR4 | swing sized from the tanh estimate, 480 mVpp at the point with the highest alpha | row ring4_swing (at least 480 mVpp at 27 points); estimate against ring4 at one point in docs/stage-sizing.md | RESULT_DR4 |
+| DR5 | mode classifier measures both amplitudes before calling a ring dead | not built yet: the mode classifier (step 5); listed as veering:mode_classifier | not built yet |
+| DR6 | cut_res plants a real cut: erases a strip after the generator; its build fails on the clamp or an unchanged GDS | fault cut_res of signoff/mpro_stage.toml (fails = "lvs"), build tests/faults/cut_res_build.sh | RESULT_DR6 |
+| DR7 | common-mode kick pulls the outputs down, 1.5 mA for 300 ps, proven on a marginal fixture | not built yet: startup bench (step 5); listed as mpro4:spec:startup | not built yet |
+| DR8 | 100 CPU-minutes of ngspice for the whole sign-off; counts and ms per time point | docs/budget.md (ring4, the first extracted ring); .ci/run wall time in the closing note | RESULT_DR8 |
+| DR9 | mpro_tail has a netlist, a layout script and a tiler slot | cells/mpro_tail.spice and layout/mpro_tail.tcl pass lvs in signoff/mpro_stage.toml; the tiler slot and mpro4's lvs are not built yet (step 6) | RESULT_DR9 |
+| DR10 | the search converges within 5 transients; a steering slope that makes the 1 % window wide | ring4's search (at most 5 transients, n_tran printed) at 27 points; the fixture tests of the deck (tests/benches/ring4_test.py); tail_dc prints vctl_a10 and vctl_a90 | RESULT_DR10 |
+| DR11 | R_L from long resistor units | loads of four res_high_po_0p35 units of l = 3.5 um in parallel per side (cells/mpro_stage.spice); ring4_reach at ss and ff; the sizer's test on the spread is not built yet (step 4) | RESULT_DR11 |
+
+## Second review of the plan
+
+| case | what it found | what was run | result and action |
+|---|---|---|---|
+| 1 | the steering pair stacked under the stage pairs has no headroom at 1.62 V, ss, -40 C | benches/review/stacked_tail.sp (`make review-stacked-tail`): the plan's stacked tail with sm and sf held at 0.40 V | RESULT_C1 |
+| 2 | the start-up bench does not set vctl, so it can pass at the easiest setting only | nothing yet: the startup bench is not built (step 5) | not built yet: the rule (startup at the grid point's 2.0 GHz vctl and again at vctl = vdd, diff_mode = 1 only if both pass) stands in signoff/pending as veering:startup_vctl |
+| 3 | sign-off tests 2.0 GHz whatever target the user asked for | nothing yet: the sizer and the tune bench are not built (steps 4 and 5) | not built yet: the rule (a target other than 2.0 GHz gets its own block specification and tune bench, same relative window and other limits; the mpro4 result is never shown as sign-off for it) stands in signoff/pending as veering:target_spec |
