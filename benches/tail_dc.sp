@@ -7,8 +7,9 @@
 * the current fixed and moves only alpha: architecture, section 1).
 * Conditions: vtail from a 25 uA bench current into one tail unit wired as a
 * diode (nfet_01v8 W = 4 um, L = 1 um); vref = 1.2 V from a bench source; sm and
-* sf held at vdd - 1.17 V, the pairs' source level in the ring (0.45 V at
-* 1.62 V, 0.81 V at 1.98 V); vctl from 0 to vdd in 10 mV steps.
+* sf held at vdd - 1.26 V: 0.36 V at 1.62 V is the mean level of sm in the
+* extracted ring4 at 1.62 V, ss, -40 C, the lowest of the grid (0.54 V at 1.8 V,
+* 0.72 V at 1.98 V); vctl from 0 to vdd in 10 mV steps.
 *
 * Prints: alpha_lo, alpha_hi, mono (1 when no step of the sweep lowers alpha by
 * more than 1e-5, else 0), itot_ua (at vctl = 0), itot_var_pct (greatest less
@@ -20,8 +21,8 @@ Ibias vdd vtail 25u
 XDB vtail vtail 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 Vref vref 0 1.2
 Vctl vctl 0 0
-Vsm sm 0 {vdd-1.17}
-Vsf sf 0 {vdd-1.17}
+Vsm sm 0 {vdd-1.26}
+Vsf sf 0 {vdd-1.26}
 *         vdd vss vtail vctl vref sm sf
 XT vdd 0 vtail vctl vref sm sf mpro_tail
 .control

@@ -28,9 +28,10 @@ XTB tb vtail vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XSA pf vctl ta vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2
 XSB pm vref tb vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2
 XRD ta tb vss sky130_fd_pr__res_high_po_0p35 l=3.0
-* PMOS mirrors (lvt, for headroom at 1.62 V)
-XPF pf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4
-XPF2 df pf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4
-XPM pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4
-XPM2 dm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4
+* PMOS mirrors (lvt, for headroom at 1.62 V; L = 2 um keeps the mirror ratio within 2 %
+* from 1.62 to 1.98 V)
+XPF pf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4
+XPF2 df pf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4
+XPM pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4
+XPM2 dm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4
 .ends mpro_tail

@@ -1,8 +1,8 @@
 # mpro_stage: layout of one stage of the four-stage CML multipath ring oscillator (mpro4).
 # Matches the schematic cells/mpro_stage.spice: main pair M1/M2 (inp/inn, sources sm),
 # forward pair M3/M4 (fp/fn, sources sf), four res_high_po_0p35 load units per side
-# (vdd to outp, vdd to outn) and the pole trim, two cap_mim_m3_1 between outp and outn:
-# XC1 with its top plate on outp, XC2 with its top plate on outn (architecture, sections
+# (vdd to outp, vdd to outn) and the pole trim, one cap_mim_m3_1 between outp and outn,
+# XC1, with its top plate on outp and its bottom plate on outn (architecture, sections
 # 1 and 6).
 #
 # Floorplan, bottom to top (cell_w x cell_h, origin at the lower left corner):
@@ -20,16 +20,18 @@
 # the two halves of a row mirror each other, so each transistor has two units with its
 # drain on either side. outp and outn run on metal 3 trunks of equal length at
 # x = cell_w/2 -+ trunk_dx, from row A to the load buses, and leave the cell on metal 3
-# at its left (outp) and right (outn) edges: loads, trunks and output pins mirror outp
-# onto outn. The inner metal 2 output tracks of the rows (outp over row A, outn over
-# row B) lie at the same distance below and above the middle ptap strip.
-# Trim: the two MIMs sit side by side over the rows, centred on the middle ptap strip,
-# as mirror images about the cell's axis (XC1 left, XC2 right, each capacitor on the
-# outer side, the generator's bottom-plate contacts facing each other at the axis).
-# Each top plate (metal 4) reaches the metal 3 trunk of its own side through via 3
-# (XC1 -> outp, XC2 -> outn); each bottom plate (metal 3) drops through via 2 onto the
-# inner output track of the other net under it (XC1 -> outn over row B, XC2 -> outp over
-# row A), at mirrored x. So outp and outn each carry one top and one bottom plate.
+# at its left (outp) and right (outn) edges: loads, trunks, output tracks and output
+# pins mirror outp onto outn. The inner metal 2 output tracks of the rows (outp over
+# row A, outn over row B) lie at the same distance below and above the middle ptap strip.
+# Trim: one MIM over the rows, its capacitor (capm) centred on the cell's axis and on
+# the middle ptap strip, so its bottom plate covers the two inner output tracks alike.
+# The top plate (metal 4) reaches the outp trunk through a metal 4 strap and via 3; the
+# bottom plate (metal 3) runs on to the right into the generator's bottom-plate contact,
+# through which the outn trunk passes, so the bottom plate and the outn trunk are one
+# piece of metal 3. The trunks sit the least distance from the capacitor that the kit
+# allows for metal 3 that is not its bottom plate (capm_gap), mirrored about the axis.
+# A single capacitor cannot mirror outn onto outp: outn carries the bottom plate, outp
+# the top plate and its strap.
 # Every row (both pairs and the loads) has a dummy at each end; a dummy's gate, source
 # and drain, or both ends of a dummy resistor, are tied to vss, so LVS drops them.
 #
@@ -55,19 +57,21 @@ file delete -force $gds_out   ;# no stale layout is left if the script stops bel
 set fet_w       3.5
 set fet_l       0.15
 set fet_pitch   1.0     ;# unit pitch along a row
-# loads: res_high_po_0p35, l = 3.5 um, w = 0.35 um (the kit's only width)
+# loads: res_high_po_0p35, l = 4.75 um, w = 0.35 um (the kit's only width)
 set res_w       0.35
-set res_l       3.5
+set res_l       4.75
 set res_pitch   0.83    ;# 0.35 um body + 0.48 um spacing
-# trim: two cap_mim_m3_1 of cap_w (x) by cap_l (y)
-set cap_w       2.25
-set cap_l       2.25
-# metal 3 trunks and spacings around the MIMs
+# trim: one cap_mim_m3_1 of cap_w (x) by cap_l (y); 2.0 um is the kit's least
+set cap_w       2.0
+set cap_l       2.0
+# metal 3 trunks and their spacing to the MIM
 set trunk_w     0.4
-set mim_gap     0.4     ;# between the two MIMs' bottom plates (metal 3 spacing 0.3)
-set trunk_gap   1.2     ;# between a trunk and the nearer MIM's bottom plate (capm.2b_a;
-                        ;# its capacitor is 0.2 um further, capm.11 asks 1.34)
-set edge_gap    0.15    ;# between a trunk and the cell's side (half the metal 3 spacing)
+set capm_gap    1.34    ;# between the capacitor (capm) and metal 3 that is not its bottom
+                        ;# plate: Magic's capm.11 asks 1.34, the KLayout deck's capm.2b_a
+                        ;# 1.2 from the capacitor grown by 0.14
+set edge_gap    0.0     ;# between the outermost implant and the cell's side: the gate,
+                        ;# source and output tracks end on the sides, so the level above
+                        ;# cannot abut the cell and keeps the kit's spacings beside it
 
 # ---------------------------------------------------------------- derived geometry (um)
 # Generator geometry (sky130::*_draw of the kit), as offsets from a device's origin:
@@ -77,9 +81,10 @@ set edge_gap    0.15    ;# between a trunk and the cell's side (half the metal 3
 #   res_high_po_0p35: body l long centred on the origin; each head's metal 1 from
 #     res_l/2 + 0.055 to res_l/2 + 2.05 from the centre; implants to res_l/2 + 2.28
 #   cap_mim_m3_1: bottom plate (metal 3) cap_w + 1.86 by cap_l + 0.4 centred on the
-#     origin; capacitor (capm) cap_w wide, its centre 0.73 left of the origin; top plate
-#     (metal 4) from 0.195 inside the capacitor's left edge; bottom-plate contact (metal 4
-#     and via 3) from cap_w/2 + 0.43 to cap_w/2 + 0.91
+#     origin; capacitor (capm) cap_w by cap_l, its centre 0.73 left of the origin, the
+#     bottom plate 0.2 beyond it on the left and 1.66 on the right; top plate (metal 4)
+#     0.195 inside the capacitor's edges; bottom-plate contact (metal 4 and via 3) from
+#     cap_w/2 + 0.43 to cap_w/2 + 0.91 right of the origin
 set g_pad   [expr {$fet_w / 2.0 + 0.12}]   ;# unit origin to its gate pad
 set g_near  [expr {$fet_w / 2.0 + 0.17}]   ;# unit origin to the near gate track
 set g_far   [expr {$fet_w / 2.0 + 0.59}]   ;# unit origin to the far gate track
@@ -95,21 +100,30 @@ set yr       [expr {$y_uptap + 0.145 + 0.365 + $res_l / 2.0 + 2.28}] ;# resistor
 set y_bus    [expr {$yr - $res_l / 2.0 - 0.96}]           ;# outp/outn buses, lower heads
 set y_vdd    [expr {$yr + $res_l / 2.0 + 2.04}]           ;# vdd vias, upper heads
 set cell_h   [expr {$yr + $res_l / 2.0 + 2.39}]
-# MIMs side by side, mirror images: origin at x = cell_w/2 -+ mim_dx
-set mim_hw   [expr {($cap_w + 1.86) / 2.0}]               ;# half width of a bottom plate
+# MIM: capacitor centred on the axis, so the generator's origin is mim_off to the right
+set mim_hw   [expr {($cap_w + 1.86) / 2.0}]               ;# half width of the bottom plate
 set mim_hh   [expr {($cap_l + 0.4) / 2.0}]                ;# half height
-set mim_dx   [expr {$mim_hw + $mim_gap / 2.0}]
-set trunk_dx [expr {$mim_dx + $mim_hw + $trunk_gap + $trunk_w / 2.0}]
-# cell width: the trunks, or the device and load rows (their implants, 0.49 um beyond
-# a unit's centre, and 0.635 um beyond a resistor's), whichever is wider; 0.01 um grid
+set mim_off  0.73
+set trunk_dx [expr {$cap_w / 2.0 + $capm_gap + $trunk_w / 2.0}]
+# the outn trunk must cross the bottom plate's right part (one piece of metal 3)
+if {$trunk_dx - $trunk_w / 2.0 > $mim_off + $mim_hw - 0.1} {
+    error "mpro_stage: the outn trunk does not reach the MIM's bottom plate"
+}
+# cell width: the trunks and the MIM, or the device and load rows (their implants,
+# 0.49 um beyond a unit's centre, and 0.635 um beyond a resistor's), whichever is
+# wider; 0.01 um grid
 proc ceil01 {x} { return [expr {ceil($x * 100.0 - 1e-6) / 100.0}] }
 set cell_w [ceil01 [expr {2.0 * max($trunk_dx + $trunk_w / 2.0 + $edge_gap, \
+                                    $mim_off + $mim_hw + $edge_gap, \
                                     4.5 * $fet_pitch + 0.49 + $edge_gap, \
                                     4.5 * $res_pitch + 0.635 + $edge_gap)}]]
 set xc [expr {$cell_w / 2.0}]
 if {$y_midtap - $mim_hh < 0.0 || $y_midtap + $mim_hh > $cell_h} {
-    error "mpro_stage: the MIMs ($cap_w x $cap_l) do not fit in the cell's height"
+    error "mpro_stage: the MIM ($cap_w x $cap_l) does not fit in the cell's height"
 }
+# half length of the rows' metal 2 output tracks: to the trunks' far side, or over the
+# drain via of the outermost active unit (0.22 um inside it, 0.16 um pad), the longer
+set track_dx [expr {max($trunk_dx + $trunk_w / 2.0, 3.5 * $fet_pitch - 0.22 + 0.16)}]
 
 # row patterns, unit 0 and 9 are dummies: device name of each active unit
 set row_a {D M1 M2 M2 M1 M1 M2 M2 M1 D}
@@ -251,7 +265,7 @@ foreach xd [list [expr {$xc - 4.5 * $fet_pitch}] [expr {$xc + 4.5 * $fet_pitch}]
 
 # ---------------------------------------------------------------- device rows
 proc row {rowname pattern y0 flip tracks gnear gfar} {
-    global xc fet_pitch dev trunk_dx g_pad g_near g_far t_off
+    global xc fet_pitch dev track_dx g_pad g_near g_far t_off
     set sgn [expr {$flip ? -1 : 1}]
     set ydc [expr {$y0 + $sgn * 0.155}]          ;# diffusion centre
     # metal 2 tracks over the diffusion: name -> y (offsets in units of t_off)
@@ -259,8 +273,8 @@ proc row {rowname pattern y0 flip tracks gnear gfar} {
     foreach {name off} $tracks { set ty($name) [expr {$ydc + $sgn * $off * $t_off}] }
     set yn [expr {$y0 - $sgn * $g_near}]          ;# near gate track
     set yf [expr {$y0 - $sgn * $g_far}]           ;# far gate track
-    set xl [expr {$xc - $trunk_dx - 0.2}]
-    set xr [expr {$xc + $trunk_dx + 0.2}]
+    set xl [expr {$xc - $track_dx}]
+    set xr [expr {$xc + $track_dx}]
     foreach {name off} $tracks {
         if {$name in {sm sf}} {
             rect m2 0 [expr {$ty($name) - 0.13}] [expr {2 * $xc}] [expr {$ty($name) + 0.13}]
@@ -318,9 +332,11 @@ for {set j 0} {$j < 10} {incr j} {
         via1 $x $y_vdd
     }
 }
-# outp bus (left half), outn bus (right half), metal 2
-rect m2 [expr {$xp - 0.2}] [expr {$y_bus - 0.13}] [expr {$xres(4) + 0.16}] [expr {$y_bus + 0.13}]
-rect m2 [expr {$xres(5) - 0.16}] [expr {$y_bus - 0.13}] [expr {$xn + 0.2}] [expr {$y_bus + 0.13}]
+# outp bus (left half), outn bus (right half), metal 2, over the unit vias and the trunk
+set bus_l [expr {min($xp - $trunk_w/2, $xres(1) - 0.16)}]
+set bus_r [expr {max($xn + $trunk_w/2, $xres(8) + 0.16)}]
+rect m2 $bus_l [expr {$y_bus - 0.13}] [expr {$xres(4) + 0.16}] [expr {$y_bus + 0.13}]
+rect m2 [expr {$xres(5) - 0.16}] [expr {$y_bus - 0.13}] $bus_r [expr {$y_bus + 0.13}]
 # vdd: metal 1 bar over the upper heads to the top edge, metal 2 strap
 rect m1 [expr {$xres(1) - 0.125}] [expr {$yr + $res_l / 2.0 + 1.55}] [expr {$xres(8) + 0.125}] $cell_h
 rect m2 0 [expr {$cell_h - 0.48}] $cell_w $cell_h
@@ -333,24 +349,13 @@ rect m3 [expr {$xp - $trunk_w/2}] $yt0 [expr {$xp + $trunk_w/2}] $yt1
 rect m3 [expr {$xn - $trunk_w/2}] $yt0 [expr {$xn + $trunk_w/2}] $yt1
 foreach y [list $ya_outp $yb_outp $y_bus] { via2 $xp $y }
 foreach y [list $ya_outn $yb_outn $y_bus] { via2 $xn $y }
-# MIMs: XC1 left as drawn, XC2 right turned sideways, both centred on the middle ptap
-# strip. s = +1 for XC1, -1 for XC2: its capacitor lies on the outer side, its
-# bottom-plate contact towards the axis.
-foreach {inst s orient top_x ybot} [list \
-        xc1  1 ""  $xp $yb_outn \
-        xc2 -1 h   $xn $ya_outp] {
-    set xo [expr {$xc - $s * $mim_dx}]
-    place mpro_stage_mim $inst $xo $y_midtap $orient
-    # top plate: metal 4 from 0.1 um inside its outer edge to via 3 on the trunk
-    set xtp [expr {$xo - $s * (0.73 + $cap_w / 2.0 - 0.295)}]
-    via3 $top_x $y_midtap
-    rect m4 [expr {min($top_x, $xtp)}] [expr {$y_midtap - 0.2}] [expr {max($top_x, $xtp)}] [expr {$y_midtap + 0.2}]
-    # bottom plate: via 2 between the capacitor and the bottom-plate contact, onto the
-    # inner output track of the other net (metal 3 stub if the plate does not reach it)
-    set xv [expr {$xo + $s * ($cap_w / 2.0 - 0.15)}]
-    via2 $xv $ybot
-    rect m3 [expr {$xv - 0.17}] [expr {min($y_midtap, $ybot) - 0.17}] [expr {$xv + 0.17}] [expr {max($y_midtap, $ybot) + 0.17}]
-}
+# MIM XC1 as drawn, its capacitor centred on the axis and on the middle ptap strip; the
+# outn trunk crosses its bottom plate's right part and so joins it
+place mpro_stage_mim xc1 [expr {$xc + $mim_off}] $y_midtap
+# top plate: metal 4 strap from via 3 on the outp trunk to 0.1 um inside the plate
+set xtp [expr {$xc - ($cap_w / 2.0 - 0.295)}]
+via3 $xp $y_midtap
+rect m4 $xp [expr {$y_midtap - 0.2}] $xtp [expr {$y_midtap + 0.2}]
 # output pins on metal 3 at the cell's left and right edges
 rect m3 0 [expr {$y_midtap - 0.2}] [expr {$xp + $trunk_w/2}] [expr {$y_midtap + 0.2}]
 rect m3 [expr {$xn - $trunk_w/2}] [expr {$y_midtap - 0.2}] $cell_w [expr {$y_midtap + 0.2}]

@@ -5,33 +5,38 @@
 # XSA/XSB, the degeneration resistor XRD and the four lvt PMOS mirror devices.
 #
 # Floorplan, top to bottom (mirror-symmetric about x = cell_w/2 but for the order of the
-# units in row U, the resistor's two heads and the pins):
+# units in row U, the steering group and the resistor on the two sides of row A, and pins):
 #   row U   D | UM UF UM UF UF UM DM DF UM UF UF UM UF UM | D    each entry two fingers
 #           with a shared drain; gates dm (pads above, metal 2 strap dm) and df (pads
 #           below, strap df); metal 2 tracks over it: sm, vss, sf; UM and UF share one
 #           centroid (slot 6.5 of 0 .. 13), DM and DF sit in the middle
 #   ptap strip (vss)
-#   row A   D MF MF MF MF MF MF MF | TA TB | MF MF MF MF MF MF MF D   one finger each,
-#           all gates vtail
-#           (pads above, metal 1 strap); TA and TB share their source in the middle
-#           diffusion, so ta and tb leave the row at the cell's axis; metal 2 track sm
-#   ptap strip (vss)
-#   n-well: D PF PF2 PF2 PF D  (gates pf)  |  steering  |  n-well: D PM PM2 PM2 PM D
-#           (gates pm); each entry but D   |  D SA XRD SB D  |
-#           two fingers; PF and PM diodes  |  (XRD upright)  |
+#   D SA D SB D | D MF MF MF MF MF MF MF | TA TB | MF MF MF MF MF MF MF D | XRD
+#           steering   row A: one finger each, all gates vtail (pads above,   resistor
+#           group      metal 1 strap); TA and TB share their source in the    lying
+#                      middle diffusion; metal 2 tracks: ta below sm, tb above;
+#                      they run out to SA and SB on the left, to XRD on the right
+#   ptap strip (vss) under row A and XRD; channel: pf (metal 1) and pm (metal 2) from
+#           the steering group down to the PMOS gate straps
+#   n-well: D PF PF2 PF2 PF PM PM2 PM2 PM D   one row, one well; each entry but D two
+#           fingers with a shared drain; gates pf on the left, pm on the right (pads
+#           above, metal 1 straps); the PF and PM diodes at the outer pairs
 #   ntap strip and vdd bus (metal 1)
 # Every unit finger of every unit device has the same width unit_w and length unit_l.
 # Dummies: a finger at both ends of every device row with gate, source and drain on
-# vss (on vdd in the n-wells), so LVS drops them.
-# Pins: sm and sf leave on metal 3 at the top edge, where the stage cell sits; vtail on
-# metal 2 at the left edge; vctl and vref on metal 2 at the bottom edge; vss on the ptap
-# strips' metal 1, vdd on the bottom bus (metal 1).
+# vss (on vdd in the n-well), so LVS drops them; SA and SB have one on each side.
+# Pins: sm and sf leave on metal 3 at the top edge, where the stage cell sits; vctl on
+# metal 2 and vref on metal 3 at the left edge; vtail on metal 2 at the right edge; vss
+# on the upper ptap strip's metal 1, vdd on the bottom bus (metal 1).
+# Every position follows from the parameters below (and the kit generator's fixed
+# geometry, named where it is used).
 #
 # Run from build/gds/ by the Makefile:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #         ../../layout/mpro_tail.tcl
-# Writes mpro_tail.gds in the current folder. Every generated device cell gets a fixed
-# name and the GDS is written with a fixed date stamp, so that two runs give the same bytes.
+# Writes mpro_tail.gds in the current folder (an older one is deleted first). Every
+# generated device cell gets a fixed name and the GDS is written with a fixed date
+# stamp, so that two runs give the same bytes.
 
 # ---------------------------------------------------------------- parameters (um)
 set cell        mpro_tail
@@ -42,51 +47,85 @@ set unit_l      1.0
 # steering pair XSA/XSB: nfet_01v8 W = 8 as nf = 2 fingers of 4 um, L = 0.15
 set sw_w        4.0
 set sw_l        0.15
-# PMOS mirrors XPF XPF2 XPM XPM2: pfet_01v8_lvt W = 40 as nf = 4 fingers of 10 um, L = 1
+# PMOS mirrors XPF XPF2 XPM XPM2: pfet_01v8_lvt W = 40 as nf = 4 fingers of 10 um, L = 2
 set pm_w        10.0
-set pm_l        1.0
+set pm_l        2.0
 # degeneration XRD: res_high_po_0p35, l = 3.0 um (the kit's only width, 0.35 um)
 set rd_l        3.0
 # row U: pair slots left to right; M = XUM, F = XUF, m = XDM, f = XDF (two fingers each)
 set row_u       {M F M F F M m f M F F M F M}
 # row A, one side: fixed units XMF in seven fingers (mirrored on the other side)
 set mf_side     7
+# PMOS row, left half: pair slots; D = diode (XPF), O = output (XPF2), two fingers each;
+# the right half (XPM, XPM2) is its mirror image
+set row_p       {D O O D}
 
 # ---------------------------------------------------------------- derived geometry
-# Finger pitch of the generator for a gate of length l >= 0.185 um (a 0.17 um contact and
-# 0.06 um from it to the gate on each side); the steering pair's 0.15 um gates sit on 0.48.
+# The kit generator's MOS geometry: for a gate of length l >= 0.185 um the finger pitch is
+# l + 0.29 (a 0.17 um contact and 0.06 um from it to the gate on each side) and a gate pad
+# (metal 1) spans the gate centre -+ (l/2 - 0.02); the diffusion reaches 0.145 beyond an
+# end strip's centre. The steering pair's 0.15 um gates sit on a 0.48 um pitch, their pads
+# alternate below (finger 1) and above (finger 2) at the gate centre -+ 0.145.
+foreach {nm l} [list unit_l $unit_l pm_l $pm_l] {
+    if {$l < 0.185} { error "mpro_tail: $nm = $l, the pitch rule here needs l >= 0.185" }
+}
+if {$sw_l != 0.15} { error "mpro_tail: the steering pair's pitch is drawn for sw_l = 0.15" }
+if {$unit_w < 1.6} { error "mpro_tail: unit_w = $unit_w; the ta and tb vias need unit_w >= 1.6" }
+if {$sw_w < 2.9} { error "mpro_tail: sw_w = $sw_w; the drain via and the tracks need sw_w >= 2.9" }
 set pitch_u     [expr {$unit_l + 0.29}]
 set pitch_p     [expr {$pm_l + 0.29}]
+set padx_u      [expr {$unit_l / 2 - 0.02}]
+set padx_p      [expr {$pm_l / 2 - 0.02}]
 set pitch_s     0.48
 set de          0.145           ;# diffusion beyond the end strip's centre
 set mx          0.2             ;# margin to the cell edge
 set nf_u        [expr {2 * [llength $row_u] + 2}]
 set nf_a        [expr {$mf_side + 1}]
-set nf_p        10              ;# 4 pairs of PMOS fingers and 2 dummies per n-well
+set np          [llength $row_p]
+set nf_p        [expr {4 * $np + 2}]        ;# both halves and a dummy at each end
 # a generated MOS cell with gate pads above only has its diffusion centre below the origin
 set off_n       -0.155
 set off_p       -0.18
-# steering column, x measured from the cell's axis
-set x_sa        [expr {0.175 + 0.8 + $pitch_s + $de}]       ;# rpm.3: resistor to N+ diffusion
-set x_sd        [expr {$x_sa + $pitch_s + $de + 0.27 + $pitch_s / 2 + $de}]
-set x_pin       [expr {$x_sd + $pitch_s / 2 + $de + 0.34 + 0.18}]   ;# PMOS diffusion inner edge
-set hp          [expr {$nf_p / 2.0 * $pitch_p + $de}]
-set x_p         [expr {$x_pin + $hp}]
-set hu          [expr {$nf_u / 2.0 * $pitch_u + $de}]
-set half        [expr {max($hu, $x_p + $hp + 0.18) + $mx}]
-set cell_w      [expr {2 * $half}]
-set xc          $half
-# vertical: bottom up (PMOS and the steering column do not depend on unit_w)
+set hw          [expr {$unit_w / 2}]
+set sw_hw       [expr {$sw_w / 2}]
+set phw         [expr {$pm_w / 2}]
+# horizontal, from the cell's axis: half widths of the rows' diffusions
+set hu          [expr {$nf_u / 2.0 * $pitch_u + $de}]                   ;# row U
+set hp          [expr {$nf_p / 2.0 * $pitch_p + $de}]                   ;# PMOS row
+set ha          [expr {$pitch_u + 0.6 + $nf_a * $pitch_u + $de}]        ;# row A
+# steering group left of row A: D SA D SB D, diffusions 0.27 apart (centres, to the left)
+set wd_s        [expr {$pitch_s + 2 * $de}]         ;# one-finger dummy
+set ws          [expr {2 * $pitch_s + 2 * $de}]     ;# SA, SB
+set x_db        [expr {$ha + 0.27 + $wd_s / 2}]
+set x_sb        [expr {$x_db + $wd_s / 2 + 0.27 + $ws / 2}]
+set x_dab       [expr {$x_sb + $ws / 2 + 0.27 + $wd_s / 2}]
+set x_sa        [expr {$x_dab + $wd_s / 2 + 0.27 + $ws / 2}]
+set x_da        [expr {$x_sa + $ws / 2 + 0.27 + $wd_s / 2}]
+set half_l      [expr {$x_da + $wd_s / 2 + 0.3}]
+# resistor right of row A, lying, 0.8 um from its diffusion (rpm.3 with the implants);
+# its length is read from the generated cell below (the kit's heads are 2.16 um long)
+set rd_gap      0.8
+# vertical, bottom up
 set y_ntap      0.385
-set yp          [expr {$y_ntap + 0.205 + 0.27 + $pm_w / 2}]        ;# PMOS diffusion centre
-set nw_top      [expr {$yp + $pm_w / 2 + 0.5}]
-set y_tap2      [expr {$nw_top + 0.35 + 0.205}]
-set ys          [expr {$y_tap2 - 0.115 - 0.16 - 0.23 - 0.16 - $sw_w / 2 - 0.39}]
-set yr          [expr {$ys - 1.3}]                                 ;# resistor centre
-set ya          [expr {$y_tap2 + 0.5 + $unit_w / 2}]               ;# row A diffusion centre
-set y_tap1      [expr {$ya + $unit_w / 2 + 0.8}]                 ;# licon.9: poly contact to psdm
-set yu          [expr {$y_tap1 + 0.8 + $unit_w / 2}]              ;# row U diffusion centre
-set cell_h      [expr {$yu + $unit_w / 2 + 0.455 + $mx}]
+set yp          [expr {$y_ntap + 0.205 + 0.27 + $phw}]        ;# PMOS diffusion centre
+set yp_top      [expr {$yp + $phw}]
+set nw_top      [expr {$yp_top + 0.5}]
+set yp_trk      [expr {$yp + 1.0}]                            ;# PMOS output tracks (metal 2)
+# channel: pf jog (metal 1) and pm line (metal 2), 0.15 above the PMOS pads (top +0.435)
+set y_low       [expr {$yp_top + 0.435 + 0.15 + 0.13}]
+set y_tap2      [expr {max($nw_top + 0.555, $y_low + 0.13 + 0.15 + 0.115)}]
+# row A and the steering group share their centre; the group's lower pads (bottom
+# -0.39) keep 0.15 um from the channel, its diffusion 0.34 um from the n-well
+set ya          [expr {max($y_tap2 + 0.5 + $hw, $y_low + 0.13 + 0.15 + 0.39 + $sw_hw, $nw_top + 0.34 + $sw_hw)}]
+set y_tap1      [expr {$ya + max($hw, $sw_hw) + 0.8}]   ;# 0.8 above a padded diffusion edge (licon.9)
+set yu          [expr {$y_tap1 + 0.8 + $hw}]            ;# row U diffusion centre
+set cell_h      [expr {$yu + $hw + 0.455 + $mx}]
+# metal 2 tracks across row A (ta, tb), steering drains, vctl/vref lines
+set y_ta        [expr {$ya - 0.6}]
+set y_tb        [expr {$ya + 0.6}]
+set y_dv        [expr {$ya - $sw_hw + 0.35}]                  ;# SA/SB drain vias
+set y_pv        [expr {$ya - $sw_hw - 0.39 - 0.15 - 0.13}]    ;# pf down to metal 1
+set y_c         [expr {$ya + $sw_hw + 0.275}]                 ;# on the upper gate pads
 # metal 3 trunks (x from the axis) and metal 2 track offsets in row U
 set x_sm        -1.5
 set x_sf        1.5
@@ -170,6 +209,7 @@ proc pin {name layer x0 y0 x1 y1 idx} {
 }
 
 # ---------------------------------------------------------------- start
+file delete -force $gds_out
 drc off
 cellname create $cell
 load $cell
@@ -185,12 +225,25 @@ gen ${cell}_steer sky130_fd_pr__nfet_01v8 w $sw_w l $sw_l nf 2 topc 1 botc 1 {*}
 gen ${cell}_steer_dummy sky130_fd_pr__nfet_01v8 w $sw_w l $sw_l nf 1 topc 1 botc 1 {*}$mos_common
 gen ${cell}_pmos sky130_fd_pr__pfet_01v8_lvt w $pm_w l $pm_l nf $nf_p topc 1 botc 0 {*}$mos_common
 gen ${cell}_rd sky130_fd_pr__res_high_po_0p35 w 0.35 l $rd_l guard 0
+# the resistor's half length and the centre of a head (metal 1 on its 2.16 um contact)
+load ${cell}_rd
+units microns
+select top cell
+set rd_half     [lindex [box values] 3]
+set rd_hc       [expr {$rd_half - 1.08}]
 load $cell
 units microns
 
+# ---------------------------------------------------------------- cell width
+set x_rd        [expr {$ha + $rd_gap + $rd_half}]             ;# resistor centre from the axis
+set half_r      [expr {$x_rd + $rd_half + 0.3}]
+set half        [expr {max($hu, $hp + 0.18, $half_l, $half_r) + $mx}]
+set cell_w      [expr {2 * $half}]
+set xc          $half
+
 # ---------------------------------------------------------------- pad geometry
-# nfet pad (metal 1) from +0.16 to +0.39 over the diffusion edge, x = gate centre -+ 0.48;
-# pfet pad from +0.205 to +0.435. Strip bars (metal 1) are 0.23 um wide.
+# nfet pad (metal 1) from +0.16 to +0.39 over the diffusion edge; pfet pad from +0.205
+# to +0.435. Strip bars (metal 1) are 0.23 um wide.
 set pad_n {0.16 0.39}
 set pad_p {0.205 0.435}
 
@@ -206,11 +259,12 @@ proc tie_pad {xs xg yedge side pad} {
         pr m1 [expr {min($xs, $xg) - 0.115}] $y0 [expr {max($xs, $xg) + 0.115}] [expr {$yedge + 0.1}]
     }
 }
-# diode: drain bar at xs merged with the two pads beside it; side +1 top, -1 bottom
-proc diode {xs pitch yedge side pad} {
+# diode: drain bar at xs merged with the two pads beside it (pad half width padx);
+# side +1 top, -1 bottom
+proc diode {xs pitch padx yedge side pad} {
     lassign $pad p0 p1
-    set gl [expr {$xs - $pitch / 2 - 0.48}]
-    set gr [expr {$xs + $pitch / 2 + 0.48}]
+    set gl [expr {$xs - $pitch / 2 - $padx}]
+    set gr [expr {$xs + $pitch / 2 + $padx}]
     if {$side > 0} {
         pr m1 [expr {$xs - 0.115}] [expr {$yedge - 0.1}] [expr {$xs + 0.115}] [expr {$yedge + $p1}]
         pr m1 $gl [expr {$yedge + $p0}] $gr [expr {$yedge + $p1}]
@@ -222,7 +276,6 @@ proc diode {xs pitch yedge side pad} {
 
 # ---------------------------------------------------------------- row U
 place ${cell}_row_u $xc $yu
-set hw [expr {$unit_w / 2}]
 for {set i 0} {$i <= $nf_u} {incr i} {
     set su($i) [expr {$xc + ($i - $nf_u / 2.0) * $pitch_u}]
 }
@@ -252,8 +305,8 @@ for {set k 0} {$k < $nsl} {incr k} {
     switch -- $t {
         M { v1 $xd $yum; set xm_lo [expr {min($xm_lo, $xd)}]; set xm_hi [expr {max($xm_hi, $xd)}] }
         F { v1 $xd $yuf; set xf_lo [expr {min($xf_lo, $xd)}]; set xf_hi [expr {max($xf_hi, $xd)}] }
-        m { diode $xd $pitch_u [expr {$yu + $hw}] 1 $pad_n }
-        f { diode $xd $pitch_u [expr {$yu - $hw}] -1 $pad_n }
+        m { diode $xd $pitch_u $padx_u [expr {$yu + $hw}] 1 $pad_n }
+        f { diode $xd $pitch_u $padx_u [expr {$yu - $hw}] -1 $pad_n }
     }
     if {$t in {M m}} {
         v1 $g1 $yt_top; v1 $g2 $yt_top
@@ -299,117 +352,134 @@ foreach side {l r} {
         }
     }
 }
-# middle: ta | vss | tb
+# middle: ta | vss | tb; ta and tb leave on the metal 2 tracks y_ta and y_tb
 pr m1 [expr {$xc - 0.115}] [expr {$y_tap2 - 0.1}] [expr {$xc + 0.115}] $ya
-# sm track and the vtail gate strap (metal 1 over the pads of fingers 1 .. nf_a-1 each side)
+v1 $x_ta $y_ta
+v1 $x_tb $y_tb
+# sm track and the vtail gate strap (metal 1 over the pads of fingers 1 .. nf_a-1 each
+# side), out on metal 2 to the right edge
 pr m2 [expr {$sl(2) - 0.2}] [expr {$ya - 0.18}] [expr {$sr(2) + 0.2}] [expr {$ya + 0.18}]
 set yg_a [expr {$ya_top + 0.275}]
-set xg_l [expr {($sl(1) + $sl(2)) / 2 - 0.48}]
-set xg_r [expr {($sr(1) + $sr(2)) / 2 + 0.48}]
+set xg_l [expr {($sl(1) + $sl(2)) / 2 - $padx_u}]
+set xg_r [expr {($sr(1) + $sr(2)) / 2 + $padx_u}]
 pr m1 $xg_l [expr {$ya_top + 0.16}] $xg_r [expr {$ya_top + 0.39}]
-v1 [expr {$xg_l + 0.48}] $yg_a
-v1 [expr {$xg_r - 0.48}] $yg_a
-pr m2 0 [expr {$yg_a - 0.18}] [expr {$xg_l + 0.61}] [expr {$yg_a + 0.18}]
+v1 [expr {$xg_r - $padx_u}] $yg_a
+pr m2 [expr {$xg_r - $padx_u - 0.13}] [expr {$yg_a - 0.18}] $cell_w [expr {$yg_a + 0.18}]
 
 # ---------------------------------------------------------------- ptap strips (vss)
 set x_tl $mx
 set x_tr [expr {$cell_w - $mx}]
 tapstrip p [expr {$x_tl + 0.2}] [expr {$x_tr - 0.2}] $y_tap1
 tapm1 $x_tl $x_tr $y_tap1
-tapstrip p [expr {$x_tl + 0.2}] [expr {$x_tr - 0.2}] $y_tap2
-# metal 1 of the lower strip leaves gaps where ta and tb pass down
-tapm1 $x_tl [expr {$x_ta - 0.255}] $y_tap2
-tapm1 [expr {$x_ta + 0.255}] [expr {$x_tb - 0.255}] $y_tap2
-tapm1 [expr {$x_tb + 0.255}] $x_tr $y_tap2
-
-# ---------------------------------------------------------------- steering column
-# SA (left) and SB (right, mirrored): strips ta | pf | ta and tb | pm | tb; the 0.15 um
-# gates alternate their pads (finger 1 below, finger 2 above), bridged in poly.
-set sw_hw [expr {$sw_w / 2}]
-place ${cell}_steer [expr {$xc - $x_sa}] $ys
-place ${cell}_steer [expr {$xc + $x_sa}] $ys h
-place ${cell}_steer_dummy [expr {$xc - $x_sd}] $ys
-place ${cell}_steer_dummy [expr {$xc + $x_sd}] $ys
-foreach sgn {-1 1} {
-    set x0 [expr {$xc + $sgn * $x_sa}]
-    set xo [expr {$x0 + $sgn * $pitch_s}]      ;# outer strip: up to the tail's drain
-    set xi [expr {$x0 - $sgn * $pitch_s}]      ;# inner strip: towards the resistor
-    set xt [expr {$xc + $sgn * $pitch_u}]      ;# tail drain bar
-    # poly bridges above and below join the two fingers
-    pr poly [expr {$x0 - 0.315}] [expr {$ys + $sw_hw + 0.11}] [expr {$x0 + 0.315}] [expr {$ys + $sw_hw + 0.44}]
-    pr poly [expr {$x0 - 0.315}] [expr {$ys - $sw_hw - 0.44}] [expr {$x0 + 0.315}] [expr {$ys - $sw_hw - 0.11}]
-    # the upper pad (finger 2) alone is too small for met1.6: widen it over the inner strip
-    set xpu [expr {$x0 - $sgn * 0.24}]
-    pr m1 [expr {min($xpu, $xi) - 0.145}] [expr {$ys + $sw_hw + 0.16}] [expr {max($xpu, $xi) + 0.145}] [expr {$ys + $sw_hw + 0.39}]
-    # tail drain down to a jog above the pair, outer strip up to it
-    set yj0 [expr {$ys + $sw_hw + 0.55}]
-    set yj1 [expr {$yj0 + 0.23}]
-    pr m1 [expr {$xt - 0.115}] $yj0 [expr {$xt + 0.115}] $ya
-    pr m1 [expr {min($xt, $xo) - 0.115}] $yj0 [expr {max($xt, $xo) + 0.115}] $yj1
-    pr m1 [expr {$xo - 0.115}] [expr {$ys}] [expr {$xo + 0.115}] $yj1
-    # the two source strips joined on metal 2 (ta goes on to the resistor's upper head)
-    set yss [expr {$ys + 1.0}]
-    v1 $xo $yss; v1 $xi $yss
-    pr m2 [expr {min($xo, $xi) - 0.13}] [expr {$yss - 0.18}] [expr {max($xo, $xi) + 0.13}] [expr {$yss + 0.18}]
-    # gate: the lower pad (finger 1, at x0 - 0.24 on SA, mirrored on SB) down to the pin
-    set xgp [expr {$x0 + $sgn * 0.24}]
-    pr m1 [expr {$xgp - 0.145}] 1.45 [expr {$xgp + 0.145}] [expr {$ys - $sw_hw - 0.16}]
-    v1 $xgp 1.6
-    pr m2 [expr {$xgp - 0.145}] 0 [expr {$xgp + 0.145}] 1.78
-    # drain (middle strip) to the PMOS diode: metal 2 at ys - 1
-    set yd [expr {$ys - 1.0}]
-    v1 $x0 $yd
-    set xpd [expr {$xc + $sgn * ($x_p - 3 * $pitch_p)}]
-    v1 $xpd $yd
-    pr m2 [expr {min($x0, $xpd) - 0.13}] [expr {$yd - 0.18}] [expr {max($x0, $xpd) + 0.13}] [expr {$yd + 0.18}]
-    # dummy: every terminal to one metal 1 block, up to the ptap strip
-    set xd [expr {$xc + $sgn * $x_sd}]
-    pr m1 [expr {$xd - 0.355}] [expr {$ys - $sw_hw - 0.39}] [expr {$xd + 0.355}] [expr {$y_tap2 + 0.1}]
-}
-# resistor between SA and SB: upper head ta (metal 2 from SA), lower head tb (SB's inner strip)
-place ${cell}_rd $xc $yr
-pr m2 [expr {$xc - $x_sa + $pitch_s}] [expr {$ys + 1.0 - 0.18}] [expr {$xc + 0.13}] [expr {$ys + 1.0 + 0.18}]
-v1 $xc [expr {$ys + 1.0}]
-set xib [expr {$xc + $x_sa - $pitch_s}]
-set ytb [expr {$yr - 2.5}]
-pr m1 [expr {$xib - 0.115}] [expr {$ytb - 0.115}] [expr {$xib + 0.115}] $ys
-pr m1 [expr {$xc - 0.125}] [expr {$ytb - 0.115}] [expr {$xib + 0.115}] [expr {$ytb + 0.115}]
+# the lower strip runs under row A and the resistor, not under the steering group
+set x_t2 [expr {$xc - $ha + 0.1}]
+tapstrip p $x_t2 [expr {$x_tr - 0.2}] $y_tap2
+tapm1 [expr {$x_t2 - 0.2}] $x_tr $y_tap2
 
 # ---------------------------------------------------------------- PMOS mirrors
-# left n-well (gates pf): D PF PF2 PF2 PF D; right n-well (gates pm): D PM PM2 PM2 PM D
-set phw [expr {$pm_w / 2}]
-set yp_top [expr {$yp + $phw}]
-set yp_trk [expr {$yp + 1.0}]
-foreach sgn {-1 1} {
-    set x0 [expr {$xc + $sgn * $x_p}]
-    place ${cell}_pmos $x0 [expr {$yp - $off_p}]
-    pr nwell [expr {$x0 - $hp - 0.18}] 0 [expr {$x0 + $hp + 0.18}] $nw_top
-    for {set i 0} {$i <= $nf_p} {incr i} {
-        set sp($i) [expr {$x0 + ($i - $nf_p / 2.0) * $pitch_p}]
+# one row in one n-well: D | PF group (gates pf) | PM group (gates pm) | D
+set x0 $xc
+place ${cell}_pmos $x0 [expr {$yp - $off_p}]
+pr nwell [expr {$x0 - $hp - 0.18}] 0 [expr {$x0 + $hp + 0.18}] $nw_top
+for {set i 0} {$i <= $nf_p} {incr i} {
+    set sp($i) [expr {$x0 + ($i - $nf_p / 2.0) * $pitch_p}]
+}
+# gate of finger j lies between strips j and j+1
+proc gp {j} { global sp pitch_p; return [expr {$sp($j) + $pitch_p / 2}] }
+# dummies
+tie_pad $sp(0) [gp 0] $yp_top 1 $pad_p
+tie_pad $sp($nf_p) [gp [expr {$nf_p - 1}]] $yp_top 1 $pad_p
+# sources (outer and odd strips) down to the ntap strip
+for {set i 0} {$i <= $nf_p} {incr i} {
+    if {$i % 2 == 1 || $i == 0 || $i == $nf_p} {
+        pr m1 [expr {$sp($i) - 0.115}] [expr {$y_ntap - 0.1}] [expr {$sp($i) + 0.115}] $yp
     }
-    # dummies
-    tie_pad $sp(0) [expr {$sp(0) + $pitch_p / 2}] $yp_top 1 $pad_p
-    tie_pad $sp($nf_p) [expr {$sp($nf_p) - $pitch_p / 2}] $yp_top 1 $pad_p
-    # sources (outer and odd strips) down to the ntap strip
-    for {set i 0} {$i <= $nf_p} {incr i} {
-        if {$i % 2 == 1 || $i == 0 || $i == $nf_p} {
-            pr m1 [expr {$sp($i) - 0.115}] [expr {$y_ntap - 0.1}] [expr {$sp($i) + 0.115}] $yp
+}
+# gate straps: pf over fingers 1 .. 2 np, pm over 2 np + 1 .. 4 np
+set jf0 1;  set jf1 [expr {2 * $np}]
+set jm0 [expr {2 * $np + 1}];  set jm1 [expr {4 * $np}]
+foreach {j0 j1} [list $jf0 $jf1 $jm0 $jm1] {
+    pr m1 [expr {[gp $j0] - $padx_p}] [expr {$yp_top + 0.205}] [expr {[gp $j1] + $padx_p}] [expr {$yp_top + 0.435}]
+}
+# pairs: left half drains at strips 2, 4, .. 2 np; right half at 2 np + 2 .. 4 np, mirrored
+set row_pr [lreverse $row_p]
+foreach half_side {f m} {
+    set lo 1e9; set hi -1e9
+    for {set k 0} {$k < $np} {incr k} {
+        if {$half_side == "f"} {
+            set t [lindex $row_p $k]; set is [expr {2 * $k + 2}]
+        } else {
+            set t [lindex $row_pr $k]; set is [expr {2 * $np + 2 + 2 * $k}]
+        }
+        if {$t == "D"} {
+            diode $sp($is) $pitch_p $padx_p $yp_top 1 $pad_p
+        } else {
+            v1 $sp($is) $yp_trk
+            set lo [expr {min($lo, $sp($is))}]; set hi [expr {max($hi, $sp($is))}]
         }
     }
-    # gate strap over the pads of fingers 1 .. nf_p-2
-    pr m1 [expr {$sp(1) + $pitch_p / 2 - 0.48}] [expr {$yp_top + 0.205}] [expr {$sp([expr {$nf_p - 1}]) - $pitch_p / 2 + 0.48}] [expr {$yp_top + 0.435}]
-    # diodes at the two outer pairs (strips 2 and nf_p-2); mirror outputs at 4 and 6
-    diode $sp(2) $pitch_p $yp_top 1 $pad_p
-    diode $sp([expr {$nf_p - 2}]) $pitch_p $yp_top 1 $pad_p
-    v1 $sp(4) $yp_trk
-    v1 $sp(6) $yp_trk
-    pr m2 [expr {$sp(4) - 0.13}] [expr {$yp_trk - 0.18}] [expr {$sp(6) + 0.13}] [expr {$yp_trk + 0.18}]
-    # n-taps
-    tapstrip n [expr {$x0 - $hp + 0.12}] [expr {$x0 + $hp - 0.12}] $y_ntap
-    tapm1 [expr {$x0 - $hp}] [expr {$x0 + $hp}] $y_ntap
+    pr m2 [expr {$lo - 0.13}] [expr {$yp_trk - 0.18}] [expr {$hi + 0.13}] [expr {$yp_trk + 0.18}]
+    set x_out($half_side) [expr {($lo + $hi) / 2}]
 }
-# vdd bus across the cell on the ntap strips' metal 1
+# n-taps and the vdd bus across the cell on their metal 1
+tapstrip n [expr {$x0 - $hp + 0.12}] [expr {$x0 + $hp - 0.12}] $y_ntap
+tapm1 [expr {$x0 - $hp}] [expr {$x0 + $hp}] $y_ntap
 pr m1 $mx [expr {$y_ntap - 0.115}] [expr {$cell_w - $mx}] [expr {$y_ntap + 0.115}]
+
+# ---------------------------------------------------------------- steering group
+# D SA D SB D left of row A, all in one orientation: strips ta | pf | ta and tb | pm | tb;
+# the 0.15 um gates alternate their pads (finger 1 below, finger 2 above), bridged in poly.
+set xa [expr {$xc - $x_sa}]
+set xb [expr {$xc - $x_sb}]
+place ${cell}_steer $xa $ya
+place ${cell}_steer $xb $ya
+foreach xd [list [expr {$xc - $x_da}] [expr {$xc - $x_dab}] [expr {$xc - $x_db}]] {
+    place ${cell}_steer_dummy $xd $ya
+    # every terminal to one metal 1 block, up to the ptap strip
+    pr m1 [expr {$xd - 0.355}] [expr {$ya - $sw_hw - 0.39}] [expr {$xd + 0.355}] [expr {$y_tap1 + 0.1}]
+}
+foreach x0 [list $xa $xb] ytrk [list $y_ta $y_tb] {
+    # poly bridges above and below join the two fingers
+    pr poly [expr {$x0 - 0.315}] [expr {$ya + $sw_hw + 0.11}] [expr {$x0 + 0.315}] [expr {$ya + $sw_hw + 0.44}]
+    pr poly [expr {$x0 - 0.315}] [expr {$ya - $sw_hw - 0.44}] [expr {$x0 + 0.315}] [expr {$ya - $sw_hw - 0.11}]
+    # the lower pad alone is too small for met1.6: widen it over the outer strip
+    pr m1 [expr {$x0 - $pitch_s - 0.145}] [expr {$ya - $sw_hw - 0.39}] [expr {$x0 - 0.095}] [expr {$ya - $sw_hw - 0.16}]
+    # gate: via on the upper pad
+    v1 [expr {$x0 + 0.24}] $y_c
+    # sources on their track, drain down on metal 2
+    v1 [expr {$x0 - $pitch_s}] $ytrk
+    v1 [expr {$x0 + $pitch_s}] $ytrk
+    v1 $x0 $y_dv
+}
+# vctl: metal 2 to the left edge; vref: metal 3 to the left edge
+pr m2 0 [expr {$y_c - 0.18}] [expr {$xa + 0.24 + 0.13}] [expr {$y_c + 0.18}]
+v2 [expr {$xb + 0.24}] $y_c
+pr m3 0 [expr {$y_c - 0.165}] [expr {$xb + 0.24 + 0.19}] [expr {$y_c + 0.165}]
+# pf: metal 2 below the pads, metal 1 down to the channel and along it onto the pf strap
+set x_pf [expr {min(max($xa, [gp $jf0]), [gp $jf1])}]
+pr m2 [expr {$xa - 0.13}] [expr {$y_pv - 0.18}] [expr {$xa + 0.13}] [expr {$y_dv + 0.18}]
+v1 $xa $y_pv
+pr m1 [expr {$xa - 0.13}] [expr {$y_low - 0.13}] [expr {$xa + 0.13}] [expr {$y_pv + 0.13}]
+pr m1 [expr {min($xa, $x_pf) - 0.13}] [expr {$y_low - 0.13}] [expr {max($xa, $x_pf) + 0.13}] [expr {$y_low + 0.13}]
+pr m1 [expr {$x_pf - 0.13}] [expr {$yp_top + 0.205}] [expr {$x_pf + 0.13}] [expr {$y_low + 0.13}]
+# pm: metal 2 down to the channel and along it to the pm strap
+set x_pm [expr {min(max($xb, [gp $jm0]), [gp $jm1])}]
+pr m2 [expr {$xb - 0.13}] [expr {$y_low - 0.18}] [expr {$xb + 0.13}] [expr {$y_dv + 0.18}]
+pr m2 [expr {$xb - 0.13}] [expr {$y_low - 0.18}] [expr {$x_pm + 0.13}] [expr {$y_low + 0.18}]
+v1 $x_pm $y_low
+pr m1 [expr {$x_pm - 0.13}] [expr {$yp_top + 0.205}] [expr {$x_pm + 0.13}] [expr {$y_low + 0.13}]
+
+# ---------------------------------------------------------------- resistor
+# lying right of row A: inner head ta (from below), outer head tb (from above)
+set xr [expr {$xc + $x_rd}]
+place ${cell}_rd $xr $ya 90
+v1 [expr {$xr - $rd_hc}] $y_ta
+pr m1 [expr {$xr - $rd_hc - 0.13}] [expr {$y_ta - 0.13}] [expr {$xr - $rd_hc + 0.13}] $ya
+v1 [expr {$xr + $rd_hc}] $y_tb
+pr m1 [expr {$xr + $rd_hc - 0.13}] $ya [expr {$xr + $rd_hc + 0.13}] [expr {$y_tb + 0.13}]
+# ta and tb tracks across row A
+pr m2 [expr {$xa - $pitch_s - 0.13}] [expr {$y_ta - 0.18}] [expr {$xr - $rd_hc + 0.13}] [expr {$y_ta + 0.18}]
+pr m2 [expr {$xb - $pitch_s - 0.13}] [expr {$y_tb - 0.18}] [expr {$xr + $rd_hc + 0.13}] [expr {$y_tb + 0.18}]
 
 # ---------------------------------------------------------------- metal 3 trunks
 # sm: row A track up through row U's sm track to the top edge; sf: row U to the top edge
@@ -419,29 +489,27 @@ v2 [expr {$xc + $x_sm}] $ya
 v2 [expr {$xc + $x_sm}] $yum
 trunk [expr {$xc + $x_sf}] [expr {$yuf - 0.2}] $cell_h
 v2 [expr {$xc + $x_sf}] $yuf
-# df: left PMOS mirror output up to row U's lower gate strap; dm: right one to the upper
-trunk [expr {$xc - $x_p}] [expr {$yp_trk - 0.2}] [expr {$yt_bot + 0.2}]
-v2 [expr {$xc - $x_p}] $yp_trk
-v2 [expr {$xc - $x_p}] $yt_bot
-trunk [expr {$xc + $x_p}] [expr {$yp_trk - 0.2}] [expr {$yt_top + 0.2}]
-v2 [expr {$xc + $x_p}] $yp_trk
-v2 [expr {$xc + $x_p}] $yt_top
+# df: the pf half's outputs up to row U's lower gate strap; dm: the pm half's to the upper
+trunk $x_out(f) [expr {$yp_trk - 0.2}] [expr {$yt_bot + 0.2}]
+v2 $x_out(f) $yp_trk
+v2 $x_out(f) $yt_bot
+trunk $x_out(m) [expr {$yp_trk - 0.2}] [expr {$yt_top + 0.2}]
+v2 $x_out(m) $yp_trk
+v2 $x_out(m) $yt_top
 
 # ---------------------------------------------------------------- pins (subcircuit order)
 pin vdd   metal1 $mx [expr {$y_ntap - 0.115}] [expr {$mx + 0.5}] [expr {$y_ntap + 0.115}] 1
 pin vss   metal1 $mx [expr {$y_tap1 - 0.115}] [expr {$mx + 0.5}] [expr {$y_tap1 + 0.115}] 2
-pin vtail metal2 0 [expr {$yg_a - 0.18}] 0.4 [expr {$yg_a + 0.18}] 3
-set xv [expr {$xc - $x_sa - 0.24}]
-pin vctl  metal2 [expr {$xv - 0.145}] 0 [expr {$xv + 0.145}] 0.4 4
-set xv [expr {$xc + $x_sa + 0.24}]
-pin vref  metal2 [expr {$xv - 0.145}] 0 [expr {$xv + 0.145}] 0.4 5
+pin vtail metal2 [expr {$cell_w - 0.4}] [expr {$yg_a - 0.18}] $cell_w [expr {$yg_a + 0.18}] 3
+pin vctl  metal2 0 [expr {$y_c - 0.18}] 0.4 [expr {$y_c + 0.18}] 4
+pin vref  metal3 0 [expr {$y_c - 0.165}] 0.4 [expr {$y_c + 0.165}] 5
 pin sm    metal3 [expr {$xc + $x_sm - 0.2}] [expr {$cell_h - 0.4}] [expr {$xc + $x_sm + 0.2}] $cell_h 6
 pin sf    metal3 [expr {$xc + $x_sf - 0.2}] [expr {$cell_h - 0.4}] [expr {$xc + $x_sf + 0.2}] $cell_h 7
 
 # ---------------------------------------------------------------- boundary, check, write
 bx 0 0 $cell_w $cell_h
 property FIXED_BBOX [box values]
-puts "mpro_tail: [f $cell_w] x [f $cell_h] um = [f [expr {$cell_w * $cell_h}]] um2 (unit_w $unit_w)"
+puts "mpro_tail: [f $cell_w] x [f $cell_h] um = [f [expr {$cell_w * $cell_h}]] um2 (unit_w $unit_w, pm_l $pm_l)"
 select top cell
 gds datestamp 0
 gds write $gds_out
