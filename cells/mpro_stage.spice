@@ -5,7 +5,7 @@
 * Sizes are the hand sizing of docs/stage-sizing.md (the stage sizing note):
 *   pairs    W = 14 um in 4 fingers of 3.5 um, L = 0.15 um, each of the four devices
 *   loads    four res_high_po_0p35 units of l = 4.75 um in parallel per side (about 1.42 kOhm)
-*   trim     one cap_mim_m3_1 of 2.0 um x 2.0 um (the kit's least) between outp and outn
+*   trim     one cap_mim_m3_1 of 2.35 um x 2.35 um between outp and outn
 * Dummies and substrate taps of the layout are tied to vss and are not listed here.
 * Written by hand for the first cells; the netlister of a later step writes it from design.toml.
 .subckt mpro_stage vdd vss inp inn fp fn outp outn sm sf
@@ -25,5 +25,5 @@ XRN1 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=4.75
 XRN2 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=4.75
 XRN3 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=4.75
 * differential pole trim, (C_L - C_par)/2 (design review DR2)
-XC1 outp outn sky130_fd_pr__cap_mim_m3_1 W=2.0 L=2.0 MF=1
+XC1 outp outn sky130_fd_pr__cap_mim_m3_1 W=2.35 L=2.35 MF=1
 .ends mpro_stage

@@ -62,8 +62,8 @@ set res_w       0.35
 set res_l       4.75
 set res_pitch   0.83    ;# 0.35 um body + 0.48 um spacing
 # trim: one cap_mim_m3_1 of cap_w (x) by cap_l (y); 2.0 um is the kit's least
-set cap_w       2.0
-set cap_l       2.0
+set cap_w       2.35
+set cap_l       2.35
 # metal 3 trunks and their spacing to the MIM
 set trunk_w     0.4
 set capm_gap    1.34    ;# between the capacitor (capm) and metal 3 that is not its bottom
