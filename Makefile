@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := mpro_stage mpro_tail
 
-.PHONY: all stage layout signoff signoff-stage signoff-mpro4 test test-benches pending clean review-stacked-tail
+.PHONY: all stage layout signoff signoff-stage signoff-mpro4 test test-benches ring4-table pending clean review-stacked-tail
 all: layout
 
 layout: $(foreach c,$(LEAVES),build/gds/$(c).gds)
@@ -40,6 +40,11 @@ test: layout test-benches
 # The benches' own measurement code, on fixture cells (tests/fixtures/).
 test-benches:
 	python3 tests/benches/ring4_test.py
+	python3 tests/benches/ring4_table_test.py
+
+# The ring4 figures of the last stage sign-off run, as a Markdown table (docs/stage-sizing.md).
+ring4-table:
+	@python3 benches/ring4_table.py build/signoff/mpro_stage/spec/ring4
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending

@@ -7,7 +7,7 @@
 *   loads    four res_high_po_0p35 units of l = 4.75 um in parallel per side (about 1.42 kOhm)
 *   trim     one cap_mim_m3_1 of 2.35 um x 2.35 um between outp and outn
 * Dummies and substrate taps of the layout are tied to vss and are not listed here.
-* Written by hand for the first cells; the netlister of a later step writes it from design.toml.
+* Not generated: the netlister of a later step will write it from design.toml.
 .subckt mpro_stage vdd vss inp inn fp fn outp outn sm sf
 * main pair: inp high pulls outn down, so outp follows inp
 XM1 outn inp sm vss sky130_fd_pr__nfet_01v8 W=14 L=0.15 nf=4

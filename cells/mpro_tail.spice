@@ -13,7 +13,7 @@
 * which keeps the tail in saturation down to sm = 0.4 V (1.62 V, ss, -40 C).
 * vctl = 0: Sa off, all steered current into sm, alpha = a_lo.
 * vctl = vdd: Sb off, all steered current into sf, alpha = a_hi.
-* Written by hand for the first cells; the netlister of a later step writes it from design.toml.
+* Not generated: the netlister of a later step will write it from design.toml.
 .subckt mpro_tail vdd vss vtail vctl vref sm sf
 * fixed units into sm
 XMF sm vtail vss vss sky130_fd_pr__nfet_01v8 W=56 L=1 nf=14

@@ -36,7 +36,8 @@ Other targets: `make layout` (Magic leaf layouts to build/gds/), `make signoff`
 |---|---|
 | cells/ | schematic netlists of the cells (SPICE subcircuits) |
 | layout/ | Magic Tcl leaf-cell layout scripts, parameters at the top |
-| benches/ | ngspice decks: stage_ac, tail_dc, ring4 |
+| benches/ | ngspice decks: stage_ac, tail_dc, ring4; review/ holds decks of the review table; ring4_table.py prints ring4's figures as a table |
 | signoff/ | mpro_stage.toml (the stage's own configuration), mpro4.toml and the locked specification mpro4.limits.toml, pending |
 | tests/faults/ | planted faults (patches applied to a copy, never a switch in the product) |
-| docs/ | stage-sizing.md (the hand sizing and measured figures), review.md (design review findings and their tests) |
+| tests/benches/, tests/fixtures/ | tests of the benches' own measurement code on fixture cells (`make test-benches`) |
+| docs/ | stage-sizing.md (the hand sizing and measured figures), review.md (design review findings and their tests), budget.md (simulation counts and times) |

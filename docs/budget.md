@@ -1,0 +1,34 @@
+# Simulation budget
+
+The plan's budgets (architecture, section 15): 100 CPU-minutes of ngspice for a
+whole `signoff run signoff/mpro4.toml`, faults included; one tune run at most
+5 transients of 10 ns; .ci/run within 60 min on 8 cores and 120 min on 2.
+This table is renewed whenever a bench or the layout changes. Only the stage
+configuration's benches exist yet; tune, startup, spacing, noise and alpha are
+not built (signoff/pending).
+
+## Runs per bench (signoff/mpro_stage.toml)
+
+| bench | points | samples | transients a run | ns a transient | other analyses |
+|---|---|---|---|---|---|
+| stage_ac | 27 (3 corners x 3 temperatures x 3 supplies) | 1 | 0 | - | 3 AC sweeps, 1 MHz .. 100 GHz |
+| tail_dc | 27 | 1 | 0 | - | 1 DC sweep of vctl, 10 mV steps |
+| ring4 | 27 | 1 | at most 5 (4 or 5 in the last run) | 10, step at most 5 ps | 1 DC sweep of vctl |
+| fault half_tail | 27 (ring4_swing only) | 1 | at most 5 | 10 | as ring4 |
+| fault cut_res | - | - | - | - | Magic and netgen only |
+
+## Measured
+
+| what | figure | run |
+|---|---|---|
+| time points of one ring4 run | 10045 (5 transients of 2009) | ngspice on signoff's deck for tt, 27 C, 1.8 V (build/signoff/mpro_stage/spec/ring4/tt_temp_27_vdd_1.8/run.sp), with `rusage all` added, first extracted layout of 2026-12-25 |
+| ngspice analysis time of that run | 35.1 s | same |
+| ms per time point, extracted ring of four stage and tail pairs | 3.5 ms | same: 35.1 s / 10045 |
+| ring4, all 27 points | about 16 CPU-minutes (27 x 36 s) | estimate from the figures above |
+| whole stage sign-off, faults included | 5 min 56 s wall on 8 cores, 410 MB peak | `/usr/bin/time -v signoff run signoff/mpro_stage.toml`, 2026-12-25 (SIGNOFF PASS) |
+| spec check alone | 138 s wall | the same run's spec line |
+| faults check | 217 s wall | the same run's faults line |
+
+The ms per time point was measured on the layout before the last change of
+the trim (2.0 um MIM; the signed-off one is 2.35 um); the netlist differs in
+one capacitor's value only.
