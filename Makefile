@@ -39,8 +39,7 @@ test: layout test-benches
 
 # The benches' own measurement code, on fixture cells (tests/fixtures/).
 test-benches:
-	python3 tests/benches/ring4_test.py
-	python3 tests/benches/ring4_table_test.py
+	cd tests/benches && python3 ring4_test.py && python3 tail_dc_test.py && python3 stage_ac_test.py && python3 ring4_table_test.py
 
 # The ring4 figures of the last stage sign-off run, as a Markdown table (docs/stage-sizing.md).
 ring4-table:
