@@ -41,7 +41,7 @@ test: layout test-benches
 test-benches:
 	cd tests/benches && python3 ring4_test.py && python3 tail_dc_test.py && python3 stage_ac_test.py && python3 ring4_table_test.py
 
-# The ring4 figures of the last stage sign-off run, as a Markdown table (docs/stage-sizing.md).
+# The ring4 figures of the last stage sign-off run, as a Markdown table (for "mpro_stage and mpro_tail: hand sizing and measured figures", section 8).
 ring4-table:
 	@python3 benches/ring4_table.py build/signoff/mpro_stage/spec/ring4
 
@@ -51,7 +51,7 @@ pending:
 clean:
 	rm -rf build
 
-# Review decks (docs/review.md): plain ngspice runs outside sign-off, in build/review/.
+# Review decks (the "Review table"): plain ngspice runs outside sign-off, in build/review/.
 review-stacked-tail:
 	@mkdir -p build/review && cd build/review && printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > .spiceinit && \
 	  { echo '* stacked_tail at ss'; echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss'; sed 1d ../../benches/review/stacked_tail.sp; } > stacked_tail.sp && \

@@ -2,7 +2,7 @@
 * The summer and its pole (architecture, section 1): main pair (inp/inn, sources sm)
 * and forward pair (fp/fn, sources sf) of nfet_01v8 sharing res_high_po_0p35 loads,
 * and a differential cap_mim_m3_1 pole trim between outp and outn.
-* Sizes are the hand sizing of docs/stage-sizing.md (the stage sizing note):
+* Sizes are the hand sizing of "mpro_stage and mpro_tail: hand sizing and measured figures":
 *   pairs    W = 14 um in 4 fingers of 3.5 um, L = 0.15 um, each of the four devices
 *   loads    four res_high_po_0p35 units of l = 4.75 um in parallel per side (about 1.42 kOhm)
 *   trim     one cap_mim_m3_1 of 2.35 um x 2.35 um between outp and outn

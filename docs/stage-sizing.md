@@ -37,8 +37,8 @@ f_lo_ghz and f_hi_ghz); that run does not separate the causes.
 
 f0 = 1/(2 pi R_L C_L) moves with:
 - the load resistor: res_high_po sheet 325 Ohm/sq, +45/-48 at the high/low
-  corner (+13.8/-14.8 %), heads +-12.5 % (the kit's parameters_res_high and
-  _low), temperature coefficient +0.51e-3/K of the body (-3.6 % at -40 C,
+  corner (+13.8/-14.8 %), heads +-12.5 % (the kit's high and low
+  resistor corners), temperature coefficient +0.51e-3/K of the body (-3.6 % at -40 C,
   +2.8 % at 85 C against 30 C). Long units (l = 4.75 um, body about 83 % of the
   unit's resistance) keep the spread near the sheet's (design review DR11):
   R_L from about 0.82 (ff, -40 C) to 1.17 (ss, 85 C) of typical;
