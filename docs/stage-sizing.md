@@ -112,8 +112,8 @@ The trim is one 2.35 x 2.35 um MIM: 5.52 um2 x 2.0 fF/um2 + 9.4 um x 0.19 fF/um
 = 12.8 fF, which loads each output with 25.6 fF in the differential mode, so
 C_par = 100.5 - 25.6 = 74.9 fF. A hand count: the gates of the next stage's
 main pair and the forward pair two stages on (about 15 fF each), the two own
-drains (about 8 fF each), the extracted wiring of the output (15.9 fF on outp,
-16.3 fF on outn, `signoff extract`), the 10 fF load and the loads' poly (about
+drains (about 8 fF each), the extracted wiring of the output (16.2 fF on outp,
+16.6 fF on outn, `signoff extract`), the 10 fF load and the loads' poly (about
 1 fF): 73 fF, within 3 % of 74.9 fF. Had the trim been sized as if to ground
 (C_L - C_par, design review DR2), it would be twice as large and f0 about
 0.80 of this.
