@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from deckrun import Cases
+
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "tests" / "ring4_table"
 GOOD = ("f_lo_ghz = 1.5\nf_hi_ghz = 2.7\nf_lock_ghz = 2.0004\nvctl_lock = 1.1\n"
@@ -26,15 +28,12 @@ def run(folder):
 
 
 def main():
-    results = []
-    def case(name, ok, detail=""):
-        results.append(ok)
-        print(f"{'ok  ' if ok else 'FAIL'} {name}{'' if ok else ': ' + detail}")
+    t = Cases("ring4_table")
     # two runs given in both orders come out sorted the same, with their figures
     a = make("order_ab", {"tt_temp_27_vdd_1.8": GOOD, "ss_temp_-40_vdd_1.62": GOOD.replace("900", "700")})
     b = make("order_ba", {"ss_temp_-40_vdd_1.62": GOOD.replace("900", "700"), "tt_temp_27_vdd_1.8": GOOD})
     ra, rb = run(a), run(b)
-    case("sorted_both_orders", ra.returncode == 0 and ra.stdout == rb.stdout and ra.stdout.index("| ss |") < ra.stdout.index("| tt |")
+    t.record("sorted_both_orders", ra.returncode == 0 and ra.stdout == rb.stdout and ra.stdout.index("| ss |") < ra.stdout.index("| tt |")
          and "| 700 |" in ra.stdout and "| 2.0004 |" in ra.stdout, ra.stdout + ra.stderr)
     # a missing figure, a garbled figure, a missing log, a stray folder: each an error
     for name, logs in (("missing_figure", {"tt_temp_27_vdd_1.8": GOOD.replace("n_tran = 4\n", "")}),
@@ -42,14 +41,12 @@ def main():
                        ("missing_log", {"tt_temp_27_vdd_1.8": None}),
                        ("stray_folder", {"tt_temp_27_vdd_1.8": GOOD, "notes": GOOD})):
         r = run(make(name, logs))
-        case(name, r.returncode != 0 and "ring4_table:" in r.stderr, f"exit {r.returncode}: {r.stdout}{r.stderr}")
+        t.record(name, r.returncode != 0 and "ring4_table:" in r.stderr, f"exit {r.returncode}: {r.stdout}{r.stderr}")
     empty = make("empty", {})
     empty.mkdir(parents=True, exist_ok=True)
     r = run(empty)
-    case("no_runs", r.returncode != 0, f"exit {r.returncode}")
-    passed = sum(results)
-    print(f"ring4_table: {passed} passed, {len(results) - passed} failed")
-    return 0 if passed == len(results) else 1
+    t.record("no_runs", r.returncode != 0, f"exit {r.returncode}")
+    return t.close()
 
 
 if __name__ == "__main__":
