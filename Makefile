@@ -39,7 +39,7 @@ test: layout test-benches
 
 # The benches' own measurement code, on fixture cells (tests/fixtures/).
 test-benches:
-	cd tests/benches && python3 ring4_test.py && python3 tail_dc_test.py && python3 stage_ac_test.py && python3 ring4_table_test.py
+	cd tests/benches && python3 ring4_test.py && python3 tail_dc_test.py && python3 stage_ac_test.py && python3 ring4_table_test.py && python3 tail_tran_test.py && python3 ring4_lock_test.py
 
 # The ring4 figures of the last stage sign-off run, as a Markdown table (for "mpro_stage and mpro_tail: hand sizing and measured figures", section 8).
 ring4-table:

@@ -31,8 +31,9 @@ def figures(log_text, where):
     return found
 
 
-def table(spec_dir):
-    folders = sorted(p for p in Path(spec_dir).iterdir() if p.is_dir())
+def runs(spec_dir):
+    """The ring4 runs of spec_dir as (corner, temp, vdd, figures), sorted."""
+    folders = sorted(p for p in Path(spec_dir).iterdir() if p.is_dir()) if Path(spec_dir).is_dir() else []
     if not folders:
         raise ValueError(f"{spec_dir}: no run folders")
     rows = []
@@ -46,6 +47,11 @@ def table(spec_dir):
         f = figures(log.read_text(errors="replace"), log)
         rows.append((match["corner"], float(match["temp"]), float(match["vdd"]), f))
     rows.sort(key=lambda r: (r[0], r[1], r[2]))
+    return rows
+
+
+def table(spec_dir):
+    rows = runs(spec_dir)
     out = ["| corner | temp (C) | vdd (V) | f_lo (GHz) | f_hi (GHz) | vctl_lock (V) | f_lock (GHz) | swing (mVpp) | idd (mA) | transients |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, temp, vdd, f in rows:

@@ -15,7 +15,7 @@
 * -3 dB frequency) and fmodel_<a>_ghz = x(a) f0 with x(a) = 1 + sqrt(2) a/(1-a),
 * the ring frequency that the plan's section 3 closed form predicts.
 .option rshunt=1e12
-.param alpha=0 itail=0.65m
+.param alpha=0 itail=0.7m
 Vdd vdd 0 {vdd}
 * the input common mode follows the stage's own output common mode
 Ecm cm 0 vol='(v(outp)+v(outn))/2'
@@ -38,7 +38,7 @@ Cp outp 0 10f
 Cn outn 0 10f
 .control
 set num_threads=1
-foreach a 0 0.2 0.4615385
+foreach a 0 0.2 0.5
   alterparam alpha = $a
   reset
   ac dec 40 1e6 100e9

@@ -18,8 +18,8 @@
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
 Ibias vdd vtail 25u
-XDB vtail vtail 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
-Vref vref 0 1.2
+XDB vtail vtail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
+Vref vref 0 1.1
 Vctl vctl 0 0
 Vsm sm 0 {vdd-1.26}
 Vsf sf 0 {vdd-1.26}

@@ -1,64 +1,44 @@
-# mpro_tail: layout of the tail current I_T of one mpro4 stage, in matched units.
-# Matches the schematic cells/mpro_tail.spice (the plan, sections 1 and 6): 26 nfet_01v8
-# units of the tail mirror (XMF 14 into sm, XUM 12 into sm, XUF 12 into sf), the diodes
-# XDM/XDF (2 units each), the steering pair's unit tails XTA/XTB, the steering pair
-# XSA/XSB, the degeneration resistor XRD and the four lvt PMOS mirror devices.
+# mpro_tail: layout of the tail current of one mpro4 stage (cells/mpro_tail.spice)
 #
-# Floorplan, top to bottom (mirror-symmetric about x = cell_w/2 but for the order of the
-# units in row U, the steering group and the resistor on the two sides of row A, and pins):
-#   row U   D | UM UF UM UF UF UM DM DF UM UF UF UM UF UM | D    each entry two fingers
-#           with a shared drain; gates dm (pads above, metal 2 strap dm) and df (pads
-#           below, strap df); metal 2 tracks over it: sm, vss, sf; UM and UF share one
-#           centroid (slot 6.5 of 0 .. 13), DM and DF sit in the middle
+# Floorplan, top to bottom, mirror-symmetric about the cell's axis but for the order of the
+# slots in row U, the steering group on the left and the pins:
+#   row U   lvt units: UM and UF (14 each) and their diodes XDM, XDF (6 each) in two-finger
+#           slots with a shared drain, point-symmetric so that UM and UF share a centroid;
+#           gates dm (pads above, metal 2 strap) and df (pads below); metal 2 tracks sm, vss, sf
 #   ptap strip (vss)
-#   D SA D SB D | D MF MF MF MF MF MF MF | TA TB | MF MF MF MF MF MF MF D | XRD
-#           steering   row A: one finger each, all gates vtail (pads above,   resistor
-#           group      metal 1 strap); TA and TB share their source in the    lying
-#                      middle diffusion; metal 2 tracks: ta below sm, tb above;
-#                      they run out to SA and SB on the left, to XRD on the right
-#   ptap strip (vss) under row A and XRD; channel: pf (metal 1) and pm (metal 2) from
-#           the steering group down to the PMOS gate straps
-#   n-well: D PF PF2 PF2 PF PM PM2 PM2 PM D   one row, one well; each entry but D two
-#           fingers with a shared drain; gates pf on the left, pm on the right (pads
-#           above, metal 1 straps); the PF and PM diodes at the outer pairs
+#   D SA D SB D | D MF x7 | TS x6 | MF x7 D     row A: one finger each, all gates vtail;
+#           the tail TS has its drains on two metal 2 tracks (ts), which run to SA and SB
+#   ptap strip (vss) under row A; channel: pf (metal 1) and pm (metal 2)
+#   n-well: D PF2 PF PM PM2 D, two fingers each; the diodes sit in the middle
 #   ntap strip and vdd bus (metal 1)
-# Every unit finger of every unit device has the same width unit_w and length unit_l.
-# Dummies: a finger at both ends of every device row with gate, source and drain on
-# vss (on vdd in the n-well), so LVS drops them; SA and SB have one on each side.
-# Pins: sm and sf leave on metal 3 at the top edge, where the stage cell sits; vctl on
-# metal 2 and vref on metal 3 at the left edge; vtail on metal 2 at the right edge; vss
-# on the upper ptap strip's metal 1, vdd on the bottom bus (metal 1).
-# Every position follows from the parameters below (and the kit generator's fixed
-# geometry, named where it is used).
+# Dummies at both ends of every device row have every terminal on vss (vdd in the n-well).
+# Pins: sm and sf on metal 3 at the top edge, vctl (metal 2) and vref (metal 3) at the left
+# edge, vtail (metal 2) at the right edge, vss on the upper ptap strip, vdd on the bottom bus.
 #
-# Run from build/gds/ by the Makefile:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         ../../layout/mpro_tail.tcl
-# Writes mpro_tail.gds in the current folder (an older one is deleted first). Every
-# generated device cell gets a fixed name and the GDS is written with a fixed date
-# stamp, so that two runs give the same bytes.
+# Run from build/gds/ by the Makefile; writes mpro_tail.gds with fixed cell names and dates.
 
 # ---------------------------------------------------------------- parameters (um)
 set cell        mpro_tail
 set gds_out     mpro_tail.gds
-# the unit: nfet_01v8, one finger of w = unit_w, l = unit_l (every unit device uses it)
-set unit_w      4.0
-set unit_l      1.0
-# steering pair XSA/XSB: nfet_01v8 W = 8 as nf = 2 fingers of 4 um, L = 0.15
-set sw_w        4.0
+# the unit: one finger of w = unit_w, l = unit_l; nfet_01v8 in row A, nfet_01v8_lvt in row U
+set unit_w      2.0
+set unit_l      0.5
+set row_u_dev   sky130_fd_pr__nfet_01v8_lvt
+# steering pair XSA/XSB: nfet_01v8 W = 24 as nf = 2 fingers of 12 um, L = 0.15
+set sw_w        12.0
 set sw_l        0.15
-# PMOS mirrors XPF XPF2 XPM XPM2: pfet_01v8_lvt W = 40 as nf = 4 fingers of 10 um, L = 2
-set pm_w        10.0
-set pm_l        2.0
-# degeneration XRD: res_high_po_0p35, l = 3.0 um (the kit's only width, 0.35 um)
-set rd_l        3.0
+# PMOS mirrors XPF XPF2 XPM XPM2: pfet_01v8_lvt W = 13.5 as nf = 2 fingers of 6.75 um, L = 0.9
+set pm_w        6.75
+set pm_l        0.9
 # row U: pair slots left to right; M = XUM, F = XUF, m = XDM, f = XDF (two fingers each)
-set row_u       {M F M F F M m f M F F M F M}
+set row_u       {M F M m F f M F m F M f M F m M f F M F}
 # row A, one side: fixed units XMF in seven fingers (mirrored on the other side)
 set mf_side     7
-# PMOS row, left half: pair slots; D = diode (XPF), O = output (XPF2), two fingers each;
+# row A, middle: the steering tail XTS in six fingers
+set nf_t        6
+# PMOS row, left half: pair slots; O = output (XPF2), D = diode (XPF), two fingers each;
 # the right half (XPM, XPM2) is its mirror image
-set row_p       {D O O D}
+set row_p       {O D}
 
 # ---------------------------------------------------------------- derived geometry
 # The kit generator's MOS geometry: for a gate of length l >= 0.185 um the finger pitch is
@@ -70,7 +50,8 @@ foreach {nm l} [list unit_l $unit_l pm_l $pm_l] {
     if {$l < 0.185} { error "mpro_tail: $nm = $l, the pitch rule here needs l >= 0.185" }
 }
 if {$sw_l != 0.15} { error "mpro_tail: the steering pair's pitch is drawn for sw_l = 0.15" }
-if {$unit_w < 1.6} { error "mpro_tail: unit_w = $unit_w; the ta and tb vias need unit_w >= 1.6" }
+if {$unit_w < 1.6} { error "mpro_tail: unit_w = $unit_w; the ts vias need unit_w >= 1.6" }
+if {$nf_t % 2 != 0} { error "mpro_tail: nf_t = $nf_t must be even (drains at both ends)" }
 if {$sw_w < 2.9} { error "mpro_tail: sw_w = $sw_w; the drain via and the tracks need sw_w >= 2.9" }
 set pitch_u     [expr {$unit_l + 0.29}]
 set pitch_p     [expr {$pm_l + 0.29}]
@@ -92,7 +73,7 @@ set phw         [expr {$pm_w / 2}]
 # horizontal, from the cell's axis: half widths of the rows' diffusions
 set hu          [expr {$nf_u / 2.0 * $pitch_u + $de}]                   ;# row U
 set hp          [expr {$nf_p / 2.0 * $pitch_p + $de}]                   ;# PMOS row
-set ha          [expr {$pitch_u + 0.6 + $nf_a * $pitch_u + $de}]        ;# row A
+set ha          [expr {$nf_t / 2.0 * $pitch_u + 0.6 + $nf_a * $pitch_u + $de}]        ;# row A
 # steering group left of row A: D SA D SB D, diffusions 0.27 apart (centres, to the left)
 set wd_s        [expr {$pitch_s + 2 * $de}]         ;# one-finger dummy
 set ws          [expr {2 * $pitch_s + 2 * $de}]     ;# SA, SB
@@ -102,9 +83,6 @@ set x_dab       [expr {$x_sb + $ws / 2 + 0.27 + $wd_s / 2}]
 set x_sa        [expr {$x_dab + $wd_s / 2 + 0.27 + $ws / 2}]
 set x_da        [expr {$x_sa + $ws / 2 + 0.27 + $wd_s / 2}]
 set half_l      [expr {$x_da + $wd_s / 2 + 0.3}]
-# resistor right of row A, lying, 0.8 um from its diffusion (rpm.3 with the implants);
-# its length is read from the generated cell below (the kit's heads are 2.16 um long)
-set rd_gap      0.8
 # vertical, bottom up
 set y_ntap      0.385
 set yp          [expr {$y_ntap + 0.205 + 0.27 + $phw}]        ;# PMOS diffusion centre
@@ -120,7 +98,7 @@ set ya          [expr {max($y_tap2 + 0.5 + $hw, $y_low + 0.13 + 0.15 + 0.39 + $s
 set y_tap1      [expr {$ya + max($hw, $sw_hw) + 0.8}]   ;# 0.8 above a padded diffusion edge (licon.9)
 set yu          [expr {$y_tap1 + 0.8 + $hw}]            ;# row U diffusion centre
 set cell_h      [expr {$yu + $hw + 0.455 + $mx}]
-# metal 2 tracks across row A (ta, tb), steering drains, vctl/vref lines
+# metal 2 tracks across row A (ts twice), steering drains, vctl/vref lines
 set y_ta        [expr {$ya - 0.6}]
 set y_tb        [expr {$ya + 0.6}]
 set y_dv        [expr {$ya - $sw_hw + 0.35}]                  ;# SA/SB drain vias
@@ -218,26 +196,16 @@ box values 0 0 0 0
 
 # ---------------------------------------------------------------- device cells
 set mos_common {guard 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
-gen ${cell}_row_u sky130_fd_pr__nfet_01v8 w $unit_w l $unit_l nf $nf_u topc 1 botc 1 {*}$mos_common
+gen ${cell}_row_u $row_u_dev w $unit_w l $unit_l nf $nf_u topc 1 botc 1 {*}$mos_common
 gen ${cell}_row_a sky130_fd_pr__nfet_01v8 w $unit_w l $unit_l nf $nf_a topc 1 botc 0 {*}$mos_common
-gen ${cell}_tails sky130_fd_pr__nfet_01v8 w $unit_w l $unit_l nf 2 topc 1 botc 0 {*}$mos_common
+gen ${cell}_tails sky130_fd_pr__nfet_01v8 w $unit_w l $unit_l nf $nf_t topc 1 botc 0 {*}$mos_common
 gen ${cell}_steer sky130_fd_pr__nfet_01v8 w $sw_w l $sw_l nf 2 topc 1 botc 1 {*}$mos_common
 gen ${cell}_steer_dummy sky130_fd_pr__nfet_01v8 w $sw_w l $sw_l nf 1 topc 1 botc 1 {*}$mos_common
 gen ${cell}_pmos sky130_fd_pr__pfet_01v8_lvt w $pm_w l $pm_l nf $nf_p topc 1 botc 0 {*}$mos_common
-gen ${cell}_rd sky130_fd_pr__res_high_po_0p35 w 0.35 l $rd_l guard 0
-# the resistor's half length and the centre of a head (metal 1 on its 2.16 um contact)
-load ${cell}_rd
-units microns
-select top cell
-set rd_half     [lindex [box values] 3]
-set rd_hc       [expr {$rd_half - 1.08}]
 load $cell
 units microns
-
 # ---------------------------------------------------------------- cell width
-set x_rd        [expr {$ha + $rd_gap + $rd_half}]             ;# resistor centre from the axis
-set half_r      [expr {$x_rd + $rd_half + 0.3}]
-set half        [expr {max($hu, $hp + 0.18, $half_l, $half_r) + $mx}]
+set half        [expr {max($hu, $hp + 0.18, $half_l, $ha) + $mx}]
 set cell_w      [expr {2 * $half}]
 set xc          $half
 
@@ -308,6 +276,9 @@ for {set k 0} {$k < $nsl} {incr k} {
         m { diode $xd $pitch_u $padx_u [expr {$yu + $hw}] 1 $pad_n }
         f { diode $xd $pitch_u $padx_u [expr {$yu - $hw}] -1 $pad_n }
     }
+    # a diode's bar and its two gate vias as one block: at a short pitch they leave notches
+    if {$t == "m"} { pr m1 [expr {$g1 - 0.18}] [expr {$yt_top - 0.13}] [expr {$g2 + 0.18}] [expr {$yt_top + 0.13}] }
+    if {$t == "f"} { pr m1 [expr {$g1 - 0.18}] [expr {$yt_bot - 0.13}] [expr {$g2 + 0.18}] [expr {$yt_bot + 0.13}] }
     if {$t in {M m}} {
         v1 $g1 $yt_top; v1 $g2 $yt_top
         set xgm_lo [expr {min($xgm_lo, $g1)}]; set xgm_hi [expr {max($xgm_hi, $g2)}]
@@ -325,7 +296,7 @@ pr m2 [expr {$xgf_lo - 0.13}] [expr {$yt_bot - 0.18}] [expr {$xgf_hi + 0.13}] [e
 
 # ---------------------------------------------------------------- row A
 # left side: strips 0 (dummy outer) .. nf_a; right side mirrored; tails in the middle
-set x_al [expr {$xc - $pitch_u - 0.6 - $nf_a / 2.0 * $pitch_u}]
+set x_al [expr {$xc - $nf_t / 2.0 * $pitch_u - 0.6 - $nf_a / 2.0 * $pitch_u}]
 set x_ar [expr {2 * $xc - $x_al}]
 place ${cell}_row_a $x_al [expr {$ya - $off_n}]
 place ${cell}_row_a $x_ar [expr {$ya - $off_n}]
@@ -334,8 +305,6 @@ for {set i 0} {$i <= $nf_a} {incr i} {
     set sl($i) [expr {$x_al + ($i - $nf_a / 2.0) * $pitch_u}]
     set sr($i) [expr {$x_ar - ($i - $nf_a / 2.0) * $pitch_u}]
 }
-set x_ta [expr {$xc - $pitch_u}]
-set x_tb [expr {$xc + $pitch_u}]
 set ya_top [expr {$ya + $hw}]
 # strip i: 0 and odd ones vss (down to the ptap strip), even ones > 0 sm (metal 2 track)
 foreach side {l r} {
@@ -352,10 +321,17 @@ foreach side {l r} {
         }
     }
 }
-# middle: ta | vss | tb; ta and tb leave on the metal 2 tracks y_ta and y_tb
-pr m1 [expr {$xc - 0.115}] [expr {$y_tap2 - 0.1}] [expr {$xc + 0.115}] $ya
-v1 $x_ta $y_ta
-v1 $x_tb $y_tb
+# middle: drains (even strips) on both ts tracks, sources (odd strips) down to the ptap strip
+for {set i 0} {$i <= $nf_t} {incr i} {
+    set xt [expr {$xc + ($i - $nf_t / 2.0) * $pitch_u}]
+    if {$i % 2 == 0} {
+        v1 $xt $y_ta
+        v1 $xt $y_tb
+    } else {
+        pr m1 [expr {$xt - 0.115}] [expr {$y_tap2 - 0.1}] [expr {$xt + 0.115}] $ya
+    }
+}
+set x_ts [expr {$xc + $nf_t / 2.0 * $pitch_u}]
 # sm track and the vtail gate strap (metal 1 over the pads of fingers 1 .. nf_a-1 each
 # side), out on metal 2 to the right edge
 pr m2 [expr {$sl(2) - 0.2}] [expr {$ya - 0.18}] [expr {$sr(2) + 0.2}] [expr {$ya + 0.18}]
@@ -427,7 +403,7 @@ tapm1 [expr {$x0 - $hp}] [expr {$x0 + $hp}] $y_ntap
 pr m1 $mx [expr {$y_ntap - 0.115}] [expr {$cell_w - $mx}] [expr {$y_ntap + 0.115}]
 
 # ---------------------------------------------------------------- steering group
-# D SA D SB D left of row A, all in one orientation: strips ta | pf | ta and tb | pm | tb;
+# D SA D SB D left of row A, all in one orientation: strips ts | pf | ts and ts | pm | ts;
 # the 0.15 um gates alternate their pads (finger 1 below, finger 2 above), bridged in poly.
 set xa [expr {$xc - $x_sa}]
 set xb [expr {$xc - $x_sb}]
@@ -469,17 +445,10 @@ pr m2 [expr {$xb - 0.13}] [expr {$y_low - 0.18}] [expr {$x_pm + 0.13}] [expr {$y
 v1 $x_pm $y_low
 pr m1 [expr {$x_pm - 0.13}] [expr {$yp_top + 0.205}] [expr {$x_pm + 0.13}] [expr {$y_low + 0.13}]
 
-# ---------------------------------------------------------------- resistor
-# lying right of row A: inner head ta (from below), outer head tb (from above)
-set xr [expr {$xc + $x_rd}]
-place ${cell}_rd $xr $ya 90
-v1 [expr {$xr - $rd_hc}] $y_ta
-pr m1 [expr {$xr - $rd_hc - 0.13}] [expr {$y_ta - 0.13}] [expr {$xr - $rd_hc + 0.13}] $ya
-v1 [expr {$xr + $rd_hc}] $y_tb
-pr m1 [expr {$xr + $rd_hc - 0.13}] $ya [expr {$xr + $rd_hc + 0.13}] [expr {$y_tb + 0.13}]
-# ta and tb tracks across row A
-pr m2 [expr {$xa - $pitch_s - 0.13}] [expr {$y_ta - 0.18}] [expr {$xr - $rd_hc + 0.13}] [expr {$y_ta + 0.18}]
-pr m2 [expr {$xb - $pitch_s - 0.13}] [expr {$y_tb - 0.18}] [expr {$xr + $rd_hc + 0.13}] [expr {$y_tb + 0.18}]
+# ---------------------------------------------------------------- ts tracks
+# from SA's and SB's sources across row A to the tail's last drain
+pr m2 [expr {$xa - $pitch_s - 0.13}] [expr {$y_ta - 0.18}] [expr {$x_ts + 0.13}] [expr {$y_ta + 0.18}]
+pr m2 [expr {$xb - $pitch_s - 0.13}] [expr {$y_tb - 0.18}] [expr {$x_ts + 0.13}] [expr {$y_tb + 0.18}]
 
 # ---------------------------------------------------------------- metal 3 trunks
 # sm: row A track up through row U's sm track to the top edge; sf: row U to the top edge

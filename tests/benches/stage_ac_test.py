@@ -24,7 +24,7 @@ def main():
         f0 = 1 / (2 * math.pi * rl * (cl + 10e-15)) / 1e9
         def expect(f, gain=gain, f0=f0):
             out = []
-            for tag, a in (("a0", 0.0), ("a20", 0.2), ("ahi", 12 / 26)):
+            for tag, a in (("a0", 0.0), ("a20", 0.2), ("ahi", 14 / 28)):
                 out += want(f, f"gain_{tag}", gain, 0.001)
                 out += want(f, f"f0_{tag}_ghz", f0, 0.01)
                 out += want(f, f"fmodel_{tag}_ghz", x(a) * f0, 0.01)
