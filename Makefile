@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := mpro_stage mpro_tail
 
-.PHONY: all stage layout signoff signoff-stage signoff-mpro4 test test-benches ring4-table pending clean review-stacked-tail
+.PHONY: all stage layout signoff signoff-stage signoff-mpro4 test test-benches ring4-table ring4-lock ring4-lock-check pending clean review-stacked-tail
 all: layout
 
 layout: $(foreach c,$(LEAVES),build/gds/$(c).gds)
@@ -34,6 +34,7 @@ signoff: signoff-stage signoff-mpro4
 # (exit 1 or 2); SIGNOFF OPEN (all failures listed on signoff/pending) exits 0.
 test: layout test-benches
 	signoff run signoff/mpro_stage.toml
+	@$(MAKE) --no-print-directory ring4-lock-check
 	signoff run signoff/mpro4.toml
 	@$(MAKE) --no-print-directory pending
 
@@ -42,6 +43,14 @@ test-benches:
 	cd tests/benches && python3 ring4_test.py && python3 tail_dc_test.py && python3 stage_ac_test.py && python3 ring4_table_test.py && python3 tail_tran_test.py && python3 ring4_lock_test.py
 
 # The ring4 figures of the last stage sign-off run, as a Markdown table (for "mpro_stage and mpro_tail: hand sizing and measured figures", section 8).
+# tail_tran reads the ring4 lock points from benches/ring4_lock.inc (generated): renew it
+# from the last stage sign-off run after a change of the stage or the tail, and check it.
+ring4-lock:
+	python3 benches/ring4_lock.py build/signoff/mpro_stage/spec/ring4
+
+ring4-lock-check:
+	python3 benches/ring4_lock.py --check build/signoff/mpro_stage/spec/ring4
+
 ring4-table:
 	@python3 benches/ring4_table.py build/signoff/mpro_stage/spec/ring4
 

@@ -93,11 +93,12 @@ else
     let nf = floor(fin / dt + 0.5)
     let ft = (qt[n - 1] - qt[n - 1 - nf]) / (time[n - 1] - time[n - 1 - nf])
     let ff = (qf[n - 1] - qf[n - 1 - nf]) / (time[n - 1] - time[n - 1 - nf])
-    * 2 % bands; near vctl = 0 the forward band is 2 % of a tenth of the total
+    * 2 % bands; at vctl = 0 the forward current ends near zero, so its band there is
+    * 2 % of the total, the split's own window in tail_alpha_lo
     let bt = 0.02 * abs(ft)
     let bf = 0.02 * abs(ff)
-    if bf < 0.002 * abs(ft)
-      let bf = 0.002 * abs(ft)
+    if $s_k = 0
+      let bf = 0.02 * abs(ft)
     end
     * the last centre time out of band, less the 1 ns ramp
     let xt = vecmax((abs(mt - ft) gt bt) * tc)

@@ -60,11 +60,20 @@ def settle(f, name, t_last, window=None, ripple_shift=0.0):
     return want(f, name, t_last - 1 - 0.75 * DT, absolute=DT + 0.001 + ripple_shift)
 
 
+def per_run(value):
+    return tuple(value) if isinstance(value, (tuple, list)) else (value,) * len(RUNS)
+
+
+def forward_bands(fwd=FWD):
+    """The deck's forward bands: 2 % of the total at vctl = 0, 2 % of the forward current in the others."""
+    return (0.02 * IT, 0.02 * fwd * IT, 0.02 * fwd * IT)
+
+
 def runs_settle(t_ends, step, band, window=None, ripple_shift=0.0):
     def expect(f):
         out = []
-        for name, t_end in zip(RUNS, t_ends):
-            out += settle(f, name, last_out(t_end, step, band, window or 1.0), window, ripple_shift)
+        for name, t_end, run_band in zip(RUNS, t_ends, per_run(band)):
+            out += settle(f, name, last_out(t_end, step, run_band, window or 1.0), window, ripple_shift)
         if not out:
             out += want(f, "tail_settle_ns", max(f[name] for name in RUNS), absolute=1e-9)
         return out
@@ -86,7 +95,7 @@ def main():
     limit = row_limit()
     t = Cases("tail_tran_deck", jobs=4)
     band_total = 0.02 * IT
-    band_forward = max(0.02 * FWD * IT, 0.002 * IT)
+    band_forward = forward_bands()
 
     def check(case, expect, params, swap=None, header=TT, **kw):
         t.check(DECK, case, CELLS, expect, params=params, swap={**OWN_LOCK, **(swap or {})}, header=header, **kw)
@@ -107,12 +116,13 @@ def main():
         check(f"forward_{name}_2pct", runs_settle((4, 4, 4), fraction * 0.02 * FWD * IT, band_forward),
               steps((4, 4, 4), fx_df=fraction * 0.02 * FWD * IT))
 
-    # a forward current of 5 % of the total: its band is the 0.2 % floor, twice its own 2 %
+    # a forward current of 5 % of the total: at vctl = 0 its band is 2 % of the total,
+    # in the other runs 2 % of itself
     low_forward = 0.05
-    floor = 0.002 * IT
+    window_lo = 0.02 * IT
     for name, fraction in (("just_past", 1.01), ("just_inside", 0.99)):
-        check(f"forward_floor_{name}", runs_settle((4, 4, 4), fraction * floor, floor),
-              steps((4, 4, 4), fx_fwd=low_forward, fx_df=fraction * floor))
+        check(f"forward_lo_window_{name}", runs_settle((4, 4, 4), fraction * window_lo, forward_bands(low_forward)),
+              steps((4, 4, 4), fx_fwd=low_forward, fx_df=fraction * window_lo))
 
     # the greatest of the three runs, with the slow one in each place
     for slow, ends in (("lo", (6, 3, 2)), ("lock", (2, 6, 3)), ("hi", (3, 2, 6))):
@@ -125,8 +135,11 @@ def main():
     for name, shift in (("forward_slower", 2.0), ("total_slower", -1.0)):
         def expect(f, shift=shift):
             total = last_out(3, 0.1 * IT, band_total)
-            forward = last_out(3 + shift, 0.1 * FWD * IT, band_forward)
-            return sum((settle(f, run, max(total, forward)) for run in RUNS), [])
+            out = []
+            for run, run_band in zip(RUNS, band_forward):
+                forward = last_out(3 + shift, 0.1 * FWD * IT, run_band)
+                out += settle(f, run, max(total, forward if forward is not None else 0))
+            return out
         check(f"run_{name}", expect, steps((3, 3, 3), fx_dt=0.1 * IT, fx_df=0.1 * FWD * IT, fx_shift=f"{shift}n"))
 
     # a current out of band inside the final window never settles: 19 ns, which fails the row
