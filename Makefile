@@ -38,9 +38,14 @@ test: layout test-benches
 	signoff run signoff/mpro4.toml
 	@$(MAKE) --no-print-directory pending
 
-# The benches' own measurement code, on fixture cells (tests/fixtures/).
+# The benches' own measurement code, on stand-in cells (tests/cases/). Every script
+# runs even after one fails, and the target fails at the end if any did.
+BENCH_TESTS := ring4_test tail_dc_test stage_ac_test ring4_table_test tail_tran_test ring4_lock_test
 test-benches:
-	cd tests/benches && python3 ring4_test.py && python3 tail_dc_test.py && python3 stage_ac_test.py && python3 ring4_table_test.py && python3 tail_tran_test.py && python3 ring4_lock_test.py
+	@test -n "$(strip $(BENCH_TESTS))" || { echo "test-benches: no scripts listed"; exit 1; }
+	@cd tests/benches && failed=""; \
+	  for script in $(BENCH_TESTS); do echo "== $$script.py"; python3 $$script.py || failed="$$failed $$script.py"; done; \
+	  if [ -n "$$failed" ]; then echo "test-benches: failed:$$failed"; exit 1; fi; echo "test-benches: all passed"
 
 # The ring4 figures of the last stage sign-off run, as a Markdown table (for "mpro_stage and mpro_tail: hand sizing and measured figures", section 8).
 # tail_tran reads the ring4 lock points from benches/ring4_lock.inc (generated): renew it

@@ -1,5 +1,5 @@
 * mpro_tail: tail current of one mpro_stage, 28 units of 25 uA, half of them steered by vctl
-* a_lo = 0, a_hi = 14/28; sized by hand ("mpro_tail and mpro_stage: hand sizing and measured figures")
+* a_lo = 0, a_hi = 14/28; sizes and the runs behind them: "mpro_stage and mpro_tail: hand sizing and measured figures", section 9
 .subckt mpro_tail vdd vss vtail vctl vref sm sf
 * fixed units into sm
 XMF sm vtail vss vss sky130_fd_pr__nfet_01v8 W=28 L=0.5 nf=14

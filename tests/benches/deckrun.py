@@ -1,10 +1,10 @@
-"""Runs a bench deck of benches/ unchanged under ngspice with fixture cells.
+"""Runs a bench deck of benches/ unchanged under ngspice with stand-in cells.
 
 Shared by the deck tests in this folder. The deck gets the tt models, a
 temperature and supply (27 C and 1.8 V unless the case gives others) and the
 case's extra header lines, such as .param grid_corner=0 (the header signoff
-would write), the fixture file's subcircuits (from tests/fixtures/ or
-tests/cases/) in place of the cells, one run folder per case under
+would write), the subcircuits of a stand-in file of tests/cases/ in place of
+the cells, one run folder per case under
 build/tests/<deck>/. Returns the figures the log prints as 'name = number' and
 the lines that show an ngspice error; a non-zero exit without such a line is an
 error too.
@@ -16,20 +16,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-FIXTURES = ROOT / "tests" / "fixtures"
 CASES = ROOT / "tests" / "cases"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
 VALUE = re.compile(r"^([a-z_][a-z0-9_]*) *= +(\S+)", re.M)
 
 
-def cell_file(fixture):
-    found = [folder / fixture for folder in (FIXTURES, CASES) if (folder / fixture).is_file()]
-    if len(found) != 1:
-        raise AssertionError(f"{fixture}: {'in both tests/fixtures/ and tests/cases/' if found else 'not found'}")
-    return found[0]
-
-
-def run_deck(deck, case, fixture, params=None, swap=None, with_cells=True, header=(), temp=27, vdd=1.8):
+def run_deck(deck, case, cells, params=None, swap=None, with_cells=True, header=(), temp=27, vdd=1.8):
     folder = ROOT / "build" / "tests" / deck / case
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -38,17 +30,20 @@ def run_deck(deck, case, fixture, params=None, swap=None, with_cells=True, heade
         if old not in body:
             raise AssertionError(f"{case}: the deck has no line '{old}' to swap")
         body = body.replace(old, new)
-    cells = cell_file(fixture).read_text() if with_cells else ""
+    path = CASES / cells
+    if not path.is_file():
+        raise AssertionError(f"{cells}: not found in tests/cases/")
+    netlist = path.read_text() if with_cells else ""
     for name, value in (params or {}).items():
-        cells, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", cells)
+        netlist, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", netlist)
         if count != 1:
-            raise AssertionError(f"{case}: fixture parameter {name} not found once")
+            raise AssertionError(f"{case}: stand-in parameter {name} not found once")
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise AssertionError("PDK_ROOT is not set")
     lines = "".join(f"{line}\n" for line in header)
     text = (f"* {deck} test {case}\n.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-            f".temp {temp}\n.param vdd={vdd}\n{lines}{body}\n{cells}\n.end\n")
+            f".temp {temp}\n.param vdd={vdd}\n{lines}{body}\n{netlist}\n.end\n")
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
@@ -86,17 +81,17 @@ class Cases:
         self.title, self.results, self.pending = title, [], []
         self.pool = ThreadPoolExecutor(jobs) if jobs > 1 else None
 
-    def check(self, deck, case, fixture, expect, error=None, **kw):
+    def check(self, deck, case, cells, expect, error=None, **kw):
         """Runs the deck; expect(figures) gives complaints. With error (a regex) the
         run must show an ngspice or deck error line matching it, and expect still applies."""
         if self.pool:
-            self.pending.append((case, self.pool.submit(self.judge, deck, case, fixture, expect, error, kw)))
+            self.pending.append((case, self.pool.submit(self.judge, deck, case, cells, expect, error, kw)))
         else:
-            self.record(case, *self.judge(deck, case, fixture, expect, error, kw))
+            self.record(case, *self.judge(deck, case, cells, expect, error, kw))
 
-    def judge(self, deck, case, fixture, expect, error, kw):
+    def judge(self, deck, case, cells, expect, error, kw):
         try:
-            figures, errors = run_deck(deck, case, fixture, **kw)
+            figures, errors = run_deck(deck, case, cells, **kw)
             if error is None:
                 complaints = [f"ngspice: {line.strip()[:120]}" for line in errors[:3]]
                 if not errors:

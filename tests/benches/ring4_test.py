@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Tests of the ring4 deck's measurements and search, on fixture cells.
+"""Tests of the ring4 deck's measurements and search, on stand-in cells.
 
 benches/ring4.sp runs unchanged (tt, 27 C, 1.8 V) with test cells in place of
-mpro_stage and mpro_tail (tests/fixtures/ring4_forced.sp, ring4_macro.sp).
+mpro_stage and mpro_tail (tests/cases/ring4_forced.sp, ring4_macro.sp).
 Each case states what the deck must print.
 """
 import sys
@@ -42,7 +42,7 @@ def main():
         if out:
             return out
         if not f["f_lo_ghz"] < 2.0 < f["f_hi_ghz"]:
-            out.append(f"fixture does not bracket 2 GHz: {f['f_lo_ghz']:.4g} .. {f['f_hi_ghz']:.4g}")
+            out.append(f"stand-in does not bracket 2 GHz: {f['f_lo_ghz']:.4g} .. {f['f_hi_ghz']:.4g}")
         if not 1.99 <= f["f_lock_ghz"] <= 2.01:
             out.append(f"f_lock_ghz = {f['f_lock_ghz']:.5g} outside 1.99 .. 2.01")
         if not 3 <= f["n_tran"] <= 5:
@@ -60,7 +60,7 @@ def main():
             if not out:
                 out += want(f, "f_lock_ghz", f[which], 1e-9)
                 if not (f[which] > 2.0 if side == "above" else f[which] < 2.0):
-                    out.append(f"fixture {which} = {f[which]:.4g} not {side} 2 GHz")
+                    out.append(f"stand-in {which} = {f[which]:.4g} not {side} 2 GHz")
             return out
         return expect
     # Out of range on either side: two rail runs only, the nearer rail's frequency.

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Tests of the stage_ac deck's measurements, on a linear fixture stage.
+"""Tests of the stage_ac deck's measurements, on a linear stand-in stage.
 
-benches/stage_ac.sp runs unchanged (tt, 27 C, 1.8 V) with the fixture
-tests/fixtures/stage_ac_cells.sp: gain 2 gm R and pole 1/(2 pi R (C + 10 fF))
+benches/stage_ac.sp runs unchanged (tt, 27 C, 1.8 V) with the stand-in
+tests/cases/stage_ac_cells.sp: gain 2 gm R and pole 1/(2 pi R (C + 10 fF))
 in closed form (the hand calculation), and the model frequency x(a) f0 with
 x(a) = 1 + sqrt(2) a/(1 - a).
 """
@@ -10,7 +10,7 @@ import math
 import sys
 from deckrun import Cases, run_deck, want
 
-DECK, FIXTURE = "stage_ac", "stage_ac_cells.sp"
+DECK, CELLS = "stage_ac", "stage_ac_cells.sp"
 
 
 def x(a):
@@ -29,9 +29,9 @@ def main():
                 out += want(f, f"f0_{tag}_ghz", f0, 0.01)
                 out += want(f, f"fmodel_{tag}_ghz", x(a) * f0, 0.01)
             return out
-        t.check(DECK, f"linear_gain{gain:.2f}_f0{f0:.2f}", FIXTURE, expect,
+        t.check(DECK, f"linear_gain{gain:.2f}_f0{f0:.2f}", CELLS, expect,
                 params={"fx_gm": f"{gm:g}", "fx_rl": f"{rl:g}", "fx_cl": f"{cl:g}"})
-    figures, errors = run_deck(DECK, "missing_cell", FIXTURE, with_cells=False)
+    figures, errors = run_deck(DECK, "missing_cell", CELLS, with_cells=False)
     t.record("missing_cell", bool(errors) and "gain_a0" not in figures, "the deck ran without its cell and showed no error")
     return t.close()
 

@@ -188,7 +188,7 @@ def main():
     shift = ripple * DT / 2 / (0.1 * IT) * (1 + window / final)
     expect = runs_settle((3, 4, 5), 0.1 * IT, band_total, window=window, ripple_shift=shift)
     check("forced_ripple_held_out", lambda f, expect=expect: expect(f) + ([] if ripple * abs(math.sin(x)) / x > band_total else
-                                                          ["fixture: a 1 ns window would hold the ripple out"]),
+                                                          ["stand-in: a 1 ns window would hold the ripple out"]),
           steps((3, 4, 5), fx_dt=0.1 * IT, fx_a=0.3, fx_rip=ripple))
 
     # The exponential-pair ring of ring4_macro, its tail node capacitance (200 fF) drawing a
@@ -209,7 +209,7 @@ def main():
         if out:
             return out
         if not probe["total_fixed_dev_ua"] > probe["total_band_ua"] or not probe["forward_fixed_dev_ua"] > probe["forward_band_ua"]:
-            out.append("fixture: a fixed 1 ns window holds the ripple in band, the case shows nothing")
+            out.append("stand-in: a fixed 1 ns window holds the ripple in band, the case shows nothing")
         period = probe["ring_period_ns"]
         window, final = period * math.ceil(1 / period), period * math.floor(3 / period)
         spread = probe["total_ripple_ua"] * 1e-6

@@ -36,8 +36,8 @@ Other targets: `make layout` (Magic leaf layouts to build/gds/), `make signoff`
 |---|---|
 | cells/ | schematic netlists of the cells (SPICE subcircuits) |
 | layout/ | Magic Tcl leaf-cell layout scripts, parameters at the top |
-| benches/ | ngspice decks: stage_ac, tail_dc, ring4; review/ holds decks of the review table; ring4_table.py prints ring4's figures as a table |
-| signoff/ | mpro_stage.toml (the stage's own configuration), mpro4.toml and the locked specification mpro4.limits.toml, pending |
+| benches/ | ngspice decks: stage_ac, tail_dc, tail_tran, ring4; review/ holds decks of the review table; ring4_table.py prints ring4's figures as a table; ring4_lock.py writes ring4_lock.inc (generated: the ring4 lock vctl of each grid point, which tail_tran reads) |
+| signoff/ | mpro_stage.toml (the stage's own configuration), mpro_stage_crossings.toml (the same rows at the crossings of passives against transistors, run outside CI), mpro4.toml and the locked specification mpro4.limits.toml, pending |
 | tests/faults/ | planted faults (patches applied to a copy, never a switch in the product) |
-| tests/benches/, tests/fixtures/ | tests of the benches' own measurement code on fixture cells (`make test-benches`) |
+| tests/benches/, tests/cases/ | tests of the benches' own measurement code (`make test-benches`); tests/cases/ holds their stand-in cells and other inputs written for them |
 | docs/ | stage-sizing.md (the hand sizing and measured figures), review.md (design review findings and their tests), budget.md (simulation counts and times) |

@@ -12,7 +12,8 @@ not built (signoff/pending).
 | bench | points | samples | transients a run | ns a transient | other analyses |
 |---|---|---|---|---|---|
 | stage_ac | 27 (3 corners x 3 temperatures x 3 supplies) | 1 | 0 | - | 3 AC sweeps, 1 MHz .. 100 GHz |
-| tail_dc | 27 | 1 | 0 | - | 1 DC sweep of vctl, 10 mV steps |
+| tail_dc | 27, and tt for the mismatch row | 1, and 40 at tt | 0 | - | 1 DC sweep of vctl, 10 mV steps |
+| tail_tran | 27 | 1 | 3 (vctl 0, lock, vdd) | 20, step at most 5 ps | 1 operating point |
 | ring4 | 27 | 1 | at most 5 (4 or 5 in the last run) | 10, step at most 5 ps | 1 DC sweep of vctl |
 | fault half_tail | 27 (ring4_swing only) | 1 | at most 5 | 10 | as ring4 |
 | fault cut_res | - | - | - | - | Magic and netgen only |

@@ -27,11 +27,12 @@ x(a) = fs/f0 = 1 + sqrt(2) a/(1 - a) and A_min = sqrt(2)/(1 - a):
 |---|---|---|---|
 | 0 (a_lo) | 1.000 | 1.414 | 1.839 |
 | 0.2 | 1.354 | 1.768 | 2.298 |
-| 12/26 = 0.4615 (a_hi) | 2.212 | 2.626 | 3.414 |
+| 14/28 = 0.5 (a_hi) | 2.414 | 2.828 | 3.677 |
 
-The model's tuning range x(a_hi)/x(a_lo) is 2.21. The large-signal ring gives
-less: f_hi/f_lo is 1.81 to 1.91 over the grid in the sign-off run (ring4
-f_lo_ghz and f_hi_ghz); that run does not separate the causes.
+The model's tuning range x(a_hi)/x(a_lo) is 2.41. The large-signal ring gives
+less: f_hi/f_lo is 2.03 to 2.13 over the grid in the sign-off run of section 8
+(ring4 f_lo_ghz and f_hi_ghz); that run does not separate the causes. The first
+tail had a_hi = 12/26; section 9 explains the move to 14/28.
 
 ## 3. Tuning range against the corner spread of f0
 
@@ -48,30 +49,33 @@ f0 = 1/(2 pi R_L C_L) moves with:
 
 Expected spread of f_lo (vctl = 0) from the slow extreme (ss, 85 C, 1.62 V) to
 the fast one (ff, -40 C, 1.98 V): about 1.6. Measured on the extracted ring
-(sign-off run, section 8): 1.154 to 1.852 GHz, a spread of 1.60. The tuning
-range chosen, a_lo = 0 and a_hi = 12/26, gives f_hi/f_lo of 1.81 to 1.91 at
-every grid point, so 2.0 GHz lies inside every point's range: the nearest
-rails are f_hi = 2.109 GHz at ss, 85 C, 1.62 V (5.5 % above 2.0 GHz) and
-f_lo = 1.852 GHz at ff, -40 C, 1.98 V (7.4 % below). The stretch margins of
-10 % (f_lo at most 1.8, f_hi at least 2.2 GHz) are missed at four points.
+(sign-off run, section 8): 1.165 to 1.857 GHz, a spread of 1.59. The tuning
+range, a_lo = 0 and a_hi = 14/28, gives f_hi/f_lo of 2.03 to 2.13 at every
+grid point, so 2.0 GHz lies inside every point's range: the nearest rails are
+f_hi = 2.360 GHz at ss, 85 C, 1.62 V (18 % above 2.0 GHz) and f_lo = 1.857 GHz
+at ff, -40 C, 1.98 V (7.7 % below). The stretch margin f_hi >= 2.2 GHz now
+holds at every point; f_lo <= 1.8 GHz is missed at three ff, -40 C points.
 
 ## 4. Tail current and swing
 
-I_T = 26 units of 25 uA = 0.65 mA per stage (four stages 2.6 mA, under the
-5 mA row with room for the bias and steering). R_L = four res_high_po_0p35
+I_T = 28 units of 25 uA = 0.70 mA per stage. The tail's steering adds 6 units
+in the pair and 6 in the diodes of the conducting side (section 9), so a stage
+and its tail draw 40 units, 1.0 mA; four of them draw 3.82 mA at tt, 27 C,
+1.8 V (ring4 idd_ma, the bench's 25 uA included), which leaves 1.2 mA of the
+5 mA row for mpro_bias. R_L = four res_high_po_0p35
 units of l = 4.75 um in parallel: one unit is 963 + 995 l Ohm in a schematic
 run of the kit's model (l = 2 um: 2953 Ohm; l = 10 um: 10913 Ohm), so
-5689 Ohm, and R_L = 1.42 kOhm. V_sw = I_T R_L = 0.92 V at tt.
+5689 Ohm, and R_L = 1.42 kOhm. V_sw = I_T R_L = 1.0 V at tt.
 
 The tanh estimate of the plan (section 5, step 2; design review DR4),
 pp = 2 V_sw tanh(pi/(2x)), at the tt, 27 C, 1.8 V lock point: the tail gives
-625 uA there (tail_dc itot_ua), so V_sw = 0.889 V; the stage's own pole at
-alpha 0.2 is 1.086 GHz (stage_ac), so x = 2.0/1.086 = 1.84 and the estimate is
-2 x 0.889 x tanh(0.853) = 1.23 Vpp, against 1.034 Vpp measured (ring4
+657 uA there (tail_dc itot_ua), so V_sw = 0.934 V; the stage's own pole at
+alpha 0.2 is 1.091 GHz (stage_ac), so x = 2.0/1.091 = 1.83 and the estimate is
+2 x 0.934 x tanh(0.857) = 1.30 Vpp, against 1.086 Vpp measured (ring4
 swing_mvpp): 19 % high. The plan's 15 % test of this estimate belongs to the
 sizer, which is not built yet; it will need the estimate corrected for the
 ring's slow edges. The swing row has room either way: the least swing over
-the grid is 939 mVpp against 480.
+the grid is 971 mVpp against 480.
 
 ## 5. Gain
 
@@ -84,23 +88,27 @@ layout); R_L was raised to 1.42 kOhm (V_sw 0.72 -> 0.92 V) and the trim cut to
 one small MIM to keep f0. A wider pair (W 16 um) gave only +2 % gain, a
 longer one (L 0.18 um) +7 % but 8 % lower f_hi at ss, 85 C (exploratory
 ngspice runs on the extracted first stage with its devices rescaled; those
-scripts are not kept in the repository).
+scripts are not kept in the repository). With a_hi = 14/28 and I_T = 0.70 mA
+the least gain at a_hi is 3.956 (ff, 85 C, 1.98 V) against 3.677 (sign-off run
+of section 8).
 
 ## 6. Headroom at 1.62 V, ss, -40 C
 
-vdd - V_sw/2 - VGS(pair) - VDS(tail unit): 1.62 - 0.51 (V_sw 1.01 V there,
-R_L +13.5 % -3.6 %) - 0.75 - 0.2 = 0.16 V to spare. Measured: the mean of sm in
-the extracted ring at that point is 0.36 V (minimum 0.29 V over a cycle), which
-the tail_dc bench uses as its sm level (vdd - 1.26 V).
+vdd - V_sw/2 - VGS(pair) - VDS(tail unit): 1.62 - 0.55 (V_sw 1.09 V there at
+0.70 mA, R_L +13.5 % -3.6 %) - 0.75 - 0.2 = 0.12 V to spare. Measured on the
+first tail: the mean of sm in the extracted ring at that point was 0.36 V
+(minimum 0.29 V over a cycle), which the tail_dc bench uses as its sm level
+(vdd - 1.26 V). The level of sm with the present tail was not measured; the
+tail's unit (W 2 um, L 0.5 um at 25 uA) needs about 0.2 V there.
 
 The plan's first tail stacked a degenerated steering pair under the stage
 pairs. At sm = 0.40 V it has no room (the second review's case 1): the
 review deck benches/review/stacked_tail.sp (`make review-stacked-tail`, ss,
 -40 C, 1.62 V) gives a total of 494 uA at vctl = 0 and 572 uA at 1.6 V
 against 600 uA intended (17.6 % short), and alpha reaches only 0.33 of 0.417.
-So the steering pair now sits beside the stage: it splits two units of current
+So the steering pair sits beside the stage: it splits six units of current
 between two lvt PMOS mirrors, which feed the diodes of the steered unit groups;
-sm and sf see one unit device each (cells/mpro_tail.spice).
+sm and sf see one unit device each (cells/mpro_tail.spice, section 9).
 
 ## 7. Pole and trim (design review DR2)
 
@@ -131,63 +139,198 @@ built yet (alpha bench).
 
 ## 8. Measured figures of the signed-off cells
 
-Run: `signoff run signoff/mpro_stage.toml` on 2026-12-25 (SIGNOFF PASS, 5 min
-56 s wall on 8 cores), extracted layouts (Magic, parasitic capacitance).
+Run: `signoff run signoff/mpro_stage.toml` on 2026-12-25 with the repaired tail
+(section 9), extracted layouts (Magic, parasitic capacitance). Its spec check
+passed all 13 items in 328 s wall on 8 cores; the faults of that run are in the
+last paragraph.
 
 | cell | width x height (um) | area (um2) |
 |---|---|---|
 | mpro_stage | 9.98 x 20.70 | 206.6 |
-| mpro_tail | 42.27 x 22.73 | 960.6 |
+| mpro_tail | 33.87 x 25.25 | 855.2 |
 
-stage_ac (alpha forced, I_T = 0.65 mA), the least over the 27 points and where:
+stage_ac (alpha forced, I_T = 0.70 mA), the least over the 27 points and where:
 
 | alpha | gain least | where | limit | f0 at tt, 27 C, 1.8 V | f0 least / greatest |
 |---|---|---|---|---|---|
-| 0 | 3.19 | ff, 85 C, 1.98 V | 1.839 | 1.114 GHz | 0.877 (ss, 85 C, 1.62 V) / 1.455 GHz (ff, -40 C, 1.98 V) |
-| 0.2 | 3.62 | ff, 85 C, 1.98 V | 2.299 | 1.086 GHz | |
-| 12/26 | 3.81 | ff, 85 C, 1.62 V | 3.415 | 1.091 GHz | |
+| 0 | 3.29 | ff, 85 C, 1.98 V | 1.839 | 1.118 GHz | 0.877 (ss, 85 C, 1.62 V) / 1.466 GHz (ff, -40 C, 1.98 V) |
+| 0.2 | 3.75 | ff, 85 C, 1.98 V | 2.299 | 1.091 GHz | |
+| 14/28 | 3.96 | ff, 85 C, 1.98 V | 3.677 | 1.096 GHz | |
 
 tail_dc (extracted mpro_tail, sm and sf at vdd - 1.26 V): alpha at vctl = 0 is
-2e-7 to 1.2e-4 (a_lo = 0); alpha at vctl = vdd is 0.4535 (ss, -40 C, 1.62 V)
-to 0.4720 (ff, 85 C, 1.98 V) against a_hi = 0.4615; monotonic at all 27
-points; total current within 1.6 to 3.2 % over the sweep; at tt, 27 C, 1.8 V
-the total is 625 uA and alpha moves from 10 % to 90 % of its span between
-vctl = 0.985 and 1.428 V (about 2.3 GHz/V of ring frequency there).
+9e-8 to 8.7e-5 (a_lo = 0); alpha at vctl = vdd is 0.4816 (ss, -40 C, 1.62 V)
+to 0.5139 (ff, 85 C, 1.98 V) against a_hi = 0.5; monotonic at all 27 points;
+total current within 2.4 to 4.4 % over the sweep (greatest at ss, -40 C,
+1.98 V); at tt, 27 C, 1.8 V the total is 657 uA and alpha moves from 10 % to
+90 % of its span between vctl = 0.954 and 1.260 V, about 4 GHz/V of ring
+frequency there. The steering is steeper than the first tail's 2.3 GHz/V
+because the degeneration resistor is gone (section 9).
+
+tail_tran (section 9): the greatest settling time is 4.32 ns (ff, -40 C, 1.98 V,
+at the lock vctl) against 5 ns; the least is 2.56 ns.
 
 ring4 (four extracted stage and tail pairs, made by `make ring4-table` from the
 run folders):
 
 | corner | temp (C) | vdd (V) | f_lo (GHz) | f_hi (GHz) | vctl_lock (V) | f_lock (GHz) | swing (mVpp) | idd (mA) | transients |
 |---|---|---|---|---|---|---|---|---|---|
-| ff | -40 | 1.62 | 1.796 | 3.323 | 1.112 | 1.9998 | 1059 | 2.86 | 5 |
-| ff | -40 | 1.8 | 1.826 | 3.411 | 1.102 | 1.9997 | 1090 | 2.92 | 5 |
-| ff | -40 | 1.98 | 1.852 | 3.492 | 1.094 | 1.9996 | 1116 | 2.96 | 5 |
-| ff | 27 | 1.62 | 1.699 | 3.172 | 1.132 | 2.0000 | 1047 | 2.89 | 5 |
-| ff | 27 | 1.8 | 1.728 | 3.256 | 1.122 | 2.0000 | 1077 | 2.94 | 5 |
-| ff | 27 | 1.98 | 1.752 | 3.328 | 1.113 | 1.9999 | 1103 | 2.98 | 5 |
-| ff | 85 | 1.62 | 1.613 | 3.031 | 1.157 | 2.0028 | 1034 | 2.91 | 4 |
-| ff | 85 | 1.8 | 1.642 | 3.120 | 1.145 | 2.0038 | 1062 | 2.96 | 4 |
-| ff | 85 | 1.98 | 1.665 | 3.187 | 1.134 | 2.0000 | 1090 | 3.00 | 5 |
-| ss | -40 | 1.62 | 1.284 | 2.324 | 1.340 | 1.9978 | 958 | 2.76 | 4 |
-| ss | -40 | 1.8 | 1.320 | 2.411 | 1.317 | 1.9969 | 991 | 2.82 | 4 |
-| ss | -40 | 1.98 | 1.341 | 2.475 | 1.302 | 1.9966 | 1018 | 2.87 | 4 |
-| ss | 27 | 1.62 | 1.215 | 2.214 | 1.393 | 1.9980 | 951 | 2.78 | 4 |
-| ss | 27 | 1.8 | 1.251 | 2.299 | 1.363 | 1.9963 | 984 | 2.85 | 4 |
-| ss | 27 | 1.98 | 1.271 | 2.354 | 1.347 | 2.0000 | 1008 | 2.89 | 5 |
-| ss | 85 | 1.62 | 1.154 | 2.109 | 1.464 | 1.9991 | 939 | 2.80 | 4 |
-| ss | 85 | 1.8 | 1.192 | 2.198 | 1.421 | 1.9973 | 974 | 2.86 | 4 |
-| ss | 85 | 1.98 | 1.212 | 2.250 | 1.399 | 1.9962 | 1000 | 2.91 | 4 |
-| tt | -40 | 1.62 | 1.502 | 2.749 | 1.228 | 2.0030 | 1009 | 2.81 | 4 |
-| tt | -40 | 1.8 | 1.533 | 2.832 | 1.213 | 2.0000 | 1043 | 2.87 | 5 |
-| tt | -40 | 1.98 | 1.555 | 2.901 | 1.202 | 2.0001 | 1071 | 2.92 | 5 |
-| tt | 27 | 1.62 | 1.424 | 2.623 | 1.259 | 1.9980 | 1003 | 2.84 | 4 |
-| tt | 27 | 1.8 | 1.454 | 2.702 | 1.242 | 1.9979 | 1034 | 2.89 | 4 |
-| tt | 27 | 1.98 | 1.476 | 2.763 | 1.230 | 1.9982 | 1060 | 2.94 | 4 |
-| tt | 85 | 1.62 | 1.354 | 2.501 | 1.296 | 1.9964 | 995 | 2.85 | 4 |
-| tt | 85 | 1.8 | 1.385 | 2.585 | 1.278 | 2.0000 | 1024 | 2.91 | 5 |
-| tt | 85 | 1.98 | 1.406 | 2.643 | 1.264 | 2.0000 | 1049 | 2.95 | 5 |
+| ff | -40 | 1.62 | 1.800 | 3.696 | 1.019 | 2.0001 | 1092 | 3.74 | 5 |
+| ff | -40 | 1.8 | 1.831 | 3.830 | 1.013 | 2.0000 | 1138 | 3.84 | 5 |
+| ff | -40 | 1.98 | 1.857 | 3.956 | 1.007 | 1.9993 | 1179 | 3.93 | 5 |
+| ff | 27 | 1.62 | 1.707 | 3.518 | 1.021 | 1.9972 | 1091 | 3.79 | 4 |
+| ff | 27 | 1.8 | 1.737 | 3.640 | 1.016 | 2.0004 | 1134 | 3.89 | 3 |
+| ff | 27 | 1.98 | 1.762 | 3.750 | 1.011 | 2.0028 | 1173 | 3.97 | 4 |
+| ff | 85 | 1.62 | 1.623 | 3.359 | 1.033 | 2.0002 | 1083 | 3.83 | 5 |
+| ff | 85 | 1.8 | 1.652 | 3.476 | 1.026 | 2.0000 | 1128 | 3.92 | 5 |
+| ff | 85 | 1.98 | 1.677 | 3.577 | 1.021 | 2.0001 | 1168 | 4.00 | 5 |
+| ss | -40 | 1.62 | 1.297 | 2.612 | 1.137 | 2.0003 | 978 | 3.58 | 5 |
+| ss | -40 | 1.8 | 1.328 | 2.730 | 1.127 | 2.0005 | 1027 | 3.70 | 5 |
+| ss | -40 | 1.98 | 1.348 | 2.821 | 1.120 | 2.0007 | 1070 | 3.79 | 5 |
+| ss | 27 | 1.62 | 1.227 | 2.480 | 1.161 | 2.0003 | 977 | 3.64 | 5 |
+| ss | 27 | 1.8 | 1.259 | 2.592 | 1.148 | 2.0005 | 1025 | 3.75 | 5 |
+| ss | 27 | 1.98 | 1.279 | 2.673 | 1.139 | 2.0007 | 1064 | 3.83 | 5 |
+| ss | 85 | 1.62 | 1.165 | 2.360 | 1.188 | 2.0001 | 971 | 3.66 | 5 |
+| ss | 85 | 1.8 | 1.200 | 2.474 | 1.171 | 2.0003 | 1020 | 3.77 | 5 |
+| ss | 85 | 1.98 | 1.220 | 2.549 | 1.161 | 2.0006 | 1058 | 3.86 | 5 |
+| tt | -40 | 1.62 | 1.510 | 3.073 | 1.085 | 2.0000 | 1041 | 3.66 | 5 |
+| tt | -40 | 1.8 | 1.539 | 3.192 | 1.077 | 2.0002 | 1090 | 3.77 | 5 |
+| tt | -40 | 1.98 | 1.561 | 3.296 | 1.071 | 2.0002 | 1135 | 3.87 | 5 |
+| tt | 27 | 1.62 | 1.434 | 2.925 | 1.099 | 2.0006 | 1039 | 3.72 | 5 |
+| tt | 27 | 1.8 | 1.463 | 3.036 | 1.090 | 2.0008 | 1086 | 3.82 | 5 |
+| tt | 27 | 1.98 | 1.484 | 3.127 | 1.083 | 2.0005 | 1127 | 3.91 | 5 |
+| tt | 85 | 1.62 | 1.365 | 2.790 | 1.118 | 2.0006 | 1034 | 3.75 | 5 |
+| tt | 85 | 1.8 | 1.394 | 2.898 | 1.107 | 2.0009 | 1080 | 3.85 | 5 |
+| tt | 85 | 1.98 | 1.415 | 2.983 | 1.099 | 2.0011 | 1119 | 3.93 | 5 |
 
-Planted faults, same run: cut_res fails lvs ("XRP0 is res_high_po W=1.4
-L=4.75 in the schematic and W=1.05 L=4.75 in the layout"); half_tail fails
-ring4_swing at 25 of 27 points (least 329 mVpp at ss, 85 C, 1.62 V; greatest
-500 mVpp).
+Planted faults (`signoff run signoff/mpro_stage.toml --only faults`, the same
+cells): cut_res fails lvs, and half_tail (every tail unit at three times its
+length, about half its current) fails ring4_swing at 7 of 27 points (least
+412 mVpp at ss, 85 C, 1.62 V; greatest 613 mVpp). The halved tail of the first
+design failed it at 25 points; the repaired tail runs 8 % more current and the
+swing row has twice its limit at every point, so half the current leaves about
+the limit.
+
+## 9. Tail settling after power-up (design review DR18)
+
+The start-up row gives the ring 20 ns from the supply ramp to the wanted mode,
+and the plan's budget gives the tails 5 ns of it. The first tail fed its lvt
+PMOS mirrors (W 40 um, L 2 um, about 1.3 pF of gate a node) from two units of
+steering current. At power-up the PMOS gate nodes pf and pm are pulled up with
+vdd through their own gate capacitance and must then be discharged by VSG with
+the steering current, and the diode nodes dm and df of the steered groups start
+at 0 V and must be charged by the PMOS outputs. The first tail took far longer
+than 5 ns for both.
+
+The bench tail_tran measures it. It is the ring of ring4 with vdd, vref and vctl
+ramped from 0 in 1 ns and vtail stepped to its DC value by an ideal source, run
+for 20 ns at vctl = 0, at the grid point's ring4 lock vctl (benches/ring4_lock.inc,
+generated from the stage sign-off run by `make ring4-lock`) and at vctl = vdd.
+The currents of stage 0 are averaged over whole ring periods (at least 1 ns) to
+hold out the ripple, and the figure is the last time after the ramp at which
+the total or the forward current is more than 2 % from its final value (the mean
+of the last 3 ns). At vctl = 0 the forward current ends near zero, so its band
+there is 2 % of the total current, the split's own window in the row
+tail_alpha_lo. A first version of the bench used 0.2 % of the total there; the
+repaired tail missed it at tt, 85 C, 1.98 V and ff, 85 C, 1.8 and 1.98 V (8.6,
+9.6 and 11.2 ns), where the off side's PMOS diode leaves its mirror a
+subthreshold current that decays slowly: the forward current was 6.8 uA at 4 ns
+and 2.6 uA at 20 ns, an alpha of 0.010 and 0.004 (`signoff sim` of tail_tran at
+ff, 85 C, 1.98 V). The row's limit, 5 ns, is unchanged.
+
+What sets the time is the charge on the minority side. At a lock point near a
+rail one side carries only a few units (the forward side at ff, -40 C, where
+alpha locks lowest, and the main side at ss, 85 C, where it locks near 0.42), and its PMOS gate and diode node are slewed by that small current. The
+levers are the PMOS gate area per unit of current, the steered groups' gate
+area, and the steering current, against the split's accuracy over supply (the
+PMOS mirror's output sees vdd - VGS(df), which moves 0.36 V over the supply
+range, so a short PMOS moves alpha_hi), the pair's headroom at 1.62 V (with
+vctl at vdd the pair's source follows pf, and the vref side stays off only while
+pf stays above vref - VT) and the 5 mA supply row.
+
+Attempts, each a schematic run of tail_tran (three points: ss, -40 C, 1.62 V;
+ff, -40 C, 1.98 V; ss, 85 C, 1.62 V) and of tail_dc (27 points), with
+exploration scripts that are not kept in the repository. In attempts 1 to 5 the
+lock vctl was the first tail's ring4 lock vctl; from attempt 6 on it was the vctl
+at which the tail reaches the first ring's lock alpha (ring4 alpha_lock). The
+settling times are the greatest of the three runs at each point.
+
+| attempt | change | settling (ns) | alpha at vctl = vdd (27 points) | tail_current |
+|---|---|---|---|---|
+| 1 | the signed-off tail | 19 / 19 / 19 (never within the 20 ns run) | 0.452 .. 0.473 | 3.2 % |
+| 2 | PMOS W 4 L 1, mirror 1:4 into diodes of 8 units | 12.5 / 19 / 19 | 0.362 .. 0.469 (PMOS out of saturation at 1.62 V) | 2.8 % |
+| 3 | every NMOS unit W 2 L 0.5, PMOS W 8 L 0.5, 1:3 | 4.3 / 3.6 / 6.1 | 0.437 .. 0.504 | 5.3 % |
+| 4 | lvt steered groups, six steering units, 1:1 PMOS W 20 L 0.5 | 2.4 / 2.0 / 3.8 | 0.445 .. 0.506 | 5.6 % |
+| 5 | as 4 with PMOS L 1 | 8.6 / 4.0 / 7.3 | 0.409 .. 0.477 (the vref side conducts at vctl = vdd, pf 0.55 V) | 3.9 % |
+| 6 | no degeneration resistor, vref 1.1 V, PMOS W 12 L 0.75 | 3.1 / 2.9 / 4.9 | 0.441 .. 0.480 | 4.2 % |
+| 7 | eight steering units, PMOS W 18 L 0.75 | 2.9 / 2.7 / 4.6 | 0.443 .. 0.481 | 4.3 % |
+| 8 | a_hi 14/28 (14 fixed, 14 steered units), six steering units, PMOS W 13.5 L 0.9, pair W 24 in six fingers | 3.2 / 3.7 / 4.1 | 0.4805 .. 0.515 (window 0.48 .. 0.52) | 4.5 % |
+| 9 | as 8 with the pair in two fingers of 12 um (the layout's pair row) | not run on the schematic (extracted: section 8) | 0.481 .. 0.514 | 4.4 % |
+
+Attempt 7 met the row with a_hi = 12/26 but left alpha_hi 0.0004 inside its
+window, and by estimate mpro4 would draw about 4.45 mA with it and the bias. Raising a_hi to
+14/28 gives the main side at the ss, 85 C lock point 16 % of the steered units
+instead of 9 %, which speeds the slowest point, and a tail of 28 units keeps
+every group at an even count of fingers. The stage is unchanged; its gain row at
+a_hi moved to 1.3 x sqrt(2)/(1 - 0.5) = 3.677 and is met (section 5), and the
+tuning margin at the high rail grew (section 3).
+
+The tail as built (cells/mpro_tail.spice):
+
+| device | what | size |
+|---|---|---|
+| XMF | fixed units into sm | nfet_01v8, 14 units of W 2 L 0.5 |
+| XUM, XUF | steered groups into sm and sf | nfet_01v8_lvt, 14 units each |
+| XDM, XDF | their diodes | nfet_01v8_lvt, 6 units each |
+| XTS | the steering pair's tail | nfet_01v8, 6 units |
+| XSA, XSB | the steering pair, vctl against vref | nfet_01v8, W 24 (2 x 12) L 0.15 |
+| XPF, XPF2, XPM, XPM2 | PMOS mirrors, 1:1 | pfet_01v8_lvt, W 13.5 (2 x 6.75) L 0.9 |
+
+The bench reference for vtail is one unit (W 2 L 0.5) wired as a diode at 25 uA,
+and vref is 1.1 V; mpro_bias must give both. The steered groups are lvt so that
+their diodes sit near 0.6 V and the PMOS outputs keep their saturation at
+1.62 V. Every unit of one mirror is of one device type, so the split does not
+depend on how lvt and standard devices track. On the extracted cells (sign-off
+run of section 8) the settling time is 2.56 to 4.32 ns at the 27 points; the
+lock runs are the slowest at every point, and the greatest is at ff, -40 C,
+1.98 V, where the forward side carries the least share at lock.
+
+## 10. Crossings of the passives against the transistors
+
+The specification's corners pair slow devices with high resistors and
+capacitors and fast devices with low ones. The crossings were run once, outside
+CI, with `signoff run signoff/mpro_stage_crossings.toml` (SIGNOFF PASS on
+2026-12-25, spec 909 s wall on 8 cores, sharing the machine with another run):
+every row of the stage configuration at ss with resistors and capacitors low
+(ss_rclow) and at ff with both high (ff_rchigh), each at
+-40, 27 and 85 C and 1.62, 1.8 and 1.98 V, and at tt. tail_tran takes its lock
+vctl from the transistor corner's entry of the lock table, which puts its lock
+run near, not at, the crossing's own lock point.
+
+| row | limit | least or greatest over the crossings and tt | where |
+|---|---|---|---|
+| gain_a0 | at least 1.839 | 3.26 | ss_rclow, 85 C, 1.98 V |
+| gain_a20 | at least 2.299 | 3.84 | ss_rclow, 85 C, 1.98 V |
+| gain_ahi | at least 3.677 | 4.10 | ss_rclow, 85 C, 1.98 V |
+| tail_alpha_lo | -0.02 .. 0.02 | 8.7e-5 | ff_rchigh, 85 C, 1.98 V |
+| tail_alpha_hi | 0.48 .. 0.52 | 0.4816 .. 0.5139 | ss_rclow, -40 C, 1.62 V (least) |
+| tail_current | at most 5 % | 4.36 % | ss_rclow, -40 C, 1.98 V |
+| tail_settle_ns | at most 5 ns | 4.38 ns | ff_rchigh, -40 C, 1.98 V |
+| ring4_reach | 1.99 .. 2.01 GHz | 1.9997 .. 2.0040 GHz | |
+| ring4_swing | at least 480 mVpp | 1015 mVpp | ss_rclow, 85 C, 1.62 V |
+| ring4_margin_lo (stretch) | at most 1.8 GHz | 1.8006 GHz, missed | ss_rclow, -40 C, 1.98 V |
+| ring4_margin_hi (stretch) | at least 2.2 GHz | 2.598 GHz | ff_rchigh, 85 C, 1.62 V |
+
+Every binding row holds at the crossings, so none was added to the stage
+configuration. The tail has no resistor or capacitor left, so its rows move only
+with the transistor corner.
+
+## 11. Mismatch of the split
+
+The stretch row tail_alpha_hi_mc runs tail_dc on 40 mismatch samples with
+fixed seeds at tt, 27 C, 1.8 V (sign-off run of section 8). The split at
+vctl = vdd has a mean of 0.5009 and a sigma of about 0.0064, so mean -+ 3 sigma
+is 0.4817 .. 0.5201 against the 0.48 .. 0.52 window of tail_alpha_hi: the row is
+missed by 0.0001 and stays listed in signoff/pending. The mirrors of the split
+are short (L 0.5 um for the NMOS units, 0.9 um for the PMOS), which is what made
+them fast enough for section 9; the spacing row of mpro4 will show how much of
+this sigma reaches the phases.
