@@ -1,0 +1,375 @@
+Review table
+============
+
+The plan was reviewed in two rounds ("veering: design review of the plan",
+its first table and its section "Review of the changed plan"), and a second
+review of the plan filed its cases as the issue "Cases from a second review
+of the plan". Every finding and case has a row below with the failing case,
+its severity, the fix or the reason for none, the test or run that covers it
+and its result now. A figure names the run that made it. "Not built yet"
+names the step of the plan's order of work ("veering: architecture",
+section 17) that builds the part, and the part's row in signoff/pending.
+
+Severity follows the kind of failure the review named and what it would do
+to the block:
+
+- high: a binding row fails, or a binding check would pass a ring that fails
+- medium: a check fails without passing a bad ring, or a stretch row would pass wrongly
+- low: a bad input gives a result that looks valid, with no effect on a valid design
+
+Design review of the plan
+-------------------------
+
+The first round read the requirements, the plan, the locked specification and
+the paper before any work. Its figures are hand estimates unless the row says
+it ran something.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 14 18 18 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Result now
+   * - DR1
+     - A plain vctl/vref steering pair carries alpha from 0 to about 1, where
+       the ring cannot oscillate (paper, eq. 10). At tt, vctl = vdd gives alpha
+       near 0.99 and A_min near 140, so the top rail is dead, the search has no
+       bracket and reach_2g fails at 27 of 27 points.
+     - high (all three passes): the binding row fails at every point.
+     - alpha bounded by construction: a_lo at vctl = 0, a_hi at vctl = vdd,
+       monotonic
+     - rows tail_alpha_lo, tail_alpha_hi, tail_monotonic of
+       signoff/mpro_stage.toml (bench tail_dc on the extracted mpro_tail,
+       3 corners x 3 temperatures x 3 supplies); ring4 rail runs f_lo_ghz,
+       f_hi_ghz
+     - met (sign-off run of 2026-12-25 with the repaired tail): alpha at
+       vctl = 0 at most 8.7e-5, at vctl = vdd 0.4816 to 0.5139 (a_hi 0.5),
+       monotonic at all 27 points. Every ring4 rail run oscillates (f_lo 1.165
+       to 1.857 GHz, f_hi 2.360 to 3.956 GHz).
+   * - DR2
+     - The pole trim is drawn between outp and outn but was sized as
+       C_L - C_par, as if to ground, so each node sees twice it. With C_L
+       400 fF and C_par 250 fF, f0 is 0.905 GHz instead of 1.245 GHz and
+       2.0 GHz is out of reach at tt.
+     - high (all three passes): reach_2g fails at tt.
+     - differential trim sized (C_L - C_par)/2
+     - hand sizing in "mpro_stage and mpro_tail: hand sizing and measured
+       figures", section 7, against stage_ac's f0 on the extracted stage. The
+       sizer's test is not built yet (step 4).
+     - hand check at tt: C_L 100.5 fF from stage_ac's f0 of 1.114 GHz, C_par
+       74.9 fF after the trim's 2 x 12.8 fF, against 73 fF in a hand count
+       (3 %). The sizer's 5 % test is not built yet.
+   * - DR3
+     - Gain was checked at ss cold and headroom from 27 C tables. With a fixed
+       tail current gm/ID falls about 30 % from -40 to 85 C, so at ss, 85 C the
+       gain is about 2.5 against an A_min of about 2.4 at the alpha needed, and
+       swing and start-up fail.
+     - high (limits, ordinary, budgets): the binding swing and startup rows
+       fail at ss, 85 C.
+     - gain at every process and temperature, worst ss/85 C; headroom at
+       1.62 V, ss, -40 C
+     - rows gain_a0, gain_a20, gain_ahi (stage_ac, 27 points, at least
+       1.3 A_min); row tail_current and ring4 at 1.62 V, -40 C of every corner
+     - met: least gain at a_hi = 14/28 is 3.96 against 3.677, at ff, 85 C (the
+       resistor's low corner, not ss, 85 C, is the worst). tail_current within
+       4.4 %. ring4 at 1.62 V, -40 C locks at every corner.
+   * - DR4
+     - Swing was sized as 2 I_T R_L, but the ring runs above the stage pole,
+       where the swing is at most 2 V_sw tanh(pi/(2x)). V_sw 0.30 V gives
+       386 mVpp at tt, below the 400 mVpp row. The review's run (schematic
+       ring, ideal tails and R, tt, I_T R_L 0.5 V) gave 0.76 Vpp at alpha 0,
+       0.48 at 0.3 and 0.36 at 0.4.
+     - high (ordinary, budgets): the binding swing row fails at tt.
+     - swing sized from the tanh estimate, 480 mVpp at the point with the
+       highest alpha
+     - row ring4_swing (at least 480 mVpp at 27 points); estimate against ring4
+       at one point in "mpro_stage and mpro_tail: hand sizing and measured
+       figures", section 4
+     - met: least ring4 swing 971 mVpp (ss, 85 C, 1.62 V) against 480. The
+       tanh estimate is 19 % above ring4 at tt (same document, section 4),
+       outside the plan's 15 %, and is listed with the sizer (veering:sizer).
+   * - DR5
+     - The classifier tested "dead" (differential swing under 100 mV) before
+       common mode, so a pure common-mode oscillation (differential 0, common
+       mode 300 mVpp) was called dead.
+     - medium (limits): the classifier's own test fails and the wrong mode is
+       reported. diff_mode is 0 either way.
+     - mode classifier measures both amplitudes before calling a ring dead
+     - not built yet: the mode classifier (step 5)
+     - not built yet, listed as veering:mode_classifier
+   * - DR6
+     - Magic's generator clamps res_high_po_0p35 to w = 0.35 um, so a patch
+       asking for 0.30 um draws the same GDS, cut_res plants nothing and the
+       faults check fails.
+     - medium (limits): the faults check fails, and no ring is passed by it.
+     - cut_res plants a real cut: erases a strip after the generator; its
+       build fails on the clamp or an unchanged GDS
+     - fault cut_res of signoff/mpro_stage.toml (fails = "lvs"), build
+       tests/faults/cut_res_build.sh
+     - met: cut_res fails lvs (XRP0 W=1.05 in the layout against 1.4 in the
+       schematic, three units left of four). The build script refuses a clamp
+       message or an unchanged GDS (its failure paths were run once in scratch
+       copies, not in a test).
+   * - DR7
+     - The common-mode kick pushed the outputs up (200 uA into the pins), the
+       safe direction, and its 40 fC moved them only 0.05 to 0.2 V. Tail
+       triode, which causes common-mode oscillation (paper, section III.2),
+       needs them pulled down.
+     - high (ordinary): the binding startup row would pass a ring whose
+       common-mode loop can take over.
+     - common-mode kick pulls the outputs down, 1.5 mA for 300 ps, proven on a
+       marginal fixture
+     - not built yet: startup bench (step 5)
+     - not built yet, listed as mpro4:spec:startup
+   * - DR8
+     - About 200 runs and 9 us of simulated time at 2 to 4 ms a point is 220 to
+       420 CPU-minutes, that is 28 to 52 min on 8 cores and 110 to 210 min on
+       2, past CI's 120 min.
+     - high (budgets): CI would not finish on a 2-core machine.
+     - 100 CPU-minutes of ngspice for the whole sign-off; counts and ms per
+       time point
+     - "Simulation budget" (ring4, the first extracted ring); .ci/run wall time
+       in the closing note
+     - ring4: 27 points x 1 sample x at most 5 transients x 10 ns, 3.5 ms a
+       time point on the extracted ring ("Simulation budget"). The whole stage
+       sign-off took 5 min 56 s wall on 8 cores.
+   * - DR9
+     - mpro_tail had no netlist, layout script or tiler slot, so mpro4's layout
+       would have no tails and fail LVS.
+     - high (ordinary): mpro4's lvs fails.
+     - mpro_tail has a netlist, a layout script and a tiler slot
+     - cells/mpro_tail.spice and layout/mpro_tail.tcl pass lvs in
+       signoff/mpro_stage.toml. The tiler slot and mpro4's lvs are not built
+       yet (step 6).
+     - mpro_tail: lvs passes (14 devices, 7 ports). The tiler slot and mpro4's
+       lvs are not built yet.
+   * - DR10
+     - With alpha moving over 0.2 V of vctl the slope is 10 to 20 GHz/V, so the
+       1 % window is about 1 mV either side and four bisections still reach
+       110 mV. The spacing bench at vctl = vdd/2 landed at an arbitrary alpha.
+     - high (ordinary, budgets): the search cannot lock within 5 transients,
+       so reach_2g fails.
+     - the search converges within 5 transients; a steering slope that makes
+       the 1 % window wide
+     - ring4's search (at most 5 transients, n_tran printed) at 27 points; the
+       deck tests on stand-in cells (tests/benches/ring4_test.py), including
+       the search's 0.2 % stop just past and just inside; tail_dc prints
+       vctl_a10 and vctl_a90
+     - met: every ring4 point locks within 1.99 .. 2.01 GHz in 4 or 5
+       transients (n_tran), and 16 of 16 deck cases pass. Alpha
+       spans 10 % to 90 % over 0.31 V of vctl at tt (about 4 GHz/V), steeper
+       than the plan's 1 GHz/V, because the repaired tail has no degeneration
+       resistor, whose drop took the pair's headroom at 1.62 V ("mpro_stage
+       and mpro_tail: hand sizing and measured figures", section 9).
+   * - DR11
+     - res_high_po_0p35 spreads about 32 % either way in 0.5 um units but 16 %
+       in long units. With short units the f0 spread (about 2.3) exceeds the
+       tuning range x(0.45)/x(0) = 2.16.
+     - high (budgets): reach_2g fails at ss or ff.
+     - R_L from long resistor units
+     - loads of four res_high_po_0p35 units of l = 4.75 um in parallel per side
+       (cells/mpro_stage.spice); ring4_reach at ss and ff. The sizer's test on
+       the spread is not built yet (step 4).
+     - met for this stage: ring4_reach holds at ss and ff at every temperature
+       and supply. The sizer's test of the spread is not built yet.
+
+Review of the changed plan
+--------------------------
+
+The second round read the parts that changed (the tail's steering beside the
+stage) and the next steps (mpro_bias, the ring, its tune and start-up
+benches, the tiler's routes). DR12 and DR18 were run as schematic transients
+(ss, -40 C, 1.62 V, the signed-off cells, vctl 1.34 V), and the other
+figures of this round are hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 14 18 18 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Result now
+   * - DR12
+     - vtail carries 64 unit gates (about 1.5 pF). Fed by a 25 uA unit diode
+       after a 1 ns supply ramp, the first tail carries 2 % of its current at
+       20 ns and 95 % only at 46 ns, so no sample can be in the wanted mode at
+       20 ns.
+     - high (limits, mode change): the binding startup row fails for every
+       sample.
+     - mpro_bias settles vtail and vref within 3 ns, inside a start-up budget
+       of 20 ns (architecture, section 1). An 8-unit vtail diode at 200 uA
+       settled vtail by 10 ns in the same run.
+     - a power-up transient of mpro_bias with four tails at ss, -40 C, 1.62 V,
+       printing the settling time; then startup on the schematic ring
+     - not built yet: mpro_bias and the startup bench (step 5), listed as
+       veering:cell:mpro_bias (vtail settled within 3 ns) and
+       mpro4:spec:startup. The tails' own share of the budget is DR18.
+   * - DR13
+     - Magic clamps cap_mim_m3_1 to 2.00 x 2.00 um, so the 2.35 um trim can
+       absorb only 6.6 fF of route a node, not 25.6 fF. 8 fF of route would
+       leave f_hi near 1.99 GHz at ss, 85 C, 1.62 V.
+     - high (limits): reach_2g fails at the high rail's worst point once the
+       tiler's routes are in, and a clamped device differs from the netlist.
+     - The trim's room is 2 x (C_mim - C_mim,min). Past it the sizer lowers
+       R_L and checks the gain again, and every layout build fails on a clamp
+       message (architecture, section 6).
+     - a sizer case with 8 fF of route a node; a layout build with a trim under
+       2 um, which must fail; tune on extracted mpro4 at both rails' worst
+       points
+     - not built yet: the sizer (step 4, veering:sizer), the tune bench
+       (step 5, mpro4:spec:reach_2g) and the tiler (step 6, veering:tiler).
+       The leaf layout rule does not read Magic's log for a clamp yet
+       (veering:layout_clamp). layout/mpro_stage.tcl stops when a generated
+       device's outline differs from the size it assumes, and
+       layout/mpro_tail.tcl has no such check (both read, no build with a
+       small trim was run).
+   * - DR14
+     - A seed table from the schematic ring, which runs at least 12 % fast with
+       no wiring, puts every ff, -40 C seed on the vctl = 0 rail. mpro4 has no
+       sm or sf pins for ring4's alpha map, and two runs remain after the
+       rails.
+     - high (limits): the search at the three ff, -40 C points starts on a
+       rail with two transients left, so reach_2g can miss there.
+     - Seeds from the extracted ring's lock points, the generator fails on a
+       rail entry, and on mpro4 the search works in vctl on a bracket around
+       the seed (architecture, section 7).
+     - tune on extracted mpro4 at the three ff, -40 C points; a seed table with
+       a rail entry, which must fail
+     - not built yet: benches/tune_seed.csv, its generator and the tune bench
+       (step 5), listed as veering:tune_seed and mpro4:spec:reach_2g. The
+       extracted ring4 lock points exist (benches/ring4_lock.inc, from the
+       stage sign-off run), and none of the 27 is at a rail (vctl_lock 1.007
+       to 1.188 V, "mpro_stage and mpro_tail: hand sizing and measured
+       figures", section 8).
+   * - DR15
+     - A vref filter with its corner under 577 kHz has a time constant over
+       276 ns and holds vref near 0.13 V at the end of the start-up run, so
+       the run at the lock vctl is one more run at alpha = a_hi.
+     - high (mode change): the startup row would not test the working
+       setting, the hole of the second review's case 2.
+     - vref from a low-impedance, large-area source, settled within 5 mV by
+       5 ns, under 35 nV/rtHz at 1 MHz (architecture, sections 1 and 9)
+     - startup on the schematic ring at ss, 85 C, 1.62 V, printing vref and
+       stage 0's split at 20 ns against the operating point
+     - not built yet: mpro_bias and the startup bench (step 5), listed as
+       veering:bias_vref and mpro4:spec:startup
+   * - DR16
+     - A half_tail patch on a unit shared with mpro_bias's diode halves the
+       diode too, so the current per unit and the swing stay (about 939 mVpp
+       at ss, 85 C, 1.62 V) and the fault is missed.
+     - medium (fault): the faults check fails, and no ring is passed by it.
+     - The patch changes mpro_tail only, mpro_bias's reference devices are its
+       own entries, and the fault's build checks that cells/mpro_bias.spice is
+       unchanged (architecture, section 12).
+     - half_tail on the schematic mpro4, swing near 330 mVpp at ss, 85 C,
+       1.62 V; then on extracted mpro4
+     - against the stage: tests/faults/half_tail.patch changes
+       cells/mpro_tail.spice and layout/mpro_tail.tcl only, and ring4's vtail
+       diode (XDB) is the bench's own device (both read). The fault fails
+       ring4_swing at 7 of 27 points, least 412 mVpp at ss, 85 C, 1.62 V
+       ("mpro_stage and mpro_tail: hand sizing and measured figures",
+       section 8). Against mpro4: not built yet (mpro_bias, step 5; mpro4's
+       swing, step 7), listed as veering:fault:half_tail_mpro4.
+   * - DR17
+     - The admissibility rule keeps roots for alpha = -0.01 (x 0.986), 1.01
+       (x 144, A_min 141) and 1.5 (x 5.24), which look like results.
+     - low (bad input, minor): only an alpha outside [0, 1] gives one.
+     - An alpha outside [0, 1] is an error naming the input, raised before any
+       root is taken (architecture, section 3).
+     - solver tests at -0.01 and 1.01, which must fail
+     - not built yet: the solver and its tests (step 2), listed as
+       veering:solver
+   * - DR18
+     - With an ideal vtail step, the tail's lvt PMOS mirrors (W 40 L 2, about
+       1.3 pF of gate a node), fed by one or two units, leave the forward
+       current near 0 at 10 ns and at 94 % at 20 ns.
+     - high (mode change): the binding startup row fails, because the split
+       is not settled when the ring must be in its wanted mode.
+     - the tail's split and current settle within 5 ns of a supply ramp with
+       vtail stepped
+     - bench tail_tran (benches/tail_tran.sp): four extracted stage and tail
+       pairs, 1 ns ramp from all nodes at 0, vctl at 0, at the ring4 lock vctl
+       and at vdd; row tail_settle_ns (at most 5 ns) of
+       signoff/mpro_stage.toml at 27 points; deck tests
+       tests/benches/tail_tran_test.py
+     - held, then fixed: the first tail never settled within the 20 ns run at
+       the three schematic points tried (19 ns, the run's length). The
+       repaired tail (lvt steered groups, six steering units, 1:1 PMOS W 13.5
+       L 0.9, no degeneration, a_hi 14/28) settles in 2.56 to 4.32 ns at the
+       27 points (sign-off run of 2026-12-25). 28 of 28 deck cases pass.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification, with no
+simulation. Case 1 was run with a review deck, and cases 2 to 4 wait for
+the parts that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 14 18 18 26
+
+   * - case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Result now
+   * - 1
+     - The steering pair stacked under the stage pairs has no headroom at
+       1.62 V, ss, -40 C.
+     - high: tail current and swing fall at the low supply.
+     - The steering pair moved beside the stage (PMOS mirrors into the steered
+       units' diodes), and sm and sf see one unit device each.
+     - benches/review/stacked_tail.sp (``make review-stacked-tail``): the
+       plan's stacked tail with sm and sf held at 0.40 V. Kept as rows
+       tail_current, tail_alpha_hi and ring4 at 1.62 V, -40 C of
+       signoff/mpro_stage.toml.
+     - held: total tail current 494 uA at vctl = 0 and 572 uA at 1.6 V against
+       600 uA (17.6 % short), alpha 0.33 of 0.417 at 1.6 V. Fixed as in the
+       fix column, and the kept rows pass (DR1, DR3).
+   * - 2
+     - The start-up bench does not set vctl, so it can pass at the easiest
+       setting only.
+     - high: the binding startup row can pass a ring that fails to start at
+       its working setting.
+     - startup at the grid point's 2.0 GHz vctl and again at vctl = vdd,
+       diff_mode = 1 only if both pass
+     - nothing yet: the startup bench is not built (step 5)
+     - not built yet: the rule stands in signoff/pending as
+       veering:startup_vctl
+   * - 3
+     - Sign-off tests 2.0 GHz whatever target the user asked for.
+     - high: a ring that cannot reach its target would be shown as signed off.
+     - A target other than 2.0 GHz gets its own block specification and tune
+       bench, with the same relative window and other limits, and the mpro4
+       result is never shown as sign-off for it.
+     - nothing yet: the sizer and the tune bench are not built (steps 4 and 5)
+     - not built yet: the rule stands in signoff/pending as
+       veering:target_spec
+   * - 4
+     - The phase-noise figure leaves out tail, mirror and vref noise. The noise
+       sources are sized from .noise on one stage, which has no tail, mirror
+       or vref. In the ring, vref noise moves alpha in all four stages at
+       once: at 1 GHz/V, 80 nV/rtHz on vref alone gives -85 dBc/Hz at 1 MHz,
+       the whole limit, so a ring could print -100 dBc/Hz and pass. The hand
+       estimate uses the same .noise figures and agrees with it.
+     - medium: phase_noise is a stretch row, so it gates nothing, but it
+       would pass a ring that misses -85 dBc/Hz.
+     - The noise bench also runs .noise on mpro_tail and mpro_bias, adds
+       trnoise sources in each tail and shared ones on vref and vtail, and
+       the hand estimate counts vref's share (architecture, section 9). DR15
+       holds vref under 35 nV/rtHz at 1 MHz.
+     - nothing yet: the noise bench is not built (step 9)
+     - held for the plan, not built yet: the rule stands in signoff/pending
+       as veering:noise_sources. The plan's 35 nV/rtHz was set for about
+       2.3 GHz/V. With the repaired tail's 4 GHz/V at tt, K_v^2 v_n^2 /
+       (2 f_m^2) gives about -80 dBc/Hz for 35 nV/rtHz, and about 20 nV/rtHz
+       for -85 dBc/Hz (worked by hand, no run).

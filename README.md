@@ -40,4 +40,4 @@ Other targets: `make layout` (Magic leaf layouts to build/gds/), `make signoff`
 | signoff/ | mpro_stage.toml (the stage's own configuration), mpro_stage_crossings.toml (the same rows at the crossings of passives against transistors, run outside CI), mpro4.toml and the locked specification mpro4.limits.toml, pending |
 | tests/faults/ | planted faults (patches applied to a copy, never a switch in the product) |
 | tests/benches/, tests/cases/ | tests of the benches' own measurement code (`make test-benches`); tests/cases/ holds their stand-in cells and other inputs written for them |
-| docs/ | stage-sizing.md (the hand sizing and measured figures), review.md (design review findings and their tests), budget.md (simulation counts and times) |
+| doc/ | design_review.rst (the review table: each finding and case, its severity, fix, test or run and result), stage-sizing.md (the hand sizing and measured figures), budget.md (simulation counts and times) |

@@ -131,10 +131,14 @@ ff, -40 C, 1.98 V (2 % under 2.0 GHz, and the search there missed the window,
 2.017 GHz in five transients); 2.35 um moved both rails down by about 5 %
 (sign-off runs of this date).
 
-The model against the transistor ring, at tt: stage_ac's f0 at alpha 0.2 is
-1.086 GHz and ring4 locks at alpha 0.269 (its alpha_lock), where x = 1.52
-predicts 1.65 GHz; the ring runs at 2.0 GHz, 17 % faster than the small-signal
-model. That comparison is the stretch row model_match of mpro4 (10 %), not
+The model against the transistor ring, at tt: with the first tail stage_ac's
+f0 at alpha 0.2 was 1.086 GHz and ring4 locked at alpha 0.269 (its alpha_lock),
+where x = 1.52 predicts 1.65 GHz, so the ring ran 17 % faster than the
+small-signal model. With the repaired tail (sign-off run of section 8) f0 at
+alpha 0.2 is 1.091 GHz and ring4 locks at alpha 0.233, where x = 1.43 predicts
+1.56 GHz, 22 % under the ring's 2.0 GHz. Note that ring4 prints alpha_lock at
+the nearest 10 mV point of its DC sweep, not at vctl_lock itself (listed in
+signoff/pending). That comparison is the stretch row model_match of mpro4 (10 %), not
 built yet (alpha bench).
 
 ## 8. Measured figures of the signed-off cells

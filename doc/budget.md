@@ -26,9 +26,10 @@ not built (signoff/pending).
 | ngspice analysis time of that run | 35.1 s | same |
 | ms per time point, extracted ring of four stage and tail pairs | 3.5 ms | same: 35.1 s / 10045 |
 | ring4, all 27 points | about 16 CPU-minutes (27 x 36 s) | estimate from the figures above |
-| whole stage sign-off, faults included | 5 min 56 s wall on 8 cores, 410 MB peak | `/usr/bin/time -v signoff run signoff/mpro_stage.toml`, 2026-12-25 (SIGNOFF PASS) |
-| spec check alone | 138 s wall | the same run's spec line |
-| faults check | 217 s wall | the same run's faults line |
+| whole stage sign-off, faults included | 11 min 40 s wall on 8 cores, 406 MB peak | `/usr/bin/time -v signoff run signoff/mpro_stage.toml`, 2026-12-25, with the repaired tail and the tail_tran bench (SIGNOFF PASS) |
+| spec check alone | 394 s wall | the same run's spec line |
+| faults check | 305 s wall | the same run's faults line |
+| the first tail's whole stage sign-off | 5 min 56 s wall (spec 138 s, faults 217 s) | the same command before the repair, without tail_tran |
 
 The ms per time point was measured on the layout before the last change of
 the trim (2.0 um MIM; the signed-off one is 2.35 um); the netlist differs in
