@@ -1,42 +1,14 @@
 * ring4: four mpro_stage + mpro_tail pairs in a ring, vctl searched for 2.000 GHz
-*
-* What it measures: the stage's proof that the ring's binding rows are within
-* reach. Four stages and their tails wired as the ring of the plan (architecture,
-* section 1): stage k's main inputs from stage k-1, its forward inputs from stage
-* k-2, the p/n swap on every path that crosses from S3 or S2 back to S0 and S1.
-* Node pk is stage k's outp and p(k+4) its outn (k = 0..3), so pk lies at k x 45
-* degrees. Each phase node carries 10 fF to vss (the interpolator's input).
-* vtail comes from a 25 uA bench current into one tail unit wired as a diode
-* (nfet_01v8 W = 4 um, L = 1 um), vref from a 1.2 V bench source: mpro_bias,
-* which makes both on the block, is not drawn yet.
-*
-* The search (architecture, section 7; design review DR10), at most 5 transients
-* of 10 ns each, measured over the last 4 ns:
-*   0. a DC sweep of vctl over 0 .. vdd reads the tail split alpha(vctl) of
-*      stage 0 (zero-volt sources in its sm and sf wires); it is no transient.
-*   1. vctl = 0 and vctl = vdd: f_lo_ghz and f_hi_ghz.
-*   2. A search on u = x(alpha) = 1 + sqrt(2) alpha / (1 - alpha), the
-*      normalised frequency of the plan's section 3 closed form (the paper,
-*      section III.1), in which the ring's frequency is nearly linear: a secant
-*      through the last two runs, or Illinois regula falsi on the bracket when
-*      the secant leaves it; each new u is mapped back to vctl through the DC
-*      alpha(vctl) curve.
-*      It stops inside 2.000 GHz +- 0.2 % or after the fifth transient.
-*   If 2.0 GHz lies outside [f_lo, f_hi] the search ends after the two rail runs
-*   and f_lock_ghz is the nearer rail's frequency (which fails the row).
-* A dead ring (differential swing under 50 mV) gives f = 0, never an error.
-* Each transient starts from a full-swing differential .ic in the wanted mode.
-*
-* Prints: f_lo_ghz, f_hi_ghz, f_lock_ghz, vctl_lock, swing_mvpp (least over the
-* four differential outputs pk - p(k+4) at the locked point, peak to peak),
-* alpha_lock (stage 0's tail split there), idd_ma (mean supply current at the
-* locked point, the bench's 25 uA included), n_tran (transients run).
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
+* bench bias until mpro_bias makes vtail and vref on the block
 Ibias vdd vtail 25u
 XDB vtail vtail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
 Vref vref 0 1.1
 Vctl vctl 0 0
+* Stage k takes its main inputs from stage k-1 and its forward inputs from k-2,
+* with p and n swapped on every path from S3 or S2 back to S0 and S1. Node pk is
+* stage k's outp and p(k+4) its outn, so pk lies at k x 45 degrees.
 *          vdd vss inp inn fp fn outp outn sm sf
 X0 vdd 0 p7 p3 p6 p2 p0 p4 sm0 sf0 mpro_stage
 X1 vdd 0 p0 p4 p7 p3 p1 p5 sm1 sf1 mpro_stage
@@ -47,8 +19,10 @@ XT0 vdd 0 vtail vctl vref tm0 tf0 mpro_tail
 XT1 vdd 0 vtail vctl vref sm1 sf1 mpro_tail
 XT2 vdd 0 vtail vctl vref sm2 sf2 mpro_tail
 XT3 vdd 0 vtail vctl vref sm3 sf3 mpro_tail
+* current probes in stage 0's sm and sf wires
 Vam0 sm0 tm0 0
 Vaf0 sf0 tf0 0
+* the interpolator's inputs
 C0 p0 0 10f
 C1 p1 0 10f
 C2 p2 0 10f
@@ -64,15 +38,17 @@ set num_threads=1
 op
 let vsup = v(vdd)
 set s_vs = "$&vsup"
-* 0. the tail split of stage 0 against vctl
+* tail split of stage 0 against vctl
 dc Vctl 0 $s_vs 0.01
 let dcal = i(vaf0) / (i(vam0) + i(vaf0))
+* The search works on u = x(alpha) = 1 + sqrt(2) alpha / (1 - alpha), because the
+* ring's frequency is nearly linear in it.
 let dcu = 1 + sqrt(2) * dcal / (1 - dcal)
 let dcv = v(vctl)
 let npts = length(dcv)
 let u0 = dcu[0]
 let u1 = dcu[npts - 1]
-* the search state lives in variables, which every plot sees
+* The search state lives in variables, because every plot sees them.
 set s_u0 = "$&u0"
 set s_u1 = "$&u1"
 set s_n = 0
@@ -93,6 +69,7 @@ set s_bestf = 0
 set s_bestv = 0
 set s_bestsw = 0
 set s_bestidd = 0
+* at most 5 transients
 while $s_stop = 0
   let ftarget = 2.0
   let n = $s_n
@@ -102,14 +79,14 @@ while $s_stop = 0
   let ub = $s_ub
   let side = $s_side
   let unew = 0
-  * the vctl of this run: the two rails first, then the search
+  * this run's vctl, the two rails first
   let vc = 0
   if n = 1
     let vc = $s_vs
   end
   if n > 1
-    * secant through the last two runs; regula falsi (Illinois) on the
-    * bracket when the secant leaves it
+    * Secant through the last two runs, or Illinois regula falsi on the bracket
+    * when the secant leaves it.
     let u1 = $s_ul
     let f1 = $s_fl
     let u2 = $s_ul2
@@ -121,6 +98,7 @@ while $s_stop = 0
         let unew = us
       end
     end
+    * new u back to vctl on the DC curve
     let k = 0
     while (dc1.dcu[k] < unew) & (k < dc1.npts - 1)
       let k = k + 1
@@ -139,6 +117,7 @@ while $s_stop = 0
   tran 2p 10n 0 5p
   let n = $s_n + 1
   set s_n = "$&n"
+  * measured over the last 4 ns
   let d0 = v(p0) - v(p4)
   let d1 = v(p1) - v(p5)
   let d2 = v(p2) - v(p6)
@@ -151,7 +130,9 @@ while $s_stop = 0
   meas tran d2min min d2 from=6n to=10n
   meas tran d3max max d3 from=6n to=10n
   meas tran d3min min d3 from=6n to=10n
+  * mean supply current, the bench's 25 uA included
   meas tran iddavg avg i(Vdd) from=6n to=10n
+  * least swing of the four outputs, peak to peak
   let sw = d0max - d0min
   if d1max - d1min < sw
     let sw = d1max - d1min
@@ -162,7 +143,7 @@ while $s_stop = 0
   if d3max - d3min < sw
     let sw = d3max - d3min
   end
-  * a dead ring (under 50 mV differential) has f = 0
+  * a dead ring (under 50 mV differential) has f = 0, never an error
   let fr = 0
   if sw > 0.05
     meas tran tc1 when d0=0 rise=1 from=6n
@@ -207,13 +188,15 @@ while $s_stop = 0
     set s_fb = "$&fr"
     set s_ub = $s_u1
     let fa = $s_fa
-    * 2.0 GHz outside the rails (or rails equal): the nearer rail is the figure
+    * With 2.0 GHz outside the rails (or rails equal) the nearer rail is the figure,
+    * which fails the row.
     if (ftarget < fa) | (ftarget > fr) | (fr - fa < 1e-6)
       set s_stop = 1
     end
   end
   if n > 2
     let besterr = $s_besterr
+    * stop inside 2.000 GHz +- 0.2 %
     if besterr < 0.004
       set s_stop = 1
     end
@@ -242,7 +225,7 @@ while $s_stop = 0
     set s_stop = 1
   end
 end
-* the tail split of stage 0 at the locked vctl, from the DC sweep
+* tail split of stage 0 at the locked vctl, from the DC sweep
 let bv = $s_bestv
 let k = floor(bv / 0.01 + 0.5)
 if k > dc1.npts - 1

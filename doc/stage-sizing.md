@@ -1,12 +1,20 @@
 # mpro_stage and mpro_tail: hand sizing and measured figures
 
-The first central cells are sized with a hand calculation from the closed form of the plan's
-section 3 and the steps of its section 5; the sizer (order of work, step 4) is
-not built yet. Every measured figure names the run that made it. "Schematic
-runs" are plain ngspice runs of the benches on cells/*.spice with the kit's
-models (the corner header that signoff writes: ss with resistors and
-capacitors high, ff with both low); "sign-off" figures are from `signoff run
-signoff/mpro_stage.toml` on the extracted layouts.
+mpro_stage is a CML summer: a main and a forward nfet pair (W 14 um, L 0.15 um)
+share loads of four long res_high_po_0p35 units a side (R_L 1.42 kOhm) and a
+differential 2.35 um MIM trim. mpro_tail gives it 28 units of 25 uA, 14 fixed
+into the main pair's sources and 14 steered by vctl between the two pairs
+through lvt PMOS mirrors, so alpha runs from 0 at vctl = 0 to 14/28 at
+vctl = vdd while the total stays within 5 %. A ring of four extracted stage and
+tail pairs locks within 1.99 to 2.01 GHz at every grid point (section 8).
+
+The sizes come from the closed form of the plan's section 3 and the steps of its
+section 5, worked out here, and from the bench runs named with each figure; the
+sizer (order of work, step 4) is not built yet. "Schematic runs" are plain
+ngspice runs of the benches on cells/*.spice with the kit's models (the corner
+header that signoff writes: ss with resistors and capacitors high, ff with both
+low); "sign-off" figures are from `signoff run signoff/mpro_stage.toml` on the
+extracted layouts.
 
 ## 1. What the stage must do
 
