@@ -4,16 +4,22 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := mpro_stage mpro_tail
 
-.PHONY: all stage layout signoff signoff-stage signoff-mpro4 test test-benches ring4-table ring4-lock ring4-lock-check pending clean review-stacked-tail
+.PHONY: all stage layout signoff signoff-stage signoff-mpro4 test test-benches test-layout ring4-table ring4-lock ring4-lock-check pending clean review-stacked-tail
 all: layout
 
 layout: $(foreach c,$(LEAVES),build/gds/$(c).gds)
 
 # leaf layouts from Magic
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/clamp_messages.txt
 	@mkdir -p build/gds
 	cd build/gds && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null; \
-	  rc=$$?; if [ $$rc -ne 0 ] || [ ! -s $*.gds ]; then tail -20 $*.log; echo "layout $*: magic failed (rc $$rc)"; rm -f $*.gds; exit 1; fi
+	  rc=$$?; clamps=../../layout/clamp_messages.txt; \
+	  if [ ! -s $$clamps ]; then echo "layout $*: no messages in $$clamps"; rm -f $*.gds; exit 1; fi; \
+	  found=$$(grep -n -F -f $$clamps $*.log); grep_rc=$$?; \
+	  if [ $$grep_rc -eq 0 ]; then echo "$$found" | sed 's/^\([0-9]*\):/layout $*: generator clamp, $*.log line \1: /'; \
+	    echo "layout $*: the kit's generator drew another size than the script asks"; rm -f $*.gds; exit 1; fi; \
+	  if [ $$grep_rc -ne 1 ]; then echo "layout $*: grep failed on $*.log (rc $$grep_rc)"; rm -f $*.gds; exit 1; fi; \
+	  if [ $$rc -ne 0 ] || [ ! -s $*.gds ]; then tail -20 $*.log; echo "layout $*: magic failed (rc $$rc)"; rm -f $*.gds; exit 1; fi
 
 stage: layout signoff-stage
 
@@ -28,7 +34,7 @@ signoff: signoff-stage signoff-mpro4
 # everything CI runs
 # A signoff run fails the target on SIGNOFF FAIL or ERROR (exit 1 or 2). SIGNOFF
 # OPEN exits 0, with every failure listed on signoff/pending.
-test: layout test-benches
+test: layout test-layout test-benches
 	signoff run signoff/mpro_stage.toml
 	@$(MAKE) --no-print-directory ring4-lock-check
 	signoff run signoff/mpro4.toml
@@ -42,6 +48,9 @@ test-benches:
 	@cd tests/benches && failed=""; \
 	  for script in $(BENCH_TESTS); do echo "== $$script.py"; python3 $$script.py || failed="$$failed $$script.py"; done; \
 	  if [ -n "$$failed" ]; then echo "test-benches: failed:$$failed"; exit 1; fi; echo "test-benches: all passed"
+
+test-layout:
+	bash tests/layout/clamp_test.sh
 
 # ring4 lock points for tail_tran
 # benches/ring4_lock.inc is generated. Renew it from the last stage sign-off run after

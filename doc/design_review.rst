@@ -111,9 +111,9 @@ it ran something.
      - fault cut_res of signoff/mpro_stage.toml (fails = "lvs"), build
        tests/faults/cut_res_build.sh
      - met: cut_res fails lvs (XRP0 W=1.05 in the layout against 1.4 in the
-       schematic, three units left of four). The build script refuses a clamp
-       message or an unchanged GDS (its failure paths were run once in scratch
-       copies, not in a test).
+       schematic, three units left of four). The build script refuses an
+       unchanged GDS (that failure path was run once in a scratch copy, not in
+       a test), and the layout rule itself refuses a clamp message (DR13).
    * - DR7
      - The common-mode kick pushed the outputs up (200 uA into the pins), the
        safe direction, and its 40 fC moved them only 0.05 to 0.2 V. Tail
@@ -225,11 +225,13 @@ figures of this round are hand estimates.
        points
      - not built yet: the sizer (step 4, veering:sizer), the tune bench
        (step 5, mpro4:spec:reach_2g) and the tiler (step 6, veering:tiler).
-       The leaf layout rule does not read Magic's log for a clamp yet
-       (veering:layout_clamp). layout/mpro_stage.tcl stops when a generated
-       device's outline differs from the size it assumes, and
-       layout/mpro_tail.tcl has no such check (both read, no build with a
-       small trim was run).
+       The layout part is met: every leaf build fails when Magic's log shows
+       one of the kit generators' limit messages (layout/clamp_messages.txt),
+       and tests/layout/clamp_test.sh (`make test-layout`) builds copies of
+       layout/mpro_stage.tcl with a 1.9 and a 1.99 um trim, loads of 0.34 and
+       0.36 um and a tail PMOS of L 0.3 um through the Makefile's own rule;
+       each fails and names the clamp, and the clean scripts and a 2.0 um trim
+       pass (12 passed, 0 failed).
    * - DR14
      - A seed table from the schematic ring, which runs at least 12 % fast with
        no wiring, puts every ff, -40 C seed on the vctl = 0 rail. mpro4 has no

@@ -1,51 +1,50 @@
-# mpro_tail: layout of the tail current of one mpro4 stage (cells/mpro_tail.spice)
-#
-# Floorplan, top to bottom, mirror-symmetric about the cell's axis but for the order of the
-# slots in row U, the steering group on the left and the pins:
-#   row U   lvt units: UM and UF (14 each) and their diodes XDM, XDF (6 each) in two-finger
-#           slots with a shared drain, point-symmetric so that UM and UF share a centroid;
-#           gates dm (pads above, metal 2 strap) and df (pads below); metal 2 tracks sm, vss, sf
-#   ptap strip (vss)
-#   D SA D SB D | D MF x7 | TS x6 | MF x7 D     row A: one finger each, all gates vtail;
-#           the tail TS has its drains on two metal 2 tracks (ts), which run to SA and SB
-#   ptap strip (vss) under row A; channel: pf (metal 1) and pm (metal 2)
-#   n-well: D PF2 PF PM PM2 D, two fingers each; the diodes sit in the middle
+# mpro_tail: tail current of one mpro4 stage (cells/mpro_tail.spice)
+# Run by the Makefile in build/gds/, writes mpro_tail.gds there.
+source [file join [file dirname [info script]] lib.tcl]
+
+# Floorplan, top to bottom:
+#   row U        lvt units UM, UF (14 each) and diodes XDM, XDF (6 each) in two-finger slots
+#                with a shared drain, tracks sm vss sf, gates dm (pads above) and df (below)
+#   ptap strip
+#   row A        D SA D SB D | D MF x7 | TS x6 | MF x7 D, one finger each, gates vtail
+#   ptap strip under row A, then the channel for pf (metal 1) and pm (metal 2)
+#   n-well       D PF2 PF PM PM2 D, two fingers each, the diodes in the middle
 #   ntap strip and vdd bus (metal 1)
-# Dummies at both ends of every device row have every terminal on vss (vdd in the n-well).
-# Pins: sm and sf on metal 3 at the top edge, vctl (metal 2) and vref (metal 3) at the left
-# edge, vtail (metal 2) at the right edge, vss on the upper ptap strip, vdd on the bottom bus.
-#
-# Run from build/gds/ by the Makefile; writes mpro_tail.gds with fixed cell names and dates.
+# The cell mirrors about its axis except for the slot order in row U, the steering group
+# on the left and the pins. Row U is point-symmetric, so UM and UF share a centroid. The
+# tail TS has its drains on two metal 2 tracks (ts) that run to SA and SB. The dummies at
+# both ends of every device row have every terminal on vss (vdd in the n-well).
 
 # ---------------------------------------------------------------- parameters (um)
 set cell        mpro_tail
 set gds_out     mpro_tail.gds
-# the unit: one finger of w = unit_w, l = unit_l; nfet_01v8 in row A, nfet_01v8_lvt in row U
+# unit finger, nfet_01v8 in row A and nfet_01v8_lvt in row U
 set unit_w      2.0
 set unit_l      0.5
 set row_u_dev   sky130_fd_pr__nfet_01v8_lvt
-# steering pair XSA/XSB: nfet_01v8 W = 24 as nf = 2 fingers of 12 um, L = 0.15
+# steering pair XSA, XSB (nfet_01v8, W = 24 as nf = 2 fingers of 12 um, L = 0.15)
 set sw_w        12.0
 set sw_l        0.15
-# PMOS mirrors XPF XPF2 XPM XPM2: pfet_01v8_lvt W = 13.5 as nf = 2 fingers of 6.75 um, L = 0.9
+# PMOS mirrors XPF XPF2 XPM XPM2 (pfet_01v8_lvt, W = 13.5 as nf = 2 fingers of 6.75 um, L = 0.9)
 set pm_w        6.75
 set pm_l        0.9
-# row U: pair slots left to right; M = XUM, F = XUF, m = XDM, f = XDF (two fingers each)
+# row U slots, left to right (M = XUM, F = XUF, m = XDM, f = XDF, two fingers each)
 set row_u       {M F M m F f M F m F M f M F m M f F M F}
-# row A, one side: fixed units XMF in seven fingers (mirrored on the other side)
+# fixed units XMF, fingers on each side of row A
 set mf_side     7
-# row A, middle: the steering tail XTS in six fingers
+# steering tail XTS, fingers in the middle of row A
 set nf_t        6
-# PMOS row, left half: pair slots; O = output (XPF2), D = diode (XPF), two fingers each;
-# the right half (XPM, XPM2) is its mirror image
+# PMOS left half slots (O = output XPF2, D = diode XPF, two fingers each), mirrored
+# for XPM and XPM2
 set row_p       {O D}
 
 # ---------------------------------------------------------------- derived geometry
-# The kit generator's MOS geometry: for a gate of length l >= 0.185 um the finger pitch is
-# l + 0.29 (a 0.17 um contact and 0.06 um from it to the gate on each side) and a gate pad
-# (metal 1) spans the gate centre -+ (l/2 - 0.02); the diffusion reaches 0.145 beyond an
-# end strip's centre. The steering pair's 0.15 um gates sit on a 0.48 um pitch, their pads
-# alternate below (finger 1) and above (finger 2) at the gate centre -+ 0.145.
+# We place the generated MOS cells by the kit generator's geometry. For a gate length
+# l >= 0.185 um the finger pitch is l + 0.29 (a 0.17 um contact and 0.06 um from it to the
+# gate on each side), a gate pad (metal 1) spans the gate centre -+ (l/2 - 0.02), and the
+# diffusion reaches 0.145 beyond an end strip's centre. The steering pair's 0.15 um gates
+# sit on a 0.48 um pitch, with their pads alternately below (finger 1) and above
+# (finger 2) at the gate centre -+ 0.145.
 foreach {nm l} [list unit_l $unit_l pm_l $pm_l] {
     if {$l < 0.185} { error "mpro_tail: $nm = $l, the pitch rule here needs l >= 0.185" }
 }
@@ -70,11 +69,11 @@ set off_p       -0.18
 set hw          [expr {$unit_w / 2}]
 set sw_hw       [expr {$sw_w / 2}]
 set phw         [expr {$pm_w / 2}]
-# horizontal, from the cell's axis: half widths of the rows' diffusions
+# diffusion half widths from the axis
 set hu          [expr {$nf_u / 2.0 * $pitch_u + $de}]                   ;# row U
 set hp          [expr {$nf_p / 2.0 * $pitch_p + $de}]                   ;# PMOS row
 set ha          [expr {$nf_t / 2.0 * $pitch_u + 0.6 + $nf_a * $pitch_u + $de}]        ;# row A
-# steering group left of row A: D SA D SB D, diffusions 0.27 apart (centres, to the left)
+# steering group centres left of the axis, diffusions 0.27 apart
 set wd_s        [expr {$pitch_s + 2 * $de}]         ;# one-finger dummy
 set ws          [expr {2 * $pitch_s + 2 * $de}]     ;# SA, SB
 set x_db        [expr {$ha + 0.27 + $wd_s / 2}]
@@ -89,102 +88,28 @@ set yp          [expr {$y_ntap + 0.205 + 0.27 + $phw}]        ;# PMOS diffusion 
 set yp_top      [expr {$yp + $phw}]
 set nw_top      [expr {$yp_top + 0.5}]
 set yp_trk      [expr {$yp + 1.0}]                            ;# PMOS output tracks (metal 2)
-# channel: pf jog (metal 1) and pm line (metal 2), 0.15 above the PMOS pads (top +0.435)
+# channel for the pf jog (metal 1) and pm line (metal 2), 0.15 above the PMOS pads (top +0.435)
 set y_low       [expr {$yp_top + 0.435 + 0.15 + 0.13}]
 set y_tap2      [expr {max($nw_top + 0.555, $y_low + 0.13 + 0.15 + 0.115)}]
-# row A and the steering group share their centre; the group's lower pads (bottom
-# -0.39) keep 0.15 um from the channel, its diffusion 0.34 um from the n-well
+# Row A and the steering group share their centre. The group's lower pads (bottom -0.39)
+# keep 0.15 um from the channel and its diffusion 0.34 um from the n-well.
 set ya          [expr {max($y_tap2 + 0.5 + $hw, $y_low + 0.13 + 0.15 + 0.39 + $sw_hw, $nw_top + 0.34 + $sw_hw)}]
 set y_tap1      [expr {$ya + max($hw, $sw_hw) + 0.8}]   ;# 0.8 above a padded diffusion edge (licon.9)
 set yu          [expr {$y_tap1 + 0.8 + $hw}]            ;# row U diffusion centre
 set cell_h      [expr {$yu + $hw + 0.455 + $mx}]
-# metal 2 tracks across row A (ts twice), steering drains, vctl/vref lines
+# ts tracks across row A, steering drains, vctl and vref
 set y_ta        [expr {$ya - 0.6}]
 set y_tb        [expr {$ya + 0.6}]
 set y_dv        [expr {$ya - $sw_hw + 0.35}]                  ;# SA/SB drain vias
 set y_pv        [expr {$ya - $sw_hw - 0.39 - 0.15 - 0.13}]    ;# pf down to metal 1
 set y_c         [expr {$ya + $sw_hw + 0.275}]                 ;# on the upper gate pads
-# metal 3 trunks (x from the axis) and metal 2 track offsets in row U
+# trunk x from the axis, row U track offsets
 set x_sm        -1.5
 set x_sf        1.5
 set trk_u       {sm 0.6 vss 0.0 sf -0.6}
 
 # ---------------------------------------------------------------- helpers
 proc f {v} { return [format %.3f $v] }
-proc bx {x0 y0 x1 y1} {
-    box values [f $x0]um [f $y0]um [f $x1]um [f $y1]um
-}
-proc pr {layer x0 y0 x1 y1} {
-    bx $x0 $y0 $x1 $y1
-    paint $layer
-}
-# via1 centred on (x, y), drawn as the kit's sky130::via1_draw does
-proc v1 {x y} {
-    pr via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    pr m2   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    pr m1   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-}
-# via2 centred on (x, y), as sky130::via2_draw
-proc v2 {x y} {
-    pr via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    pr m2   [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    pr m3   [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-# a generated device cell under a fixed name
-proc gen {name device args} {
-    set g [magic::gencell_makecell sky130::$device {*}$args]
-    cellname rename $g $name
-    return $name
-}
-# place a cell with its origin at (x, y)
-proc place {name x y {orient 0}} {
-    bx $x $y $x $y
-    if {$orient == 0} {
-        return [getcell $name child 0 0 parent [f $x] [f $y]]
-    }
-    return [getcell $name $orient child 0 0 parent [f $x] [f $y]]
-}
-# horizontal strip of substrate (p) or well (n) taps: contacts from x0 to x1, li over them
-proc tapstrip {kind x0 x1 y} {
-    if {$kind == "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
-    pr $d [expr {$x0 - 0.12}] [expr {$y - 0.205}] [expr {$x1 + 0.12}] [expr {$y + 0.205}]
-    pr $c $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
-    pr li [expr {$x0 - 0.08}] [expr {$y - 0.085}] [expr {$x1 + 0.08}] [expr {$y + 0.085}]
-}
-# metal 1 from x0 to x1 over a tap strip, with mcon 0.2 um inside its ends
-proc tapm1 {x0 x1 y} {
-    pr mcon [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    pr m1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
-}
-# Magic writes the time of writing as the modification date of the library and of every
-# structure (BGNLIB, BGNSTR); copy the fixed creation date (gds datestamp) over it.
-proc gds_fixed_dates {path} {
-    set fh [open $path rb]
-    set data [read $fh]
-    close $fh
-    set n [string length $data]
-    set i 0
-    while {$i < $n} {
-        binary scan $data "@${i}Sucu" len rtype
-        if {$len < 4} { error "gds_fixed_dates: bad record at byte $i of $path" }
-        if {($rtype == 1 || $rtype == 5) && $len == 28} {
-            set created [string range $data [expr {$i + 4}] [expr {$i + 15}]]
-            set data [string replace $data [expr {$i + 16}] [expr {$i + 27}] $created]
-        }
-        if {$rtype == 4} { break }      ;# ENDLIB
-        incr i $len
-    }
-    set fh [open $path wb]
-    puts -nonewline $fh $data
-    close $fh
-}
-proc pin {name layer x0 y0 x1 y1 idx} {
-    bx $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make $idx
-    select clear
-}
 
 # ---------------------------------------------------------------- start
 file delete -force $gds_out
@@ -204,41 +129,41 @@ gen ${cell}_steer_dummy sky130_fd_pr__nfet_01v8 w $sw_w l $sw_l nf 1 topc 1 botc
 gen ${cell}_pmos sky130_fd_pr__pfet_01v8_lvt w $pm_w l $pm_l nf $nf_p topc 1 botc 0 {*}$mos_common
 load $cell
 units microns
+
 # ---------------------------------------------------------------- cell width
 set half        [expr {max($hu, $hp + 0.18, $half_l, $ha) + $mx}]
 set cell_w      [expr {2 * $half}]
 set xc          $half
 
 # ---------------------------------------------------------------- pad geometry
-# nfet pad (metal 1) from +0.16 to +0.39 over the diffusion edge; pfet pad from +0.205
-# to +0.435. Strip bars (metal 1) are 0.23 um wide.
+# Gate pads (metal 1) lie +0.16 to +0.39 beyond the diffusion edge on the nfets and
+# +0.205 to +0.435 on the pfets. Strip bars (metal 1) are 0.23 um wide.
 set pad_n {0.16 0.39}
 set pad_p {0.205 0.435}
 
-# merge a dummy finger's pad with its outer strip bar; side +1 top, -1 bottom
+# dummy pad onto its outer bar (side +1 top, -1 bottom)
 proc tie_pad {xs xg yedge side pad} {
     lassign $pad p0 p1
     if {$side > 0} {
         set y0 [expr {$yedge + $p0}]; set y1 [expr {$yedge + $p1}]
-        pr m1 [expr {min($xs, $xg) - 0.115}] [expr {$yedge - 0.1}] [expr {max($xs, $xg) + 0.115}] $y1
-        pr m1 [expr {min($xs, $xg) - 0.115}] $y0 [expr {max($xs, $xg) + 0.115}] $y1
+        rect m1 [expr {min($xs, $xg) - 0.115}] [expr {$yedge - 0.1}] [expr {max($xs, $xg) + 0.115}] $y1
+        rect m1 [expr {min($xs, $xg) - 0.115}] $y0 [expr {max($xs, $xg) + 0.115}] $y1
     } else {
         set y0 [expr {$yedge - $p1}]; set y1 [expr {$yedge - $p0}]
-        pr m1 [expr {min($xs, $xg) - 0.115}] $y0 [expr {max($xs, $xg) + 0.115}] [expr {$yedge + 0.1}]
+        rect m1 [expr {min($xs, $xg) - 0.115}] $y0 [expr {max($xs, $xg) + 0.115}] [expr {$yedge + 0.1}]
     }
 }
-# diode: drain bar at xs merged with the two pads beside it (pad half width padx);
-# side +1 top, -1 bottom
+# diode, drain bar at xs joined to the pads beside it (half width padx, side +1 top, -1 bottom)
 proc diode {xs pitch padx yedge side pad} {
     lassign $pad p0 p1
     set gl [expr {$xs - $pitch / 2 - $padx}]
     set gr [expr {$xs + $pitch / 2 + $padx}]
     if {$side > 0} {
-        pr m1 [expr {$xs - 0.115}] [expr {$yedge - 0.1}] [expr {$xs + 0.115}] [expr {$yedge + $p1}]
-        pr m1 $gl [expr {$yedge + $p0}] $gr [expr {$yedge + $p1}]
+        rect m1 [expr {$xs - 0.115}] [expr {$yedge - 0.1}] [expr {$xs + 0.115}] [expr {$yedge + $p1}]
+        rect m1 $gl [expr {$yedge + $p0}] $gr [expr {$yedge + $p1}]
     } else {
-        pr m1 [expr {$xs - 0.115}] [expr {$yedge - $p1}] [expr {$xs + 0.115}] [expr {$yedge + 0.1}]
-        pr m1 $gl [expr {$yedge - $p1}] $gr [expr {$yedge - $p0}]
+        rect m1 [expr {$xs - 0.115}] [expr {$yedge - $p1}] [expr {$xs + 0.115}] [expr {$yedge + 0.1}]
+        rect m1 $gl [expr {$yedge - $p1}] $gr [expr {$yedge - $p0}]
     }
 }
 
@@ -253,15 +178,15 @@ set yt_bot [expr {$yu - $hw - 0.275}]
 set yuv [expr {$yu + [dict get $trk_u vss]}]
 set yum [expr {$yu + [dict get $trk_u sm]}]
 set yuf [expr {$yu + [dict get $trk_u sf]}]
-# dummies at both ends: pads to the outer bar, outer bar down to the ptap strip
+# end dummies to the ptap strip
 foreach {is ig} [list 0 [expr {$su(0) + $pitch_u / 2}] $nf_u [expr {$su($nf_u) - $pitch_u / 2}]] {
     tie_pad $su($is) $ig [expr {$yu + $hw}] 1 $pad_n
     tie_pad $su($is) $ig [expr {$yu - $hw}] -1 $pad_n
-    pr m1 [expr {$su($is) - 0.115}] [expr {$y_tap1 - 0.1}] [expr {$su($is) + 0.115}] $yu
+    rect m1 [expr {$su($is) - 0.115}] [expr {$y_tap1 - 0.1}] [expr {$su($is) + 0.115}] $yu
 }
-# sources (odd strips and the two outer strips) on the vss track
+# sources (odd and outer strips) to vss
 for {set i 0} {$i <= $nf_u} {incr i} {
-    if {$i % 2 == 1 || $i == 0 || $i == $nf_u} { v1 $su($i) $yuv }
+    if {$i % 2 == 1 || $i == 0 || $i == $nf_u} { via1 $su($i) $yuv }
 }
 set xm_lo 1e9; set xm_hi -1e9; set xf_lo 1e9; set xf_hi -1e9
 set xgm_lo 1e9; set xgm_hi -1e9; set xgf_lo 1e9; set xgf_hi -1e9
@@ -271,31 +196,32 @@ for {set k 0} {$k < $nsl} {incr k} {
     set g1 [expr {$xd - $pitch_u / 2}]
     set g2 [expr {$xd + $pitch_u / 2}]
     switch -- $t {
-        M { v1 $xd $yum; set xm_lo [expr {min($xm_lo, $xd)}]; set xm_hi [expr {max($xm_hi, $xd)}] }
-        F { v1 $xd $yuf; set xf_lo [expr {min($xf_lo, $xd)}]; set xf_hi [expr {max($xf_hi, $xd)}] }
+        M { via1 $xd $yum; set xm_lo [expr {min($xm_lo, $xd)}]; set xm_hi [expr {max($xm_hi, $xd)}] }
+        F { via1 $xd $yuf; set xf_lo [expr {min($xf_lo, $xd)}]; set xf_hi [expr {max($xf_hi, $xd)}] }
         m { diode $xd $pitch_u $padx_u [expr {$yu + $hw}] 1 $pad_n }
         f { diode $xd $pitch_u $padx_u [expr {$yu - $hw}] -1 $pad_n }
     }
-    # a diode's bar and its two gate vias as one block: at a short pitch they leave notches
-    if {$t == "m"} { pr m1 [expr {$g1 - 0.18}] [expr {$yt_top - 0.13}] [expr {$g2 + 0.18}] [expr {$yt_top + 0.13}] }
-    if {$t == "f"} { pr m1 [expr {$g1 - 0.18}] [expr {$yt_bot - 0.13}] [expr {$g2 + 0.18}] [expr {$yt_bot + 0.13}] }
+    # Draw a diode's bar and its two gate vias as one block, because at a short pitch
+    # they leave notches.
+    if {$t == "m"} { rect m1 [expr {$g1 - 0.18}] [expr {$yt_top - 0.13}] [expr {$g2 + 0.18}] [expr {$yt_top + 0.13}] }
+    if {$t == "f"} { rect m1 [expr {$g1 - 0.18}] [expr {$yt_bot - 0.13}] [expr {$g2 + 0.18}] [expr {$yt_bot + 0.13}] }
     if {$t in {M m}} {
-        v1 $g1 $yt_top; v1 $g2 $yt_top
+        via1 $g1 $yt_top; via1 $g2 $yt_top
         set xgm_lo [expr {min($xgm_lo, $g1)}]; set xgm_hi [expr {max($xgm_hi, $g2)}]
     } else {
-        v1 $g1 $yt_bot; v1 $g2 $yt_bot
+        via1 $g1 $yt_bot; via1 $g2 $yt_bot
         set xgf_lo [expr {min($xgf_lo, $g1)}]; set xgf_hi [expr {max($xgf_hi, $g2)}]
     }
 }
-# metal 2 straps: vss, sm, sf over the diffusion; dm above, df below
-pr m2 [expr {$su(0) - 0.13}] [expr {$yuv - 0.18}] [expr {$su($nf_u) + 0.13}] [expr {$yuv + 0.18}]
-pr m2 [expr {min($xm_lo, $xc + $x_sm) - 0.2}] [expr {$yum - 0.18}] [expr {max($xm_hi, $xc + $x_sm) + 0.2}] [expr {$yum + 0.18}]
-pr m2 [expr {min($xf_lo, $xc + $x_sf) - 0.2}] [expr {$yuf - 0.18}] [expr {max($xf_hi, $xc + $x_sf) + 0.2}] [expr {$yuf + 0.18}]
-pr m2 [expr {$xgm_lo - 0.13}] [expr {$yt_top - 0.18}] [expr {$xgm_hi + 0.13}] [expr {$yt_top + 0.18}]
-pr m2 [expr {$xgf_lo - 0.13}] [expr {$yt_bot - 0.18}] [expr {$xgf_hi + 0.13}] [expr {$yt_bot + 0.18}]
+# straps vss, sm, sf, dm and df
+rect m2 [expr {$su(0) - 0.13}] [expr {$yuv - 0.18}] [expr {$su($nf_u) + 0.13}] [expr {$yuv + 0.18}]
+rect m2 [expr {min($xm_lo, $xc + $x_sm) - 0.2}] [expr {$yum - 0.18}] [expr {max($xm_hi, $xc + $x_sm) + 0.2}] [expr {$yum + 0.18}]
+rect m2 [expr {min($xf_lo, $xc + $x_sf) - 0.2}] [expr {$yuf - 0.18}] [expr {max($xf_hi, $xc + $x_sf) + 0.2}] [expr {$yuf + 0.18}]
+rect m2 [expr {$xgm_lo - 0.13}] [expr {$yt_top - 0.18}] [expr {$xgm_hi + 0.13}] [expr {$yt_top + 0.18}]
+rect m2 [expr {$xgf_lo - 0.13}] [expr {$yt_bot - 0.18}] [expr {$xgf_hi + 0.13}] [expr {$yt_bot + 0.18}]
 
 # ---------------------------------------------------------------- row A
-# left side: strips 0 (dummy outer) .. nf_a; right side mirrored; tails in the middle
+# strips 0 (outer dummy) to nf_a on the left, mirrored on the right, tails in the middle
 set x_al [expr {$xc - $nf_t / 2.0 * $pitch_u - 0.6 - $nf_a / 2.0 * $pitch_u}]
 set x_ar [expr {2 * $xc - $x_al}]
 place ${cell}_row_a $x_al [expr {$ya - $off_n}]
@@ -306,57 +232,56 @@ for {set i 0} {$i <= $nf_a} {incr i} {
     set sr($i) [expr {$x_ar - ($i - $nf_a / 2.0) * $pitch_u}]
 }
 set ya_top [expr {$ya + $hw}]
-# strip i: 0 and odd ones vss (down to the ptap strip), even ones > 0 sm (metal 2 track)
+# strip 0 and odd strips to vss, other even strips to sm
 foreach side {l r} {
     array unset s
     array set s [array get s$side]
     tie_pad $s(0) [expr {($s(0) + $s(1)) / 2}] $ya_top 1 $pad_n
     # outer bar joins the two ptap strips
-    pr m1 [expr {$s(0) - 0.115}] [expr {$y_tap2 - 0.1}] [expr {$s(0) + 0.115}] [expr {$y_tap1 + 0.1}]
+    rect m1 [expr {$s(0) - 0.115}] [expr {$y_tap2 - 0.1}] [expr {$s(0) + 0.115}] [expr {$y_tap1 + 0.1}]
     for {set i 1} {$i <= $nf_a} {incr i} {
         if {$i % 2 == 1} {
-            pr m1 [expr {$s($i) - 0.115}] [expr {$y_tap2 - 0.1}] [expr {$s($i) + 0.115}] $ya
+            rect m1 [expr {$s($i) - 0.115}] [expr {$y_tap2 - 0.1}] [expr {$s($i) + 0.115}] $ya
         } else {
-            v1 $s($i) $ya
+            via1 $s($i) $ya
         }
     }
 }
-# middle: drains (even strips) on both ts tracks, sources (odd strips) down to the ptap strip
+# tail drains to both ts tracks, sources to vss
 for {set i 0} {$i <= $nf_t} {incr i} {
     set xt [expr {$xc + ($i - $nf_t / 2.0) * $pitch_u}]
     if {$i % 2 == 0} {
-        v1 $xt $y_ta
-        v1 $xt $y_tb
+        via1 $xt $y_ta
+        via1 $xt $y_tb
     } else {
-        pr m1 [expr {$xt - 0.115}] [expr {$y_tap2 - 0.1}] [expr {$xt + 0.115}] $ya
+        rect m1 [expr {$xt - 0.115}] [expr {$y_tap2 - 0.1}] [expr {$xt + 0.115}] $ya
     }
 }
 set x_ts [expr {$xc + $nf_t / 2.0 * $pitch_u}]
-# sm track and the vtail gate strap (metal 1 over the pads of fingers 1 .. nf_a-1 each
-# side), out on metal 2 to the right edge
-pr m2 [expr {$sl(2) - 0.2}] [expr {$ya - 0.18}] [expr {$sr(2) + 0.2}] [expr {$ya + 0.18}]
+# sm track and vtail strap (over the pads of fingers 1 to nf_a-1), out to the right edge
+rect m2 [expr {$sl(2) - 0.2}] [expr {$ya - 0.18}] [expr {$sr(2) + 0.2}] [expr {$ya + 0.18}]
 set yg_a [expr {$ya_top + 0.275}]
 set xg_l [expr {($sl(1) + $sl(2)) / 2 - $padx_u}]
 set xg_r [expr {($sr(1) + $sr(2)) / 2 + $padx_u}]
-pr m1 $xg_l [expr {$ya_top + 0.16}] $xg_r [expr {$ya_top + 0.39}]
-v1 [expr {$xg_r - $padx_u}] $yg_a
-pr m2 [expr {$xg_r - $padx_u - 0.13}] [expr {$yg_a - 0.18}] $cell_w [expr {$yg_a + 0.18}]
+rect m1 $xg_l [expr {$ya_top + 0.16}] $xg_r [expr {$ya_top + 0.39}]
+via1 [expr {$xg_r - $padx_u}] $yg_a
+rect m2 [expr {$xg_r - $padx_u - 0.13}] [expr {$yg_a - 0.18}] $cell_w [expr {$yg_a + 0.18}]
 
 # ---------------------------------------------------------------- ptap strips (vss)
 set x_tl $mx
 set x_tr [expr {$cell_w - $mx}]
 tapstrip p [expr {$x_tl + 0.2}] [expr {$x_tr - 0.2}] $y_tap1
 tapm1 $x_tl $x_tr $y_tap1
-# the lower strip runs under row A and the resistor, not under the steering group
+# lower strip under row A, clear of the steering group
 set x_t2 [expr {$xc - $ha + 0.1}]
 tapstrip p $x_t2 [expr {$x_tr - 0.2}] $y_tap2
 tapm1 [expr {$x_t2 - 0.2}] $x_tr $y_tap2
 
 # ---------------------------------------------------------------- PMOS mirrors
-# one row in one n-well: D | PF group (gates pf) | PM group (gates pm) | D
+# one row in one n-well, D | PF group (gates pf) | PM group (gates pm) | D
 set x0 $xc
 place ${cell}_pmos $x0 [expr {$yp - $off_p}]
-pr nwell [expr {$x0 - $hp - 0.18}] 0 [expr {$x0 + $hp + 0.18}] $nw_top
+rect nwell [expr {$x0 - $hp - 0.18}] 0 [expr {$x0 + $hp + 0.18}] $nw_top
 for {set i 0} {$i <= $nf_p} {incr i} {
     set sp($i) [expr {$x0 + ($i - $nf_p / 2.0) * $pitch_p}]
 }
@@ -365,19 +290,19 @@ proc gp {j} { global sp pitch_p; return [expr {$sp($j) + $pitch_p / 2}] }
 # dummies
 tie_pad $sp(0) [gp 0] $yp_top 1 $pad_p
 tie_pad $sp($nf_p) [gp [expr {$nf_p - 1}]] $yp_top 1 $pad_p
-# sources (outer and odd strips) down to the ntap strip
+# sources (outer and odd strips) to the ntap strip
 for {set i 0} {$i <= $nf_p} {incr i} {
     if {$i % 2 == 1 || $i == 0 || $i == $nf_p} {
-        pr m1 [expr {$sp($i) - 0.115}] [expr {$y_ntap - 0.1}] [expr {$sp($i) + 0.115}] $yp
+        rect m1 [expr {$sp($i) - 0.115}] [expr {$y_ntap - 0.1}] [expr {$sp($i) + 0.115}] $yp
     }
 }
-# gate straps: pf over fingers 1 .. 2 np, pm over 2 np + 1 .. 4 np
+# gate straps, pf over fingers 1 to 2 np, pm over 2 np + 1 to 4 np
 set jf0 1;  set jf1 [expr {2 * $np}]
 set jm0 [expr {2 * $np + 1}];  set jm1 [expr {4 * $np}]
 foreach {j0 j1} [list $jf0 $jf1 $jm0 $jm1] {
-    pr m1 [expr {[gp $j0] - $padx_p}] [expr {$yp_top + 0.205}] [expr {[gp $j1] + $padx_p}] [expr {$yp_top + 0.435}]
+    rect m1 [expr {[gp $j0] - $padx_p}] [expr {$yp_top + 0.205}] [expr {[gp $j1] + $padx_p}] [expr {$yp_top + 0.435}]
 }
-# pairs: left half drains at strips 2, 4, .. 2 np; right half at 2 np + 2 .. 4 np, mirrored
+# drains at strips 2, 4 .. 2 np (left) and 2 np + 2 .. 4 np (right, mirrored)
 set row_pr [lreverse $row_p]
 foreach half_side {f m} {
     set lo 1e9; set hi -1e9
@@ -390,83 +315,85 @@ foreach half_side {f m} {
         if {$t == "D"} {
             diode $sp($is) $pitch_p $padx_p $yp_top 1 $pad_p
         } else {
-            v1 $sp($is) $yp_trk
+            via1 $sp($is) $yp_trk
             set lo [expr {min($lo, $sp($is))}]; set hi [expr {max($hi, $sp($is))}]
         }
     }
-    pr m2 [expr {$lo - 0.13}] [expr {$yp_trk - 0.18}] [expr {$hi + 0.13}] [expr {$yp_trk + 0.18}]
+    rect m2 [expr {$lo - 0.13}] [expr {$yp_trk - 0.18}] [expr {$hi + 0.13}] [expr {$yp_trk + 0.18}]
     set x_out($half_side) [expr {($lo + $hi) / 2}]
 }
-# n-taps and the vdd bus across the cell on their metal 1
+# ntap strip and vdd bus
 tapstrip n [expr {$x0 - $hp + 0.12}] [expr {$x0 + $hp - 0.12}] $y_ntap
 tapm1 [expr {$x0 - $hp}] [expr {$x0 + $hp}] $y_ntap
-pr m1 $mx [expr {$y_ntap - 0.115}] [expr {$cell_w - $mx}] [expr {$y_ntap + 0.115}]
+rect m1 $mx [expr {$y_ntap - 0.115}] [expr {$cell_w - $mx}] [expr {$y_ntap + 0.115}]
 
 # ---------------------------------------------------------------- steering group
-# D SA D SB D left of row A, all in one orientation: strips ts | pf | ts and ts | pm | ts;
-# the 0.15 um gates alternate their pads (finger 1 below, finger 2 above), bridged in poly.
+# D SA D SB D left of row A, all in one orientation, strips ts | pf | ts and ts | pm | ts.
+# The 0.15 um gates alternate their pads (finger 1 below, finger 2 above) and are bridged
+# in poly.
 set xa [expr {$xc - $x_sa}]
 set xb [expr {$xc - $x_sb}]
 place ${cell}_steer $xa $ya
 place ${cell}_steer $xb $ya
 foreach xd [list [expr {$xc - $x_da}] [expr {$xc - $x_dab}] [expr {$xc - $x_db}]] {
     place ${cell}_steer_dummy $xd $ya
-    # every terminal to one metal 1 block, up to the ptap strip
-    pr m1 [expr {$xd - 0.355}] [expr {$ya - $sw_hw - 0.39}] [expr {$xd + 0.355}] [expr {$y_tap1 + 0.1}]
+    # dummy terminals to the ptap strip
+    rect m1 [expr {$xd - 0.355}] [expr {$ya - $sw_hw - 0.39}] [expr {$xd + 0.355}] [expr {$y_tap1 + 0.1}]
 }
 foreach x0 [list $xa $xb] ytrk [list $y_ta $y_tb] {
-    # poly bridges above and below join the two fingers
-    pr poly [expr {$x0 - 0.315}] [expr {$ya + $sw_hw + 0.11}] [expr {$x0 + 0.315}] [expr {$ya + $sw_hw + 0.44}]
-    pr poly [expr {$x0 - 0.315}] [expr {$ya - $sw_hw - 0.44}] [expr {$x0 + 0.315}] [expr {$ya - $sw_hw - 0.11}]
-    # the lower pad alone is too small for met1.6: widen it over the outer strip
-    pr m1 [expr {$x0 - $pitch_s - 0.145}] [expr {$ya - $sw_hw - 0.39}] [expr {$x0 - 0.095}] [expr {$ya - $sw_hw - 0.16}]
-    # gate: via on the upper pad
-    v1 [expr {$x0 + 0.24}] $y_c
+    # poly bridges above and below
+    rect poly [expr {$x0 - 0.315}] [expr {$ya + $sw_hw + 0.11}] [expr {$x0 + 0.315}] [expr {$ya + $sw_hw + 0.44}]
+    rect poly [expr {$x0 - 0.315}] [expr {$ya - $sw_hw - 0.44}] [expr {$x0 + 0.315}] [expr {$ya - $sw_hw - 0.11}]
+    # Widen the lower pad over the outer strip, because alone it is too small for met1.6.
+    rect m1 [expr {$x0 - $pitch_s - 0.145}] [expr {$ya - $sw_hw - 0.39}] [expr {$x0 - 0.095}] [expr {$ya - $sw_hw - 0.16}]
+    # gate via on the upper pad
+    via1 [expr {$x0 + 0.24}] $y_c
     # sources on their track, drain down on metal 2
-    v1 [expr {$x0 - $pitch_s}] $ytrk
-    v1 [expr {$x0 + $pitch_s}] $ytrk
-    v1 $x0 $y_dv
+    via1 [expr {$x0 - $pitch_s}] $ytrk
+    via1 [expr {$x0 + $pitch_s}] $ytrk
+    via1 $x0 $y_dv
 }
-# vctl: metal 2 to the left edge; vref: metal 3 to the left edge
-pr m2 0 [expr {$y_c - 0.18}] [expr {$xa + 0.24 + 0.13}] [expr {$y_c + 0.18}]
-v2 [expr {$xb + 0.24}] $y_c
-pr m3 0 [expr {$y_c - 0.165}] [expr {$xb + 0.24 + 0.19}] [expr {$y_c + 0.165}]
-# pf: metal 2 below the pads, metal 1 down to the channel and along it onto the pf strap
+# vctl (metal 2) and vref (metal 3) to the left edge
+rect m2 0 [expr {$y_c - 0.18}] [expr {$xa + 0.24 + 0.13}] [expr {$y_c + 0.18}]
+via2 [expr {$xb + 0.24}] $y_c
+rect m3 0 [expr {$y_c - 0.165}] [expr {$xb + 0.24 + 0.19}] [expr {$y_c + 0.165}]
+# pf on metal 2 below the pads, then metal 1 along the channel to the pf strap
 set x_pf [expr {min(max($xa, [gp $jf0]), [gp $jf1])}]
-pr m2 [expr {$xa - 0.13}] [expr {$y_pv - 0.18}] [expr {$xa + 0.13}] [expr {$y_dv + 0.18}]
-v1 $xa $y_pv
-pr m1 [expr {$xa - 0.13}] [expr {$y_low - 0.13}] [expr {$xa + 0.13}] [expr {$y_pv + 0.13}]
-pr m1 [expr {min($xa, $x_pf) - 0.13}] [expr {$y_low - 0.13}] [expr {max($xa, $x_pf) + 0.13}] [expr {$y_low + 0.13}]
-pr m1 [expr {$x_pf - 0.13}] [expr {$yp_top + 0.205}] [expr {$x_pf + 0.13}] [expr {$y_low + 0.13}]
-# pm: metal 2 down to the channel and along it to the pm strap
+rect m2 [expr {$xa - 0.13}] [expr {$y_pv - 0.18}] [expr {$xa + 0.13}] [expr {$y_dv + 0.18}]
+via1 $xa $y_pv
+rect m1 [expr {$xa - 0.13}] [expr {$y_low - 0.13}] [expr {$xa + 0.13}] [expr {$y_pv + 0.13}]
+rect m1 [expr {min($xa, $x_pf) - 0.13}] [expr {$y_low - 0.13}] [expr {max($xa, $x_pf) + 0.13}] [expr {$y_low + 0.13}]
+rect m1 [expr {$x_pf - 0.13}] [expr {$yp_top + 0.205}] [expr {$x_pf + 0.13}] [expr {$y_low + 0.13}]
+# pm on metal 2 along the channel to the pm strap
 set x_pm [expr {min(max($xb, [gp $jm0]), [gp $jm1])}]
-pr m2 [expr {$xb - 0.13}] [expr {$y_low - 0.18}] [expr {$xb + 0.13}] [expr {$y_dv + 0.18}]
-pr m2 [expr {$xb - 0.13}] [expr {$y_low - 0.18}] [expr {$x_pm + 0.13}] [expr {$y_low + 0.18}]
-v1 $x_pm $y_low
-pr m1 [expr {$x_pm - 0.13}] [expr {$yp_top + 0.205}] [expr {$x_pm + 0.13}] [expr {$y_low + 0.13}]
+rect m2 [expr {$xb - 0.13}] [expr {$y_low - 0.18}] [expr {$xb + 0.13}] [expr {$y_dv + 0.18}]
+rect m2 [expr {$xb - 0.13}] [expr {$y_low - 0.18}] [expr {$x_pm + 0.13}] [expr {$y_low + 0.18}]
+via1 $x_pm $y_low
+rect m1 [expr {$x_pm - 0.13}] [expr {$yp_top + 0.205}] [expr {$x_pm + 0.13}] [expr {$y_low + 0.13}]
 
 # ---------------------------------------------------------------- ts tracks
 # from SA's and SB's sources across row A to the tail's last drain
-pr m2 [expr {$xa - $pitch_s - 0.13}] [expr {$y_ta - 0.18}] [expr {$x_ts + 0.13}] [expr {$y_ta + 0.18}]
-pr m2 [expr {$xb - $pitch_s - 0.13}] [expr {$y_tb - 0.18}] [expr {$x_ts + 0.13}] [expr {$y_tb + 0.18}]
+rect m2 [expr {$xa - $pitch_s - 0.13}] [expr {$y_ta - 0.18}] [expr {$x_ts + 0.13}] [expr {$y_ta + 0.18}]
+rect m2 [expr {$xb - $pitch_s - 0.13}] [expr {$y_tb - 0.18}] [expr {$x_ts + 0.13}] [expr {$y_tb + 0.18}]
 
 # ---------------------------------------------------------------- metal 3 trunks
-# sm: row A track up through row U's sm track to the top edge; sf: row U to the top edge
-proc trunk {x y0 y1} { pr m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1 }
+# sm from row A through row U to the top edge, sf from row U
+proc trunk {x y0 y1} { rect m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1 }
 trunk [expr {$xc + $x_sm}] [expr {$ya - 0.2}] $cell_h
-v2 [expr {$xc + $x_sm}] $ya
-v2 [expr {$xc + $x_sm}] $yum
+via2 [expr {$xc + $x_sm}] $ya
+via2 [expr {$xc + $x_sm}] $yum
 trunk [expr {$xc + $x_sf}] [expr {$yuf - 0.2}] $cell_h
-v2 [expr {$xc + $x_sf}] $yuf
-# df: the pf half's outputs up to row U's lower gate strap; dm: the pm half's to the upper
+via2 [expr {$xc + $x_sf}] $yuf
+# df from the pf half to row U's lower gate strap, dm from the pm half to the upper
 trunk $x_out(f) [expr {$yp_trk - 0.2}] [expr {$yt_bot + 0.2}]
-v2 $x_out(f) $yp_trk
-v2 $x_out(f) $yt_bot
+via2 $x_out(f) $yp_trk
+via2 $x_out(f) $yt_bot
 trunk $x_out(m) [expr {$yp_trk - 0.2}] [expr {$yt_top + 0.2}]
-v2 $x_out(m) $yp_trk
-v2 $x_out(m) $yt_top
+via2 $x_out(m) $yp_trk
+via2 $x_out(m) $yt_top
 
 # ---------------------------------------------------------------- pins (subcircuit order)
+# sm and sf at the top edge, vctl and vref at the left, vtail at the right
 pin vdd   metal1 $mx [expr {$y_ntap - 0.115}] [expr {$mx + 0.5}] [expr {$y_ntap + 0.115}] 1
 pin vss   metal1 $mx [expr {$y_tap1 - 0.115}] [expr {$mx + 0.5}] [expr {$y_tap1 + 0.115}] 2
 pin vtail metal2 [expr {$cell_w - 0.4}] [expr {$yg_a - 0.18}] $cell_w [expr {$yg_a + 0.18}] 3
@@ -476,15 +403,15 @@ pin sm    metal3 [expr {$xc + $x_sm - 0.2}] [expr {$cell_h - 0.4}] [expr {$xc + 
 pin sf    metal3 [expr {$xc + $x_sf - 0.2}] [expr {$cell_h - 0.4}] [expr {$xc + $x_sf + 0.2}] $cell_h 7
 
 # ---------------------------------------------------------------- boundary, check, write
-bx 0 0 $cell_w $cell_h
+setbox 0 0 $cell_w $cell_h
 property FIXED_BBOX [box values]
 puts "mpro_tail: [f $cell_w] x [f $cell_h] um = [f [expr {$cell_w * $cell_h}]] um2 (unit_w $unit_w, pm_l $pm_l)"
 select top cell
 gds datestamp 0
 gds write $gds_out
 gds_fixed_dates $gds_out
-# a first look at Magic's full rules for the log (sign-off runs its own checks); the DRC
-# style switches the CIF output style, so this comes after the GDS is written
+# Magic's full DRC for the log only, as sign-off runs its own checks. It must come after
+# the GDS is written, because the DRC style switches the CIF output style.
 drc on
 drc style drc(full)
 drc check

@@ -4,12 +4,13 @@
 # been applied (patch -p1). It rebuilds build/gds/mpro_stage.gds from the patched
 # layout script and fails (exit 1, with a message) when the fault was not planted:
 #   1. the patch is not applied to layout/mpro_stage.tcl (it does not reverse cleanly);
-#   2. Magic's log says the generator clamped a resistor width ("Resistor width must
-#      be >= ..."), the sign of a fault asked for as a smaller w, which draws nothing new;
+#   2. the Makefile rule fails, for example on a generator clamp in Magic's log (a fault
+#      asked for as a smaller w draws nothing new, because the generator clamps it);
 #   3. the rebuilt GDS is byte for byte the clean one. The clean layout is built by this
 #      script in build/cut_res/ from the unpatched script, which it gets by reversing the
-#      patch into that folder (so it needs neither git nor a commit). The layout script
-#      sets the GDS date stamps to a fixed value, so equal geometry gives equal bytes.
+#      patch into that folder, next to a copy of layout/lib.tcl (so it needs neither git
+#      nor a commit). The layout script sets the GDS date stamps to a fixed value, so
+#      equal geometry gives equal bytes.
 # Prints both checksums. Needs PDK_ROOT, magic, make, patch and sha256sum.
 set -euo pipefail
 
@@ -27,6 +28,7 @@ for tool in magic make patch sha256sum; do
 done
 [ -f "$patch_file" ] || fail "no $patch_file (run from the project root)"
 [ -f "$layout" ] || fail "no $layout (run from the project root)"
+[ -f layout/lib.tcl ] || fail "no layout/lib.tcl (run from the project root)"
 
 # 1. the clean script: reverse the patch into the scratch folder
 rm -rf "$scratch"
@@ -35,16 +37,12 @@ patch -R -p1 -s -f --dry-run < "$patch_file" >/dev/null 2>&1 \
     || fail "$patch_file is not applied to $layout: nothing planted"
 patch -R -p1 -s -f -o "$scratch/mpro_stage.tcl" "$layout" < "$patch_file" >/dev/null \
     || fail "could not reverse $patch_file into $scratch"
+cp layout/lib.tcl "$scratch/"
 
-# the patched layout, as the Makefile builds it
+# 2. the patched layout, as the Makefile builds it (the rule fails on a generator clamp)
 make -B "$gds" || fail "make -B $gds failed"
 [ -s "$gds" ] || fail "$gds was not written"
 [ -f "$log" ] || fail "no Magic log $log"
-
-# 2. a clamp in the generator means the fault drew nothing new
-if grep -q "Resistor width must be" "$log"; then
-    fail "Magic clamped a resistor width ($(grep -m1 'Resistor width must be' "$log")): the fault plants nothing"
-fi
 
 # 3. the clean layout from the unpatched script, built the same way
 (cd "$scratch" && magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \

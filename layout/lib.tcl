@@ -1,0 +1,154 @@
+# Drawing helpers shared by the leaf layout scripts (lengths in um)
+
+# Coordinates go to Magic in internal units (0.005 um) with the "i" suffix, so the
+# helpers draw the same whatever the calling script set with "units".
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+
+proc setbox {x0 y0 x1 y1} {
+    box values [u $x0]i [u $y0]i [u $x1]i [u $y1]i
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    setbox $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# rectangle by centre and size
+proc crect {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Vias centred at (x, y). The list metals gives width and height of the lower metal,
+# then of the upper one. The defaults are the shapes of the kit's via1_draw, via2_draw
+# and via3_draw.
+proc via1 {x y {metals {0.36 0.26 0.26 0.36}}} {
+    lassign $metals w1 h1 w2 h2
+    crect via1 $x $y 0.26 0.26
+    crect m2 $x $y $w2 $h2
+    crect m1 $x $y $w1 $h1
+}
+
+proc via2 {x y {metals {0.28 0.38 0.38 0.33}}} {
+    lassign $metals w2 h2 w3 h3
+    crect via2 $x $y 0.28 0.28
+    crect m2 $x $y $w2 $h2
+    crect m3 $x $y $w3 $h3
+}
+
+proc via3 {x y {metals {0.42 0.32 0.33 0.33}}} {
+    lassign $metals w3 h3 w4 h4
+    crect via3 $x $y 0.32 0.32
+    crect m3 $x $y $w3 $h3
+    crect m4 $x $y $w4 $h4
+}
+
+# Tap strips come in two kinds. ptap draws separate 0.17 um contacts and mcons on a
+# 0.5 um pitch in a 0.29 um strip that carries its own metal 1. tapstrip draws one
+# contact bar from x0 to x1 (Magic lays out the cuts) in a 0.41 um implant, and
+# tapm1 puts mcon and metal 1 over it.
+proc ptap {x0 x1 y} {
+    rect psd $x0 [expr {$y - 0.145}] $x1 [expr {$y + 0.145}]
+    set n [expr {int(floor(($x1 - $x0 - 0.4) / 0.5)) + 1}]
+    set xs [expr {($x0 + $x1) / 2.0 - ($n - 1) * 0.25}]
+    rect li [expr {$xs - 0.165}] [expr {$y - 0.125}] [expr {$xs + ($n - 1) * 0.5 + 0.165}] [expr {$y + 0.125}]
+    for {set k 0} {$k < $n} {incr k} {
+        set x [expr {$xs + $k * 0.5}]
+        crect psc $x $y 0.17 0.17
+        crect mcon $x $y 0.17 0.17
+    }
+    rect m1 $x0 [expr {$y - 0.145}] $x1 [expr {$y + 0.145}]
+}
+
+# kind p (substrate) or n (n-well)
+proc tapstrip {kind x0 x1 y} {
+    if {$kind == "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    rect $d [expr {$x0 - 0.12}] [expr {$y - 0.205}] [expr {$x1 + 0.12}] [expr {$y + 0.205}]
+    rect $c $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect li [expr {$x0 - 0.08}] [expr {$y - 0.085}] [expr {$x1 + 0.08}] [expr {$y + 0.085}]
+}
+
+# mcon 0.2 um inside the metal's ends
+proc tapm1 {x0 x1 y} {
+    rect mcon [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    rect m1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
+}
+
+# Generate a kit device as cell $name. We go through magic::gencell rather than
+# gencell_makecell, because only the former runs the kit's parameter check, which prints
+# every clamp to the log, where the Makefile looks for it. The fixed name keeps the GDS
+# the same from run to run.
+proc gen {name device args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device gen_$name {*}$args
+    set generated [instance list celldef gen_$name]
+    select cell gen_$name
+    delete
+    select clear
+    cellname rename $generated $name
+    return $name
+}
+
+# Stop unless the cell's outline is w x h. A script that places a generated cell by
+# its assumed geometry calls this, because the generators clamp sizes below the kit's
+# minimum and then draw another outline.
+proc checksize {cell w h} {
+    set saved_units [units]
+    units internal
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+    lassign [select bbox] x0 y0 x1 y1
+    delete
+    select clear
+    units {*}$saved_units
+    set got_w [expr {($x1 - $x0) / 200.0}]
+    set got_h [expr {($y1 - $y0) / 200.0}]
+    if {abs($got_w - $w) > 0.001 || abs($got_h - $h) > 0.001} {
+        error "checksize: $cell is $got_w x $got_h um, the script assumes $w x $h"
+    }
+}
+
+# Place a cell with its origin at (x, y). orient is Magic's (v upside down, h sideways);
+# without inst Magic names the instance.
+proc place {cell x y {orient ""} {inst ""}} {
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        set use [getcell $cell child 0 0 parent [u $x]i [u $y]i]
+    } else {
+        set use [getcell $cell $orient child 0 0 parent [u $x]i [u $y]i]
+    }
+    if {$inst ne ""} {
+        identify $inst
+        set use $inst
+    }
+    select clear
+    return $use
+}
+
+proc pin {name layer x0 y0 x1 y1 index} {
+    setbox $x0 $y0 $x1 $y1
+    label $name c $layer
+    port $name make $index
+}
+
+# Magic writes the time of writing into BGNLIB and BGNSTR. Overwrite both dates of each
+# with 1970-01-01 so that equal geometry gives equal bytes.
+proc gds_fixed_dates {path} {
+    set fh [open $path rb]
+    set data [read $fh]
+    close $fh
+    set fixed [binary format S12 {70 1 1 0 0 0 70 1 1 0 0 0}]
+    set n [string length $data]
+    set i 0
+    while {$i < $n} {
+        binary scan $data "@${i}SuSu" len rtype
+        if {$len < 4} { error "gds_fixed_dates: bad record at byte $i of $path" }
+        if {($rtype == 0x0102 || $rtype == 0x0502) && $len == 28} {
+            set data [string replace $data [expr {$i + 4}] [expr {$i + 27}] $fixed]
+        }
+        if {$rtype == 0x0400} { break }   ;# ENDLIB
+        incr i $len
+    }
+    set fh [open $path wb]
+    puts -nonewline $fh $data
+    close $fh
+}

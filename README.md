@@ -27,17 +27,21 @@ measurement) is not built yet: `signoff/pending` lists every open step.
     make stage    # lay out mpro_stage and mpro_tail, then sign them off
     make test     # everything CI runs; prints signoff/pending at the end
 
-Other targets: `make layout` (Magic leaf layouts to build/gds/), `make signoff`
-(both configurations). CI runs `.ci/run`, which calls `make test`.
+Other targets: `make layout` (Magic leaf layouts to build/gds/; a build fails
+when a kit generator clamps a device), `make signoff` (both configurations),
+`make test-benches` and `make test-layout` (the benches' and the layout rule's
+own tests), `make ring4-lock` (renews benches/ring4_lock.inc from the last stage
+sign-off run). CI runs `.ci/run`, which calls `make test`.
 
 ## Files
 
 | folder | what |
 |---|---|
 | cells/ | schematic netlists of the cells (SPICE subcircuits) |
-| layout/ | Magic Tcl leaf-cell layout scripts, parameters at the top |
-| benches/ | ngspice decks: stage_ac, tail_dc, tail_tran, ring4; review/ holds decks of the review table; ring4_table.py prints ring4's figures as a table; ring4_lock.py writes ring4_lock.inc (generated: the ring4 lock vctl of each grid point, which tail_tran reads) |
-| signoff/ | mpro_stage.toml (the stage's own configuration), mpro_stage_crossings.toml (the same rows at the crossings of passives against transistors, run outside CI), mpro4.toml and the locked specification mpro4.limits.toml, pending |
+| layout/ | Magic Tcl leaf-cell layout scripts, parameters at the top; lib.tcl (the helpers every leaf sources); clamp_messages.txt (the kit generators' limit messages that fail a build) |
+| benches/ | ngspice decks: stage_ac, tail_dc, tail_tran, ring4; review/ holds decks of the review table and the f(vctl) scan; ring4_table.py prints ring4's figures as a table; ring4_lock.py writes ring4_lock.inc (generated: the ring4 lock vctl of each grid point, which tail_tran reads) |
+| signoff/ | mpro_stage.toml (the stage's own configuration), mpro_stage_crossings.toml (the same rows at the crossings of passives against transistors, run outside CI), mpro_stage_scans.toml (the f(vctl) scan, run outside CI), mpro4.toml and the locked specification mpro4.limits.toml, pending |
+| tests/layout/ | clamp_test.sh: leaf builds with a clamped device must fail (`make test-layout`) |
 | tests/faults/ | planted faults (patches applied to a copy, never a switch in the product) |
 | tests/benches/, tests/cases/ | tests of the benches' own measurement code (`make test-benches`); tests/cases/ holds their stand-in cells and other inputs written for them |
 | doc/ | design_review.rst (the review table: each finding and case, its severity, fix, test or run and result), stage-sizing.md (the hand sizing and measured figures), budget.md (simulation counts and times) |

@@ -346,3 +346,106 @@ missed by 0.0001 and stays listed in signoff/pending. The mirrors of the split
 are short (L 0.5 um for the NMOS units, 0.9 um for the PMOS), which is what made
 them fast enough for section 9; the spacing row of mpro4 will show how much of
 this sigma reaches the phases.
+
+## 12. f(vctl) near the start of steering
+
+On the extracted ring the frequency does not rise as soon as the tail starts to
+steer: it first falls. We scanned it at ff, -40 C, 1.98 V, the grid point where
+ring4 locks nearest the start of steering, with the review deck
+benches/review/f_vctl_scan.sp. It holds ring4's ring, bench sources and 10 fF
+loads, runs one 10 ns transient per vctl from ring4's differential start,
+measures f over the last 4 ns as ring4 does, and reads stage 0's split from a
+DC sweep at the same vctl. The points are every 50 mV from 0 to 1.3 V and every
+10 mV from 0.86 to 1.01 V, where the DC sweep puts alpha between 0.4 % and 9 %,
+which fills the limit of 40 transients. The run was
+
+    signoff sim signoff/mpro_stage_scans.toml f_vctl_scan --corner ff --at temp=-40 --at vdd=1.98
+
+on the extracted layouts (2026-12-25, 330 s wall, one ngspice thread).
+
+| vctl (V) | alpha | f (GHz) | f against f at 0 V (%) |
+|---|---|---|---|
+| 0.00 | 2.7e-7 | 1.8574 | 0.00 |
+| 0.05 | 2.7e-7 | 1.8574 | 0.00 |
+| 0.10 | 2.7e-7 | 1.8574 | 0.00 |
+| 0.15 | 2.7e-7 | 1.8574 | 0.00 |
+| 0.20 | 2.7e-7 | 1.8574 | 0.00 |
+| 0.25 | 2.7e-7 | 1.8574 | 0.00 |
+| 0.30 | 2.7e-7 | 1.8574 | 0.00 |
+| 0.35 | 2.7e-7 | 1.8574 | 0.00 |
+| 0.40 | 2.7e-7 | 1.8574 | 0.00 |
+| 0.45 | 2.7e-7 | 1.8574 | 0.00 |
+| 0.50 | 2.7e-7 | 1.8573 | 0.00 |
+| 0.55 | 2.9e-7 | 1.8573 | 0.00 |
+| 0.60 | 5.0e-7 | 1.8570 | -0.02 |
+| 0.65 | 2.1e-6 | 1.8560 | -0.07 |
+| 0.70 | 1.4e-5 | 1.8546 | -0.15 |
+| 0.75 | 1.0e-4 | 1.8522 | -0.28 |
+| 0.80 | 6.3e-4 | 1.8451 | -0.66 |
+| 0.85 | 0.0031 | 1.8340 | -1.26 |
+| 0.86 | 0.0041 | 1.8322 | -1.35 |
+| 0.87 | 0.0054 | 1.8308 | -1.43 |
+| 0.88 | 0.0069 | 1.8298 | -1.49 |
+| 0.89 | 0.0089 | 1.8293 | -1.51 |
+| 0.90 | 0.0112 | 1.8296 | -1.49 |
+| 0.91 | 0.0140 | 1.8311 | -1.42 |
+| 0.92 | 0.0174 | 1.8340 | -1.26 |
+| 0.93 | 0.0215 | 1.8389 | -1.00 |
+| 0.94 | 0.0262 | 1.8462 | -0.60 |
+| 0.95 | 0.0318 | 1.8567 | -0.04 |
+| 0.96 | 0.0384 | 1.8707 | +0.72 |
+| 0.97 | 0.0459 | 1.8891 | +1.71 |
+| 0.98 | 0.0546 | 1.9120 | +2.94 |
+| 0.99 | 0.0646 | 1.9400 | +4.45 |
+| 1.00 | 0.0758 | 1.9738 | +6.27 |
+| 1.01 | 0.0884 | 2.0135 | +8.41 |
+| 1.05 | 0.1521 | 2.2372 | +20.45 |
+| 1.10 | 0.2525 | 2.6455 | +42.43 |
+| 1.15 | 0.3512 | 3.0929 | +66.52 |
+| 1.20 | 0.4244 | 3.4599 | +86.28 |
+| 1.25 | 0.4670 | 3.6908 | +98.71 |
+| 1.30 | 0.4878 | 3.8087 | +105.06 |
+
+f stays at 1.8574 GHz up to 0.5 V and then falls while alpha is still tiny:
+0.15 % down at 0.70 V (alpha 1.4e-5), 1.26 % at 0.85 V (alpha 0.0031) and
+1.51 % at the bottom, 1.8293 GHz at 0.89 V (alpha 0.0089). It is back at f(0)
+near 0.951 V (alpha about 0.032) and then climbs steeply, through 2.0 GHz near
+1.007 V (alpha about 0.084). At the bottom x(alpha) is 1.013, so the ring runs
+about 2.7 % under f(0) x(alpha) there. With the first tail an earlier layout
+dipped about as deep (1.927 GHz at 0.98 V against 1.959 GHz at 0 V, 1.6 %, as
+quoted in item 6 of the repair issue on the open cases; that run is not kept),
+so the redesigned tail has moved the dip about 90 mV down in vctl but has not
+removed it. The scan does not tell the cause. The fall begins at alpha below
+1e-6, long before the forward pair's gm adds anything, and the forward pair's
+gate capacitance turning on remains an untested explanation. The scan
+configuration's one stretch row, f_vctl_fall (f falls by at most 0.2 % below
+its value at any lower vctl), is missed at 1.51 %.
+
+To see what the dip does to a search, we replayed ring4's search on this curve
+in a Python script that is not kept in the repository. It follows the deck: the
+two rails, then the secant or Illinois regula falsi on u mapped to vctl through
+the run's DC alpha curve, at most 5 transients. f is interpolated linearly
+between the scan's points, f at vctl = vdd is ring4's 3.956 GHz (section 8),
+and the stop is at 0.2 % of the target (ring4's 0.004 GHz at 2.0 GHz). For
+2.0 GHz the replay retraces ring4's own run at this point: 0.9915, 1.0103 and
+1.0065 V after the rails, and 1.9996 GHz (-0.02 %) at the fifth transient,
+against ring4's 1.9993 GHz at 1.007 V in section 8. Targets were tried every
+1 MHz from 1.826 to 1.895 GHz and every 2 MHz from there to 2.204 GHz. With
+f_lo = 1.8574 GHz at this grid point:
+
+| target (GHz) | against f_lo | what the search does | result |
+|---|---|---|---|
+| under 1.829 | under -1.5 % | ends after the rails | out of reach, as it should be |
+| 1.829 .. 1.853 | -1.5 .. -0.2 % | ends after the rails because the target is under f_lo, although the ring reaches it on both sides of 0.89 V | missed, f_lo reported 0.2 to 1.5 % high |
+| 1.854 .. 1.861 | -0.2 .. +0.2 % | the rail run at vctl = 0 is within 0.2 % | locked on the rail |
+| 1.862 .. 1.889 | +0.25 .. +1.7 % | the third and fourth runs land at 0.84 to 0.96 V, in the dip or on its rising edge, and regula falsi climbs out too slowly | missed, best 0.2 to 1.0 % off after 5 transients |
+| 1.890 .. 2.204 | +1.8 .. +18.7 % | converges | locked within 5 transients |
+
+So the dip can trap the search, but not at 2.0 GHz on the present cells. The
+greatest f_lo over the grid is this point's 1.857 GHz, and 2.0 GHz is 7.7 %
+over it, so ring4 locks at every point and no row fails. If the dip keeps its
+relative shape, a grid point would miss 2.0 GHz with its f_lo between about
+1.967 and 2.031 GHz, except from 1.995 to 2.004 GHz where the rail itself is
+within 0.2 %. A trim change or a target other than 2.0 GHz can bring that
+about. The case stays in as a listed miss, veering:ring4_dip in
+signoff/pending.
