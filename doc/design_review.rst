@@ -1,10 +1,9 @@
 Review table
 ============
 
-The plan was reviewed in two rounds ("veering: design review of the plan",
-its first table and its section "Review of the changed plan"), and a second
-review of the plan filed its cases as the issue "Cases from a second review
-of the plan". Every finding and case has a row below with the failing case,
+The findings come from "veering: design review of the plan" (its first table
+and its section "Review of the changed plan") and from the cases of the issue
+"Cases from a second review of the plan". Every finding and case has a row below with the failing case,
 its severity, the fix or the reason for none, the test or run that covers it
 and its result now. A figure names the run that made it. "Not built yet"
 names the step of the plan's order of work ("veering: architecture",
@@ -374,4 +373,4 @@ the parts that will cover them.
        as veering:noise_sources. The plan's 35 nV/rtHz was set for about
        2.3 GHz/V. With the repaired tail's 4 GHz/V at tt, K_v^2 v_n^2 /
        (2 f_m^2) gives about -80 dBc/Hz for 35 nV/rtHz, and about 20 nV/rtHz
-       for -85 dBc/Hz (worked by hand, no run).
+       for -85 dBc/Hz (the formula evaluated at these figures, no run).
