@@ -4,10 +4,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := mpro_stage mpro_tail
 
-.PHONY: all stage layout signoff signoff-stage signoff-mpro4 test test-benches test-layout ring4-table ring4-lock ring4-lock-check pending clean review-stacked-tail
+.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model test-benches test-layout ring4-table ring4-lock ring4-lock-check pending clean review-stacked-tail
 all: layout
 
 layout: $(foreach c,$(LEAVES),build/gds/$(c).gds)
+
+# the tool (cargo decides what to rebuild)
+veering:
+	cargo build --release --locked
 
 # leaf layouts from Magic
 build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/clamp_messages.txt
@@ -34,11 +38,34 @@ signoff: signoff-stage signoff-mpro4
 # everything CI runs
 # A signoff run fails the target on SIGNOFF FAIL or ERROR (exit 1 or 2). SIGNOFF
 # OPEN exits 0, with every failure listed on signoff/pending.
-test: layout test-layout test-benches
+test: test-model layout test-layout test-benches
 	signoff run signoff/mpro_stage.toml
 	@$(MAKE) --no-print-directory ring4-lock-check
 	signoff run signoff/mpro4.toml
 	@$(MAKE) --no-print-directory pending
+
+# the solver: Rust tests, the numpy cross-check and the macromodel
+test-model: veering
+	cargo test --release --locked
+	python3 tests/crosscheck/det.py target/release/veering
+	cd tests/crosscheck && python3 det_test.py
+	@$(MAKE) --no-print-directory test-macromodel
+
+# macromodel deck against the solver, alpha 0 to 0.5
+# The comparison and the tests of its checker both run, and the target fails at the end if either did.
+test-macromodel: veering
+	@mkdir -p build/macromodel && cd build/macromodel && printf 'set num_threads=1\n' > .spiceinit && \
+	  ngspice -b ../../models/macromodel.sp > macromodel.log 2>&1; \
+	  rc=$$?; if [ $$rc -ne 0 ]; then tail -20 macromodel.log; echo "test-macromodel: ngspice failed (rc $$rc)"; exit 1; fi
+	target/release/veering model --sweep 0:0.5:0.05 --json > build/macromodel/solver.json
+	@failed=""; \
+	  python3 tests/crosscheck/macromodel.py build/macromodel/macromodel.log build/macromodel/solver.json || failed="$$failed comparison"; \
+	  python3 tests/crosscheck/macromodel_test.py || failed="$$failed checker-tests"; \
+	  if [ -n "$$failed" ]; then echo "test-macromodel: failed:$$failed"; exit 1; fi
+
+# solver benchmark, 1000 alphas (not a test)
+bench-model:
+	cargo bench --locked --bench solver
 
 # bench measurement code on stand-in cells
 # Every script runs even after one fails, and the target fails at the end if any did.
@@ -69,7 +96,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
 clean:
-	rm -rf build
+	rm -rf build target
 
 # review decks, plain ngspice outside sign-off
 review-stacked-tail:

@@ -284,9 +284,13 @@ figures of this round are hand estimates.
      - low (bad input, minor): only an alpha outside [0, 1] gives one.
      - An alpha outside [0, 1] is an error naming the input, raised before any
        root is taken (architecture, section 3).
-     - solver tests at -0.01 and 1.01, which must fail
-     - not built yet: the solver and its tests (step 2), listed as
-       veering:solver
+     - solver tests at -0.01 and 1.01, which must fail: the Rust tests
+       model::tests::alpha_outside_range_fails (also 1.5, 1 + 1e-12, -1e-12,
+       NaN and infinity) and tests/cli.rs, which runs ``veering model --alpha
+       1.01`` and ``--alpha -0.01``
+     - fixed: both are refused with exit code 2, nothing on stdout and a
+       message naming the alpha (``make test-model``). The solver's own check
+       runs before the roots are taken, so a library caller is refused too.
    * - DR18
      - With an ideal vtail step, the tail's lvt PMOS mirrors (W 40 L 2, about
        1.3 pF of gate a node), fed by one or two units, leave the forward

@@ -1,0 +1,54 @@
+// veering model on the command line
+use std::process::{Command, Output};
+
+fn veering(args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_veering"))
+        .args(args)
+        .output()
+        .expect("veering runs")
+}
+
+fn refused(args: &[&str], says: &str) {
+    let out = veering(args);
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert_eq!(out.status.code(), Some(2), "{args:?}: {stderr}");
+    assert!(out.stdout.is_empty(), "{args:?} wrote to stdout");
+    assert!(stderr.contains(says), "{args:?}: {stderr}");
+}
+
+#[test]
+fn bad_input_is_refused_and_writes_nothing() {
+    refused(&["model", "--alpha", "1.01"], "alpha 1.01 is outside [0, 1]");
+    refused(&["model", "--alpha", "-0.01"], "alpha -0.01 is outside [0, 1]");
+    refused(&["model", "--alpha", "abc"], "alpha 'abc' is not a number");
+    refused(&["model", "--alpha", "0.3", "--stages", "7"], "7 stages");
+    refused(&["model", "--alpha", "0.3", "--stages", "2"], "2 stages");
+    refused(&["model", "--alpha", "0.3", "--stages", "four"], "'four' is not a whole number");
+    refused(&["model", "--sweep", "0:0.5"], "sweep '0:0.5' is not START:STOP:STEP");
+    refused(&["model", "--sweep", "0:0.5:0"], "step must be above 0");
+    refused(&["model", "--alpha", "0.3", "--sweep", "0:0.5:0.1"], "cannot be used with");
+    refused(&["model"], "required");
+}
+
+#[test]
+fn json_sweep() {
+    let out = veering(&["model", "--sweep", "0.9:1:0.1", "--json"]);
+    assert!(out.status.success());
+    let json: serde_json::Value = serde_json::from_slice(&out.stdout).unwrap();
+    assert_eq!(json["stages"], 4);
+    let points = json["points"].as_array().unwrap();
+    assert_eq!(points.len(), 2);
+    assert_eq!(points[0]["alpha"], 0.9);
+    let x = points[0]["solution"]["fs_over_f0"].as_f64().unwrap();
+    assert!((x - (1.0 + 2f64.sqrt() * 9.0)).abs() < 1e-6, "{x}");
+    assert!(points[1]["solution"].is_null());
+}
+
+#[test]
+fn published_checks_print() {
+    let out = veering(&["model", "--check"]);
+    assert!(out.status.success());
+    let text = String::from_utf8_lossy(&out.stdout);
+    assert_eq!(text.lines().filter(|l| l.ends_with("pass")).count(), 7, "{text}");
+    assert!(text.contains("2.145999"), "{text}");
+}

@@ -18,6 +18,13 @@ not built (signoff/pending).
 | fault half_tail | 27 (ring4_swing only) | 1 | at most 5 | 10 | as ring4 |
 | fault cut_res | - | - | - | - | Magic and netgen only |
 
+## Outside the benches
+
+| run | points | transients | ns a transient | figure |
+|---|---|---|---|---|
+| macromodel (`make test-macromodel`) | 11 alphas | 15 a point, 165 in all | 32, fixed step 2 ps | about 20 s on one thread (run of 2026-12-25) |
+| fault h3_sign (`make test-model` in signoff's copy) | - | as the macromodel | - | 29 s for the faults check of `signoff run signoff/mpro4.toml`, 2026-12-25 |
+
 ## Measured
 
 | what | figure | run |
