@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := mpro_stage mpro_tail
 
-.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model test-benches test-layout ring4-table ring4-lock ring4-lock-check pending clean review-stacked-tail
+.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid test-benches test-layout ring4-table ring4-lock ring4-lock-check pending clean review-stacked-tail
 all: layout
 
 layout: $(foreach c,$(LEAVES),build/gds/$(c).gds)
@@ -44,7 +44,7 @@ test: test-model layout test-layout test-benches
 	signoff run signoff/mpro4.toml
 	@$(MAKE) --no-print-directory pending
 
-# the solver: Rust tests, the numpy cross-check and the macromodel
+# the tool: Rust tests (solver, gm/ID tables, gamma), the numpy cross-check and the macromodel
 test-model: veering
 	cargo test --release --locked
 	python3 tests/crosscheck/det.py target/release/veering
@@ -62,6 +62,13 @@ test-macromodel: veering
 	  python3 tests/crosscheck/macromodel.py build/macromodel/macromodel.log build/macromodel/solver.json || failed="$$failed comparison"; \
 	  python3 tests/crosscheck/macromodel_test.py || failed="$$failed checker-tests"; \
 	  if [ -n "$$failed" ]; then echo "test-macromodel: failed:$$failed"; exit 1; fi
+
+# gm/ID tables and their plots (generated; commit the result)
+# A run takes a few minutes on every core. Afterwards `git diff tables doc/img` must be
+# empty unless the models or the sweep changed.
+gmid: veering
+	target/release/veering gmid
+	target/release/veering gmid-plot
 
 # solver benchmark, 1000 alphas (not a test)
 bench-model:

@@ -75,7 +75,12 @@ it ran something.
        1.3 A_min); row tail_current and ring4 at 1.62 V, -40 C of every corner
      - met: least gain at a_hi = 14/28 is 3.96 against 3.677, at ff, 85 C (the
        resistor's low corner, not ss, 85 C, is the worst). tail_current within
-       4.4 %. ring4 at 1.62 V, -40 C locks at every corner.
+       4.4 %. ring4 at 1.62 V, -40 C locks at every corner. The gm/ID tables
+       now carry -40, 27 and 85 C and VSB to 0.9 V at tt, ss and ff
+       (tables/, ``make gmid``); at a fixed gm/ID of 10 /V the device carries
+       about a third less current at 85 C than at -40 C ("gm/ID tables and
+       gamma", section Tables). The sizer that reads them is not built yet
+       (step 4, veering:sizer).
    * - DR4
      - Swing was sized as 2 I_T R_L, but the ring runs above the stage pole,
        where the swing is at most 2 V_sw tanh(pi/(2x)). V_sw 0.30 V gives

@@ -52,3 +52,38 @@ fn published_checks_print() {
     assert_eq!(text.lines().filter(|l| l.ends_with("pass")).count(), 7, "{text}");
     assert!(text.contains("2.145999"), "{text}");
 }
+
+#[test]
+fn gmid_lookup_and_its_errors() {
+    let out = veering(&[
+        "gmid-lookup", "--table", "tables/nfet_01v8_tt_27.csv", "--length", "0.15", "--vds", "0.9",
+        "--vsb", "0.6", "--gm-id", "10",
+    ]);
+    assert!(out.status.success());
+    let text = String::from_utf8_lossy(&out.stdout);
+    assert!(text.contains("gm_id_per_v 10.0000"), "{text}");
+
+    refused(
+        &["gmid-lookup", "--table", "tables/nfet_01v8_tt_27.csv", "--length", "0.15", "--vds", "0.9", "--vsb", "0.6", "--gm-id", "40"],
+        "gm/ID 40 /V is outside the table",
+    );
+    refused(
+        &["gmid-lookup", "--table", "tables/nfet_01v8_tt_27.csv", "--length", "0.2", "--vds", "0.9", "--vsb", "0.6", "--gm-id", "10"],
+        "L 0.2 um is not in the table",
+    );
+    refused(
+        &["gmid-lookup", "--table", "tests/cases/gmid/garbled.csv", "--length", "0.15", "--vds", "0.3", "--vsb", "0", "--gm-id", "10"],
+        "tests/cases/gmid/garbled.csv line 11: 'two.",
+    );
+    refused(
+        &["gmid-lookup", "--table", "tests/cases/gmid/empty.csv", "--length", "0.15", "--vds", "0.3", "--vsb", "0", "--gm-id", "10"],
+        "tests/cases/gmid/empty.csv: empty table",
+    );
+    refused(
+        &["gmid-lookup", "--table", "tests/cases/gmid/missing.csv", "--length", "0.15", "--vds", "0.3", "--vsb", "0", "--gm-id", "10"],
+        "missing.csv: cannot read the table",
+    );
+    refused(&["gmid", "--workers", "0"], "--workers 0");
+    refused(&["gamma", "--tables", "tests/cases/gmid"], "nfet_01v8_tt_n40.csv: cannot read");
+    refused(&["gamma", "--current", "1e-2"], "short of");
+}
