@@ -147,4 +147,8 @@ These run in `make test-model` (cargo test):
 
 ## Run time
 
-TIME_PLACEHOLDER
+`/usr/bin/time -v make gmid` on this 8-core machine (2026-12-25): the 45 runs
+took 35.5 s on 8 workers, 257 s of CPU in all, with at most 79 MB resident in
+one process. The nine tables (8.5 MB) and both plots came out byte for byte
+the same as the committed ones (`git diff` empty afterwards); the runs before
+it used 4 workers. CI does not regenerate the tables, it only reads them.
