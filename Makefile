@@ -4,20 +4,29 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := mpro_stage mpro_tail
 
-.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid test-benches test-layout ring4-table ring4-lock ring4-lock-check pending clean review-stacked-tail
+.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid design design-check bench-design size-bench-check test-benches test-layout ring4-table ring4-lock ring4-lock-check pending clean review-stacked-tail
 all: layout
 
-layout: $(foreach c,$(LEAVES),build/gds/$(c).gds)
+# the design the layouts are drawn from; a study overrides all three
+DESIGN_FILE ?= designs/mpro4/design.toml
+PARAMS ?= build/design/params.tcl
+GDS_DIR ?= build/gds
+
+layout: $(foreach c,$(LEAVES),$(GDS_DIR)/$(c).gds)
 
 # the tool (cargo decides what to rebuild)
 veering:
 	cargo build --release --locked
 
+# sizes for the layout scripts, from the committed design file
+$(PARAMS): $(DESIGN_FILE) | veering
+	target/release/veering netlist $(DESIGN_FILE) --cells $(dir $(PARAMS))cells --params $(PARAMS)
+
 # leaf layouts from Magic
-build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/clamp_messages.txt
-	@mkdir -p build/gds
-	cd build/gds && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null; \
-	  rc=$$?; clamps=../../layout/clamp_messages.txt; \
+$(GDS_DIR)/%.gds: layout/%.tcl layout/lib.tcl layout/clamp_messages.txt $(PARAMS)
+	@mkdir -p $(GDS_DIR)
+	cd $(GDS_DIR) && VEERING_PARAMS=$(abspath $(PARAMS)) $(MAGIC) $(abspath layout/$*.tcl) > $*.log 2>&1 < /dev/null; \
+	  rc=$$?; clamps=$(abspath layout/clamp_messages.txt); \
 	  if [ ! -s $$clamps ]; then echo "layout $*: no messages in $$clamps"; rm -f $*.gds; exit 1; fi; \
 	  found=$$(grep -n -F -f $$clamps $*.log); grep_rc=$$?; \
 	  if [ $$grep_rc -eq 0 ]; then echo "$$found" | sed 's/^\([0-9]*\):/layout $*: generator clamp, $*.log line \1: /'; \
@@ -38,11 +47,32 @@ signoff: signoff-stage signoff-mpro4
 # everything CI runs
 # A signoff run fails the target on SIGNOFF FAIL or ERROR (exit 1 or 2). SIGNOFF
 # OPEN exits 0, with every failure listed on signoff/pending.
-test: test-model layout test-layout test-benches
+test: test-model design-check layout test-layout test-benches
 	signoff run signoff/mpro_stage.toml
 	@$(MAKE) --no-print-directory ring4-lock-check
+	@$(MAKE) --no-print-directory size-bench-check
 	signoff run signoff/mpro4.toml
 	@$(MAKE) --no-print-directory pending
+
+# the default design from its target: design.toml, the cell netlists (committed) and
+# the layout parameters
+design: veering
+	target/release/veering size
+	target/release/veering netlist
+	target/release/veering netlist --cells build/design/cells --params $(PARAMS)
+
+# The committed design file and netlists must be what the sizer and netlister write now.
+design-check: veering
+	@mkdir -p build/design/check
+	target/release/veering size --out build/design/check/design.toml
+	target/release/veering netlist build/design/check/design.toml --cells build/design/check/cells --params build/design/check/params.tcl
+	@failed=""; \
+	  sed 1d designs/mpro4/design.toml > build/design/check/committed.toml; sed 1d build/design/check/design.toml > build/design/check/new.toml; \
+	  cmp -s build/design/check/committed.toml build/design/check/new.toml || failed="$$failed designs/mpro4/design.toml"; \
+	  for c in mpro_stage mpro_tail; do \
+	    sed 's|build/design/check/design.toml|designs/mpro4/design.toml|' build/design/check/cells/$$c.spice | cmp -s - cells/$$c.spice || failed="$$failed cells/$$c.spice"; done; \
+	  if [ -n "$$failed" ]; then echo "design-check: differs from the sizer's output:$$failed (run make design)"; exit 1; fi; \
+	  echo "design-check: design file and netlists are the sizer's"
 
 # the tool: Rust tests (solver, gm/ID tables, gamma), the numpy cross-check and the macromodel
 test-model: veering
@@ -70,6 +100,16 @@ gmid: veering
 	target/release/veering gmid
 	target/release/veering gmid-plot
 
+# sizer and netlister benchmark, five runs of the default design (not a test)
+bench-design: veering
+	@mkdir -p build/bench
+	@start=$$(date +%s%N); \
+	  for run in 1 2 3 4 5; do \
+	    target/release/veering size --out build/bench/design.toml > /dev/null || exit 1; \
+	    target/release/veering netlist build/bench/design.toml --cells build/bench/cells --params build/bench/params.tcl > /dev/null || exit 1; \
+	  done; \
+	  echo "bench-design: veering size and netlist, $$(( ($$(date +%s%N) - start) / 5000000 )) ms a run (mean of 5)"
+
 # solver benchmark, 1000 alphas (not a test)
 bench-model:
 	cargo bench --locked --bench solver
@@ -85,6 +125,15 @@ test-benches:
 
 test-layout:
 	bash tests/layout/clamp_test.sh
+	bash tests/layout/params_test.sh
+
+# the sizer's figures against the stage sign-off's stage_ac and ring4 runs
+# The comparison and the tests of its checker both run, and the target fails at the end if either did.
+size-bench-check:
+	@failed=""; \
+	  python3 tests/crosscheck/sizer_bench.py designs/mpro4/design.toml build/signoff/mpro_stage/spec || failed="$$failed comparison"; \
+	  (cd tests/crosscheck && python3 sizer_bench_test.py) || failed="$$failed checker-tests"; \
+	  if [ -n "$$failed" ]; then echo "size-bench-check: failed:$$failed"; exit 1; fi
 
 # ring4 lock points for tail_tran
 # benches/ring4_lock.inc is generated. Renew it from the last stage sign-off run after

@@ -1,4 +1,4 @@
-* ring4: four mpro_stage + mpro_tail pairs in a ring, vctl searched for 2.000 GHz
+* ring4: four mpro_stage + mpro_tail pairs in a ring, vctl searched for the target (2.000 GHz for mpro4)
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
 * bench bias until mpro_bias makes vtail and vref on the block
@@ -33,6 +33,7 @@ C6 p6 0 10f
 C7 p7 0 10f
 * full-swing differential start in the wanted mode (stage k at -k x 45 degrees)
 .ic v(p0)={vdd} v(p4)={vdd-0.6} v(p1)={vdd-0.04} v(p5)={vdd-0.56} v(p2)={vdd-0.3} v(p6)={vdd-0.3} v(p3)={vdd-0.56} v(p7)={vdd-0.04}
+.csparam ftarget_ghz = {ftarget}
 .control
 set num_threads=1
 op
@@ -69,9 +70,12 @@ set s_bestf = 0
 set s_bestv = 0
 set s_bestsw = 0
 set s_bestidd = 0
+set s_bestsmmin = 0
+set s_bestsmavg = 0
+set s_bestit = 0
 * at most 5 transients
 while $s_stop = 0
-  let ftarget = 2.0
+  let ftarget = ftarget_ghz
   let n = $s_n
   let fa = $s_fa
   let fb = $s_fb
@@ -132,6 +136,11 @@ while $s_stop = 0
   meas tran d3min min d3 from=6n to=10n
   * mean supply current, the bench's 25 uA included
   meas tran iddavg avg i(Vdd) from=6n to=10n
+  * stage 0's source node (the tail units' drains) and its tail current
+  meas tran smmin min v(sm0) from=6n to=10n
+  meas tran smavg avg v(sm0) from=6n to=10n
+  let itail = i(Vam0) + i(Vaf0)
+  meas tran itavg avg itail from=6n to=10n
   * least swing of the four outputs, peak to peak
   let sw = d0max - d0min
   if d1max - d1min < sw
@@ -156,7 +165,7 @@ while $s_stop = 0
   end
   echo "run $s_n: vctl $s_vc f_ghz $&fr swing_v $&sw"
   * keep the run nearest the target
-  let ftarget = 2.0
+  let ftarget = ftarget_ghz
   let err = abs(fr - ftarget)
   if err < $s_besterr
     set s_besterr = "$&err"
@@ -165,6 +174,9 @@ while $s_stop = 0
     set s_bestsw = "$&sw"
     let idd = -iddavg
     set s_bestidd = "$&idd"
+    set s_bestsmmin = "$&smmin"
+    set s_bestsmavg = "$&smavg"
+    set s_bestit = "$&itavg"
   end
   * the last two runs, for the secant
   set s_ul2 = $s_ul
@@ -239,5 +251,8 @@ let vctl_lock = $s_bestv
 let swing_mvpp = $s_bestsw * 1000
 let idd_ma = $s_bestidd * 1000
 let n_tran = $s_n
-print f_lo_ghz f_hi_ghz f_lock_ghz vctl_lock swing_mvpp alpha_lock idd_ma n_tran
+let sm_min_v = $s_bestsmmin
+let sm_avg_v = $s_bestsmavg
+let itail_ua = $s_bestit * 1e6
+print f_lo_ghz f_hi_ghz f_lock_ghz vctl_lock swing_mvpp alpha_lock idd_ma n_tran sm_min_v sm_avg_v itail_ua
 .endc

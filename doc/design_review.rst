@@ -56,12 +56,14 @@ it ran something.
        2.0 GHz is out of reach at tt.
      - high (all three passes): reach_2g fails at tt.
      - differential trim sized (C_L - C_par)/2
-     - hand sizing in "mpro_stage and mpro_tail: hand sizing and measured
-       figures", section 7, against stage_ac's f0 on the extracted stage. The
-       sizer's test is not built yet (step 4).
-     - hand check at tt: C_L 100.5 fF from stage_ac's f0 of 1.114 GHz, C_par
-       74.9 fF after the trim's 2 x 12.8 fF, against 73 fF in a hand count
-       (3 %). The sizer's 5 % test is not built yet.
+     - the sizer sizes the trim as (C_L - C_par)/2 from its own C_par
+       (src/size.rs); ``make size-bench-check`` holds its f0 to stage_ac on
+       the same extracted cells at tt, 27 C, 1.8 V and ss, 85 C, 1.62 V
+       within 5 %
+     - met: the sizer's f0 is 0.8 to 2.1 % under stage_ac at both points on
+       the sized stage (trim 2.85 um) in the stage sign-off run of
+       2026-12-25 ("The sizer and the netlister", section Checks against the
+       benches), and within 2.4 % on the 1.6 GHz study's cells.
    * - DR3
      - Gain was checked at ss cold and headroom from 27 C tables. With a fixed
        tail current gm/ID falls about 30 % from -40 to 85 C, so at ss, 85 C the
@@ -93,9 +95,13 @@ it ran something.
      - row ring4_swing (at least 480 mVpp at 27 points); estimate against ring4
        at one point in "mpro_stage and mpro_tail: hand sizing and measured
        figures", section 4
-     - met: least ring4 swing 971 mVpp (ss, 85 C, 1.62 V) against 480. The
-       tanh estimate is 19 % above ring4 at tt (same document, section 4),
-       outside the plan's 15 %, and is listed with the sizer (veering:sizer).
+     - met: ring4's least swing is above 480 mVpp at every point of the
+       stage sign-off. The sizer's estimate takes R_L in parallel with the
+       pairs' output resistance instead of R_L alone (19 % high at tt), and
+       ``make size-bench-check`` holds it to ring4 at tt, 27 C, 1.8 V within
+       15 %: 2.9 % under in the run of 2026-12-25; over the 27 points it is
+       -16.8 to +12.4 % ("The sizer and the netlister", section Checks against
+       the benches).
    * - DR5
      - The classifier tested "dead" (differential swing under 100 mV) before
        common mode, so a pure common-mode oscillation (differential 0, common
@@ -176,10 +182,13 @@ it ran something.
      - high (budgets): reach_2g fails at ss or ff.
      - R_L from long resistor units
      - loads of four res_high_po_0p35 units of l = 4.75 um in parallel per side
-       (cells/mpro_stage.spice); ring4_reach at ss and ff. The sizer's test on
-       the spread is not built yet (step 4).
-     - met for this stage: ring4_reach holds at ss and ff at every temperature
-       and supply. The sizer's test of the spread is not built yet.
+       (cells/mpro_stage.spice, written by the sizer); ring4_reach at ss and
+       ff; the sizer's rails at every grid point against ring4
+     - met: ring4_reach holds at every point. The sizer models the long
+       units' spread from ngspice runs of the kit's resistor (body +10.1 /
+       -11.8 %, heads +10.0 / -10.8 %) and predicts the rails within -0.3 to
+       +8.0 % (f_lo) and -3.7 to +6.2 % (f_hi) of ring4 over the 27 points
+       (stage sign-off run of 2026-12-25).
 
 Review of the changed plan
 --------------------------
@@ -227,9 +236,14 @@ figures of this round are hand estimates.
      - a sizer case with 8 fF of route a node; a layout build with a trim under
        2 um, which must fail; tune on extracted mpro4 at both rails' worst
        points
-     - not built yet: the sizer (step 4, veering:sizer), the tune bench
-       (step 5, mpro4:spec:reach_2g) and the tiler (step 6, veering:tiler).
-       The layout part is met: every leaf build fails when Magic's log shows
+     - sizer: the Rust test size::tests::default_target_sizes_and_bad_targets_fail
+       sizes the default target with 8 fF of route a node (the trim shrinks
+       from 2.85 to about 2.5 um) and fails at 40 fF with a message naming
+       C_par, the C_L needed and the trim's minimum; the layout scripts
+       refuse a trim under 2.0 um before Magic draws it
+       (tests/layout/params_test.sh). The tune bench (step 5,
+       mpro4:spec:reach_2g) and the tiler (step 6, veering:tiler) are not
+       built yet. The layout part is met: every leaf build fails when Magic's log shows
        one of the kit generators' limit messages (layout/clamp_messages.txt),
        and tests/layout/clamp_test.sh (`make test-layout`) builds copies of
        layout/mpro_stage.tcl with a 1.9 and a 1.99 um trim, loads of 0.34 and
@@ -276,12 +290,14 @@ figures of this round are hand estimates.
        unchanged (architecture, section 12).
      - half_tail on the schematic mpro4, swing near 330 mVpp at ss, 85 C,
        1.62 V; then on extracted mpro4
-     - against the stage: tests/faults/half_tail.patch changes
-       cells/mpro_tail.spice and layout/mpro_tail.tcl only, and ring4's vtail
+     - against the stage: tests/faults/half_tail.patch changes the tail's
+       unit length in designs/mpro4/design.toml (which the layout's sizes come
+       from) and cells/mpro_tail.spice only; the design file keeps the bias's
+       reference devices as entries of their own ([bias]), and ring4's vtail
        diode (XDB) is the bench's own device (both read). The fault fails
-       ring4_swing at 7 of 27 points, least 412 mVpp at ss, 85 C, 1.62 V
-       ("mpro_stage and mpro_tail: hand sizing and measured figures",
-       section 8). Against mpro4: not built yet (mpro_bias, step 5; mpro4's
+       ring4_swing at 16 of 27 points, least 348 mVpp at ss, 85 C, 1.62 V, on
+       the sized cells (stage sign-off run of 2026-12-25, "The sizer and the
+       netlister", section The default target). Against mpro4: not built yet (mpro_bias, step 5; mpro4's
        swing, step 7), listed as veering:fault:half_tail_mpro4.
    * - DR17
      - The admissibility rule keeps roots for alpha = -0.01 (x 0.986), 1.01

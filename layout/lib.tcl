@@ -73,6 +73,104 @@ proc tapm1 {x0 x1 y} {
     rect m1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
 }
 
+# Print the reason and leave Magic with exit status 1. A Tcl error alone would leave it
+# with status 0 after the script.
+proc refuse {cell message} {
+    puts stderr "$cell: $message"
+    exit 1
+}
+
+# Read the array $array from the file that VEERING_PARAMS names (veering netlist writes
+# it) into a global array of the same name. It must hold exactly the keys in numbers,
+# each a plain decimal number, and in words, each a single word. We evaluate the file
+# in a safe interpreter, so it cannot change anything in Magic.
+proc read_params {cell array numbers {words {}}} {
+    global env
+    if {![info exists env(VEERING_PARAMS)] || $env(VEERING_PARAMS) eq ""} {
+        refuse $cell "VEERING_PARAMS is not set, it must name the parameter file from veering netlist"
+    }
+    set path $env(VEERING_PARAMS)
+    if {![file isfile $path]} {
+        refuse $cell "parameter file $path (VEERING_PARAMS) is missing"
+    }
+    if {[catch {
+        set fh [open $path r]
+        set text [read $fh]
+        close $fh
+    } result]} {
+        refuse $cell "cannot read the parameter file $path: $result"
+    }
+
+    # catch inside the sandbox, so the error line counts from the file's first line
+    set sandbox [interp create -safe]
+    if {[$sandbox eval [list catch $text ::message ::options]]} {
+        set message [$sandbox eval {set ::message}]
+        set line [$sandbox eval {dict get $::options -errorline}]
+        interp delete $sandbox
+        refuse $cell "$path line $line: $message"
+    }
+    set found [$sandbox eval [list array get $array]]
+    interp delete $sandbox
+    if {[llength $found] == 0} {
+        refuse $cell "$path sets no $array"
+    }
+
+    upvar #0 $array values
+    array unset values
+    array set values $found
+    foreach key [concat $numbers $words] {
+        if {![info exists values($key)]} {
+            refuse $cell "$path does not set ${array}($key)"
+        }
+    }
+    foreach key [lsort [array names values]] {
+        if {$key ni $numbers && $key ni $words} {
+            refuse $cell "$path sets ${array}($key), which $cell does not use"
+        }
+    }
+    foreach key $numbers {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $values($key)]} {
+            refuse $cell "${array}($key) = '$values($key)' in $path is not a number"
+        }
+        # as a double, because a size written as an integer (unit_w 3) would divide as one
+        set values($key) [expr {double($values($key))}]
+    }
+    foreach key $words {
+        if {![regexp {^[A-Za-z0-9_]+$} $values($key)]} {
+            refuse $cell "${array}($key) = '$values($key)' in $path is not a device name"
+        }
+    }
+}
+
+# Stop unless ${array}($key) op bound holds, op one of >= <= ==. The reason says which
+# part of the layout sets the bound. A derived bound may carry rounding, so values within
+# 1e-9 um of it pass.
+proc limit {cell array key op bound reason} {
+    upvar #0 $array values
+    set value $values($key)
+    switch -- $op {
+        >= { set ok [expr {$value >= $bound - 1e-9}]; set need "at least" }
+        <= { set ok [expr {$value <= $bound + 1e-9}]; set need "at most" }
+        == { set ok [expr {abs($value - $bound) <= 1e-9}]; set need "exactly" }
+        default { error "limit: unknown operator $op" }
+    }
+    if {!$ok} {
+        refuse $cell "${array}($key) = $value um, the layout needs $need [format %g $bound] um ($reason)"
+    }
+}
+
+# Stop unless every size in keys is a multiple of 0.01 um. The generators centre their
+# devices, so half of each size has to fall on the 0.005 um grid.
+proc on_grid {cell array keys} {
+    upvar #0 $array values
+    foreach key $keys {
+        set hundredths [expr {$values($key) * 100.0}]
+        if {abs($hundredths - round($hundredths)) > 1e-6} {
+            refuse $cell "${array}($key) = $values($key) um, the layout needs a multiple of 0.01 um"
+        }
+    }
+}
+
 # Generate a kit device as cell $name. We go through magic::gencell rather than
 # gencell_makecell, because only the former runs the kit's parameter check, which prints
 # every clamp to the log, where the Makefile looks for it. The fixed name keeps the GDS

@@ -22,18 +22,35 @@ set cell        mpro_stage
 set gds_out     mpro_stage.gds
 file delete -force $gds_out   ;# no stale layout if the script stops
 
-# Every position and the cell's size follow from these, so a new size redraws the cell.
-# pairs: four nf = 1 units per device (W = 14 um as 4 x 3.5 um, L = 0.15 um)
-set fet_w       3.5
-set fet_l       0.15
+# The device sizes come from veering netlist, in the file that VEERING_PARAMS names.
+# Every position and the cell's size follow from them, so a new size redraws the cell.
+read_params $cell stage_params {fet_w fet_l res_l cap_w cap_l}
+# pairs: four nf = 1 units per device
+set fet_w       $stage_params(fet_w)
+set fet_l       $stage_params(fet_l)
 set fet_pitch   1.0     ;# unit pitch
 # loads: res_high_po_0p35 (0.35 um is the kit's only width)
 set res_w       0.35
-set res_l       4.75
+set res_l       $stage_params(res_l)
 set res_pitch   0.83    ;# 0.35 um body + 0.48 um spacing
-# trim: cap_mim_m3_1, cap_w (x) by cap_l (y), 2.0 um at least
-set cap_w       2.35
-set cap_l       2.35
+# trim: cap_mim_m3_1, cap_w (x) by cap_l (y)
+set cap_w       $stage_params(cap_w)
+set cap_l       $stage_params(cap_l)
+
+# sizes this floorplan draws
+on_grid $cell stage_params {fet_w fet_l res_l cap_w cap_l}
+limit $cell stage_params fet_l == 0.15 "the rows place each unit by the generator's offsets for a 0.15 um gate"
+# The outp, sm and outn tracks over a unit lie fet_w/2 - 0.45 apart. We keep 0.15 um between
+# them, because at a nominal 0.14 um (fet_w = 1.70) Magic still reports met2.2 errors.
+limit $cell stage_params fet_w >= [expr {2.0 * (0.45 + 0.26 + 0.15)}] "metal 2 tracks over a unit"
+limit $cell stage_params fet_w <= 28.0 "LU.2, n-diffusion within 15 um of a ptap strip"
+# The kit's resistor at its own minimum length (0.5 um) fails poly.1a in Magic's DRC.
+limit $cell stage_params res_l >= 0.51 "res_high_po_0p35 at l = 0.5 um fails poly.1a"
+foreach key {cap_w cap_l} {
+    limit $cell stage_params $key >= 2.0 "cap_mim_m3_1 clamps a smaller capacitor"
+    limit $cell stage_params $key <= 30.0 "cap_mim_m3_1 clamps a larger capacitor"
+}
+
 # metal 3 trunks
 set trunk_w     0.4
 # Metal 3 that is not the bottom plate keeps capm_gap from the capacitor (capm). Magic's
@@ -95,9 +112,8 @@ set cell_w [ceil01 [expr {2.0 * max($trunk_dx + $trunk_w / 2.0 + $edge_gap, \
                                     4.5 * $fet_pitch + 0.49 + $edge_gap, \
                                     4.5 * $res_pitch + 0.635 + $edge_gap)}]]
 set xc [expr {$cell_w / 2.0}]
-if {$y_midtap - $mim_hh < 0.0 || $y_midtap + $mim_hh > $cell_h} {
-    error "mpro_stage: the MIM ($cap_w x $cap_l) does not fit in the cell's height"
-}
+limit $cell stage_params cap_l <= [expr {2.0 * min($y_midtap, $cell_h - $y_midtap) - 0.4}] \
+    "the MIM's bottom plate within the cell's height"
 # Half length of the rows' output tracks, to the trunks' far side or over the outermost
 # drain via (0.22 um inside the unit, 0.16 um pad), whichever is longer.
 set track_dx [expr {max($trunk_dx + $trunk_w / 2.0, 3.5 * $fet_pitch - 0.22 + 0.16)}]

@@ -18,16 +18,20 @@ source [file join [file dirname [info script]] lib.tcl]
 # ---------------------------------------------------------------- parameters (um)
 set cell        mpro_tail
 set gds_out     mpro_tail.gds
-# unit finger, nfet_01v8 in row A and nfet_01v8_lvt in row U
-set unit_w      2.0
-set unit_l      0.5
-set row_u_dev   sky130_fd_pr__nfet_01v8_lvt
-# steering pair XSA, XSB (nfet_01v8, W = 24 as nf = 2 fingers of 12 um, L = 0.15)
-set sw_w        12.0
-set sw_l        0.15
-# PMOS mirrors XPF XPF2 XPM XPM2 (pfet_01v8_lvt, W = 13.5 as nf = 2 fingers of 6.75 um, L = 0.9)
-set pm_w        6.75
-set pm_l        0.9
+file delete -force $gds_out   ;# no stale layout if the script stops
+
+# The device sizes come from veering netlist, in the file that VEERING_PARAMS names.
+read_params $cell tail_params {unit_w unit_l sw_w sw_l pm_w pm_l} {unit_dev}
+# unit finger, nfet_01v8 in row A and unit_dev in row U
+set unit_w      $tail_params(unit_w)
+set unit_l      $tail_params(unit_l)
+set row_u_dev   $tail_params(unit_dev)
+# steering pair XSA, XSB (nfet_01v8, nf = 2 fingers of sw_w)
+set sw_w        $tail_params(sw_w)
+set sw_l        $tail_params(sw_l)
+# PMOS mirrors XPF XPF2 XPM XPM2 (pfet_01v8_lvt, nf = 2 fingers of pm_w)
+set pm_w        $tail_params(pm_w)
+set pm_l        $tail_params(pm_l)
 # row U slots, left to right (M = XUM, F = XUF, m = XDM, f = XDF, two fingers each)
 set row_u       {M F M m F f M F m F M f M F m M f F M F}
 # fixed units XMF, fingers on each side of row A
@@ -38,6 +42,31 @@ set nf_t        6
 # for XPM and XPM2
 set row_p       {O D}
 
+# ---------------------------------------------------------------- sizes this floorplan draws
+on_grid $cell tail_params {unit_w unit_l sw_w sw_l pm_w pm_l}
+set unit_devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8}
+if {$row_u_dev ni $unit_devices} {
+    refuse $cell "tail_params(unit_dev) = $row_u_dev, the layout draws row U in [join $unit_devices { or }] only"
+}
+# A dummy's tie pad ends 0.115 um past its gate centre, l/2 - 0.085 from the next strip's
+# bar. In the PMOS row the df and dm trunks also need 0.3 um from sm and sf (met3.2).
+foreach key {unit_l pm_l} {
+    limit $cell tail_params $key >= [expr {2.0 * (0.14 + 0.085)}] "met1.2 from a dummy's tie pad to the next strip"
+}
+# Row U's sm and sf tracks lie 0.6 um off the row centre, the gate straps 0.275 um beyond
+# the diffusion. We keep 0.15 um between them, because at a nominal 0.14 um (unit_w = 1.65)
+# Magic still reports met2.2 errors.
+limit $cell tail_params unit_w >= [expr {2.0 * (0.6 + 0.18 + 0.15 + 0.18 - 0.275)}] "row U's tracks and gate straps"
+limit $cell tail_params unit_w <= 14.0 "LU.2, row U has a ptap strip on one side only"
+limit $cell tail_params sw_w >= 2.9 "the steering drain via and the ts tracks"
+limit $cell tail_params sw_w <= 28.0 "LU.2, n-diffusion within 15 um of a ptap strip"
+limit $cell tail_params sw_l == 0.15 "the steering pair's pitch and pads are drawn for 0.15 um"
+# The PMOS output track runs 1.0 um above the diffusion centre, and its drain vias keep
+# 0.15 um from the gate straps above the diffusion.
+limit $cell tail_params pm_w >= [expr {2.0 * (1.0 + 0.13 + 0.15 - 0.205)}] "PMOS drain vias below the gate straps"
+limit $cell tail_params pm_w <= 14.5 "LU.3, p-diffusion within 15 um of the ntap strip below it"
+if {$nf_t % 2 != 0} { error "mpro_tail: nf_t = $nf_t must be even (drains at both ends)" }
+
 # ---------------------------------------------------------------- derived geometry
 # We place the generated MOS cells by the kit generator's geometry. For a gate length
 # l >= 0.185 um the finger pitch is l + 0.29 (a 0.17 um contact and 0.06 um from it to the
@@ -45,13 +74,6 @@ set row_p       {O D}
 # diffusion reaches 0.145 beyond an end strip's centre. The steering pair's 0.15 um gates
 # sit on a 0.48 um pitch, with their pads alternately below (finger 1) and above
 # (finger 2) at the gate centre -+ 0.145.
-foreach {nm l} [list unit_l $unit_l pm_l $pm_l] {
-    if {$l < 0.185} { error "mpro_tail: $nm = $l, the pitch rule here needs l >= 0.185" }
-}
-if {$sw_l != 0.15} { error "mpro_tail: the steering pair's pitch is drawn for sw_l = 0.15" }
-if {$unit_w < 1.6} { error "mpro_tail: unit_w = $unit_w; the ts vias need unit_w >= 1.6" }
-if {$nf_t % 2 != 0} { error "mpro_tail: nf_t = $nf_t must be even (drains at both ends)" }
-if {$sw_w < 2.9} { error "mpro_tail: sw_w = $sw_w; the drain via and the tracks need sw_w >= 2.9" }
 set pitch_u     [expr {$unit_l + 0.29}]
 set pitch_p     [expr {$pm_l + 0.29}]
 set padx_u      [expr {$unit_l / 2 - 0.02}]
@@ -112,7 +134,6 @@ set trk_u       {sm 0.6 vss 0.0 sf -0.6}
 proc f {v} { return [format %.3f $v] }
 
 # ---------------------------------------------------------------- start
-file delete -force $gds_out
 drc off
 cellname create $cell
 load $cell

@@ -372,6 +372,21 @@ impl Table {
     /// Figures at a gm/ID, interpolated between the grid's VDS and VSB values. L must be
     /// one of the table's.
     pub fn lookup(&self, l: f64, vds: f64, vsb: f64, gm_id: f64) -> Result<Point, GmidError> {
+        self.blend(l, vds, vsb, |curve, source| on_curve(curve, gm_id, source))
+    }
+
+    /// Figures at a current density id/W (A/um), as lookup does for gm/ID.
+    pub fn at_current(&self, l: f64, vds: f64, vsb: f64, id_w: f64) -> Result<Point, GmidError> {
+        self.blend(l, vds, vsb, |curve, source| on_curve_by_current(curve, id_w, source))
+    }
+
+    fn blend(
+        &self,
+        l: f64,
+        vds: f64,
+        vsb: f64,
+        at: impl Fn(&[Row], &str) -> Result<Point, GmidError>,
+    ) -> Result<Point, GmidError> {
         let lengths = self.lengths();
         if !lengths.iter().any(|&x| (x - l).abs() < 1e-6) {
             return fail(format!(
@@ -390,7 +405,7 @@ impl Table {
                 if weight == 0.0 {
                     continue;
                 }
-                let p = on_curve(self.curve(l, d, s)?, gm_id, &self.source)?;
+                let p = at(self.curve(l, d, s)?, &self.source)?;
                 total += weight;
                 blend = Some(match blend {
                     None => scale(&p, weight),
@@ -481,6 +496,21 @@ fn on_curve(curve: &[Row], gm_id: f64, source: &str) -> Result<Point, GmidError>
     Ok(point_of(a, t, b))
 }
 
+/// A point on one curve at a current density; id/W rises with VGS over the whole curve.
+fn on_curve_by_current(curve: &[Row], id_w: f64, source: &str) -> Result<Point, GmidError> {
+    let (first, last) = (&curve[0], &curve[curve.len() - 1]);
+    if !(id_w >= first.id_w && id_w <= last.id_w) {
+        return fail(format!(
+            "{source}: id/W {id_w:.4e} A/um is outside the table at L {} um, VDS {} V, VSB {} V ({:.4e} to {:.4e} A/um)",
+            first.l, first.vds, first.vsb, first.id_w, last.id_w
+        ));
+    }
+    let upper = curve.iter().position(|r| r.id_w >= id_w).expect("id/W lies within the curve").max(1);
+    let (a, b) = (&curve[upper - 1], &curve[upper]);
+    let t = if b.id_w > a.id_w { (id_w.ln() - a.id_w.ln()) / (b.id_w.ln() - a.id_w.ln()) } else { 0.0 };
+    Ok(point_of(a, t, b))
+}
+
 fn point_of(a: &Row, t: f64, b: &Row) -> Point {
     let mix = |x: f64, y: f64| x + t * (y - x);
     Point {
@@ -561,6 +591,19 @@ mod tests {
         let p = t.lookup(0.15, 0.45, 0.15, 15.6).unwrap();
         assert!((p.cgg_w - 1.6e-15).abs() < 1e-24, "{p:?}");
         assert!((p.gds_id - 0.16).abs() < 1e-12, "{p:?}");
+    }
+
+    #[test]
+    fn lookup_by_current() {
+        let t = table();
+        // id/W = 1e-6 e^(k + 0.3) at VDS 0.3, VSB 0: k = 2.5 is halfway between rows
+        let p = t.at_current(0.15, 0.3, 0.0, 1e-6 * 2.8f64.exp()).unwrap();
+        assert!((p.vgs - 0.55).abs() < 1e-6, "{p:?}");
+        assert!((p.gm_id - 12.8).abs() < 1e-4, "{p:?}");
+        let top = 1e-6 * 4.3f64.exp();
+        assert!(t.at_current(0.15, 0.3, 0.0, top * (1.0 - 1e-5)).is_ok());
+        let e = t.at_current(0.15, 0.3, 0.0, top * (1.0 + 1e-5)).unwrap_err();
+        assert!(e.0.contains("is outside the table"), "{e}");
     }
 
     #[test]

@@ -1,6 +1,10 @@
+pub mod design;
 pub mod gamma;
 pub mod gmid;
 pub mod gmid_run;
+pub mod limits;
 pub mod model;
+pub mod netlist;
 pub mod plot;
+pub mod size;
 pub mod sweep;

@@ -5,7 +5,10 @@ use serde::Serialize;
 
 use std::path::{Path, PathBuf};
 
+use veering::design;
 use veering::gamma;
+use veering::netlist;
+use veering::size::{self, Target};
 use veering::gmid::{self, Table, CORNERS, LENGTHS, TEMPERATURES};
 use veering::gmid_run;
 use veering::model::{self, Mode, Solution};
@@ -31,6 +34,48 @@ enum Command {
     GmidPlot(PlotArgs),
     /// Fit gamma, the exponent of I against gm, at every corner and temperature
     Gamma(GammaArgs),
+    /// Size the stage and tail for a target and write design.toml
+    Size(SizeArgs),
+    /// Write the cell netlists and layout parameters of a design
+    Netlist(NetlistArgs),
+    /// Write a design's limits file from the locked one, frequency rows moved to its target
+    Limits(LimitsArgs),
+}
+
+#[derive(Args)]
+struct SizeArgs {
+    /// Target file (default: the embedded designs/mpro4/target.toml)
+    target: Option<PathBuf>,
+    #[arg(long, default_value = "tables")]
+    tables: PathBuf,
+    /// Design file to write (default: designs/NAME/design.toml)
+    #[arg(long)]
+    out: Option<PathBuf>,
+}
+
+#[derive(Args)]
+struct NetlistArgs {
+    /// Design file
+    #[arg(default_value = "designs/mpro4/design.toml")]
+    design: PathBuf,
+    /// Folder for the cell netlists (default: cells/ for mpro4, designs/NAME/cells/ otherwise)
+    #[arg(long)]
+    cells: Option<PathBuf>,
+    /// Layout parameter file (default: build/design/params.tcl for mpro4, build/NAME/params.tcl otherwise)
+    #[arg(long)]
+    params: Option<PathBuf>,
+}
+
+#[derive(Args)]
+struct LimitsArgs {
+    /// Design file
+    design: PathBuf,
+    /// The locked limits file
+    #[arg(long, default_value = "signoff/mpro4.limits.toml")]
+    locked: PathBuf,
+    /// Output (default: signoff/NAME.limits.toml)
+    #[arg(long)]
+    out: Option<PathBuf>,
 }
 
 #[derive(Args)]
@@ -391,6 +436,120 @@ fn run_gamma(args: &GammaArgs) -> Result<(String, bool), String> {
     Ok((out, true))
 }
 
+fn write_file(path: &Path, text: &str) -> Result<(), String> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|e| format!("{}: {e}", parent.display()))?;
+    }
+    std::fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+fn run_size(args: &SizeArgs) -> Result<(String, bool), String> {
+    let (target, source) = match &args.target {
+        Some(path) => (Target::load(path).map_err(|e| e.to_string())?, path.display().to_string()),
+        None => (
+            Target::parse(size::DEFAULT_TARGET, "designs/mpro4/target.toml").map_err(|e| e.to_string())?,
+            "designs/mpro4/target.toml".to_string(),
+        ),
+    };
+    let tables = size::Tables::load(&args.tables, &target.corners, &target.temperatures)
+        .map_err(|e| e.to_string())?;
+    let sized = size::size(&target, &tables).map_err(|e| e.to_string())?;
+    let design = design::from_sized(&target, &sized);
+    let text = design::to_text(&design, &source).map_err(|e| e.to_string())?;
+    let out = args
+        .out
+        .clone()
+        .unwrap_or_else(|| PathBuf::from(format!("designs/{}/design.toml", target.name)));
+    write_file(&out, &text)?;
+
+    let st = &design.stage;
+    let f = &design.figures;
+    let mut report = format!(
+        "size: {} at {} GHz: pair W {} um ({} x {}) L {} um, loads {} x l {} um, trim {} um, tail {} units of {} uA\n",
+        target.name,
+        target.f_target_ghz,
+        netlist::number(st.pair_w_um),
+        st.pair_units,
+        netlist::number(st.pair_finger_w_um),
+        netlist::number(st.pair_l_um),
+        st.load_units,
+        netlist::number(st.load_l_um),
+        netlist::number(st.trim_w_um),
+        design.tail.units,
+        netlist::number(design.tail.unit_current_ua),
+    );
+    report += &format!(
+        "size: predicted range {:.3} .. {:.3} GHz over the grid; trim sets f0 {:.3} times slower than at 2.0 um\n",
+        f.predicted_f_lo_max_ghz, f.predicted_f_hi_min_ghz, f.trim_slow_down
+    );
+    report += &format!(
+        "size: pair gm/ID at a_hi (tt, 27 C) {:.2} at finger {} um, {:.2} one step narrower (at least {})\n",
+        f.pair_gm_id,
+        netlist::number(st.pair_finger_w_um),
+        f.pair_gm_id_narrower,
+        f.gm_id_min
+    );
+    if let Some(last) = f.rejected.last() {
+        report += &format!("size: the candidate before it: {last}\n");
+    }
+    if f.points_short_of_headroom > 0 {
+        report += &format!(
+            "size: warning: headroom below zero at {} grid points, least {:.3} V (the tail unit's VDSAT + 50 mV at the pairs' source)\n",
+            f.points_short_of_headroom, f.least_headroom_v
+        );
+    }
+    report += &format!("size: wrote {}\n", out.display());
+    Ok((report, true))
+}
+
+fn run_netlist(args: &NetlistArgs) -> Result<(String, bool), String> {
+    let d = design::load(&args.design).map_err(|e| e.to_string())?;
+    let source = args.design.display().to_string();
+    let default = d.target.name == "mpro4";
+    let cells = args.cells.clone().unwrap_or_else(|| {
+        if default {
+            PathBuf::from("cells")
+        } else {
+            PathBuf::from(format!("designs/{}/cells", d.target.name))
+        }
+    });
+    let params = args.params.clone().unwrap_or_else(|| {
+        if default {
+            PathBuf::from("build/design/params.tcl")
+        } else {
+            PathBuf::from(format!("build/{}/params.tcl", d.target.name))
+        }
+    });
+    let files = [
+        (cells.join("mpro_stage.spice"), netlist::stage_spice(&d, &source)),
+        (cells.join("mpro_tail.spice"), netlist::tail_spice(&d, &source)),
+        (params.clone(), netlist::params_tcl(&d, &source)),
+    ];
+    let mut report = String::new();
+    for (path, text) in &files {
+        write_file(path, text)?;
+        report += &format!("netlist: wrote {}\n", path.display());
+    }
+    Ok((report, true))
+}
+
+fn run_limits(args: &LimitsArgs) -> Result<(String, bool), String> {
+    let d = design::load(&args.design).map_err(|e| e.to_string())?;
+    let locked = std::fs::read_to_string(&args.locked)
+        .map_err(|e| format!("{}: {e}", args.locked.display()))?;
+    let text = veering::limits::moved(&locked, &args.locked.display().to_string(), d.target.f_target_ghz, &args.design.display().to_string())
+        .map_err(|e| e.to_string())?;
+    let out = args
+        .out
+        .clone()
+        .unwrap_or_else(|| PathBuf::from(format!("signoff/{}.limits.toml", d.target.name)));
+    if d.target.name == "mpro4" && args.out.is_none() {
+        return Err("mpro4's limits file is the locked one; give --out to write a copy".into());
+    }
+    write_file(&out, &text)?;
+    Ok((format!("limits: wrote {}\n", out.display()), true))
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let (name, result) = match &cli.command {
@@ -399,6 +558,9 @@ fn main() -> ExitCode {
         Command::GmidLookup(args) => ("gmid-lookup", run_lookup(args)),
         Command::GmidPlot(args) => ("gmid-plot", run_plot(args)),
         Command::Gamma(args) => ("gamma", run_gamma(args)),
+        Command::Size(args) => ("size", run_size(args)),
+        Command::Netlist(args) => ("netlist", run_netlist(args)),
+        Command::Limits(args) => ("limits", run_limits(args)),
     };
 
     // Output is printed only once it is whole, so a failure leaves stdout empty.

@@ -87,3 +87,14 @@ fn gmid_lookup_and_its_errors() {
     refused(&["gamma", "--tables", "tests/cases/gmid"], "nfet_01v8_tt_n40.csv: cannot read");
     refused(&["gamma", "--current", "1e-2"], "short of");
 }
+
+#[test]
+fn size_netlist_and_limits_refuse_bad_input() {
+    refused(&["size", "tests/cases/size/no_such_target.toml"], "cannot read the target");
+    refused(&["size", "tests/cases/size/low_supply.toml"], "supply 1.5 V is outside the kit's 1.8 V range");
+    refused(&["size", "--tables", "tests/cases/size"], "cannot read the table");
+    refused(&["netlist", "tests/cases/size/no_such_design.toml"], "cannot read the design");
+    refused(&["netlist", "tests/cases/size/low_supply.toml"], "low_supply.toml");
+    refused(&["limits", "designs/mpro4/design.toml"], "locked one");
+    refused(&["limits", "designs/mpro4_1g6/design.toml", "--locked", "tests/cases/size/low_supply.toml", "--out", "build/tests/limits.toml"], "no [[spec]] rows");
+}

@@ -9,15 +9,18 @@
 #   3. the rebuilt GDS is byte for byte the clean one. The clean layout is built by this
 #      script in build/cut_res/ from the unpatched script, which it gets by reversing the
 #      patch into that folder, next to a copy of layout/lib.tcl (so it needs neither git
-#      nor a commit). The layout script sets the GDS date stamps to a fixed value, so
-#      equal geometry gives equal bytes.
+#      nor a commit). Both builds read the same sizes, build/design/params.tcl, which
+#      the Makefile writes with veering netlist. The layout script sets the GDS date
+#      stamps to a fixed value, so equal geometry gives equal bytes.
 # Prints both checksums. Needs PDK_ROOT, magic, make, patch and sha256sum.
 set -euo pipefail
 
+root=$(pwd)
 patch_file=tests/faults/cut_res.patch
 layout=layout/mpro_stage.tcl
 gds=build/gds/mpro_stage.gds
 log=build/gds/mpro_stage.log
+params=build/design/params.tcl
 scratch=build/cut_res
 
 fail() { echo "cut_res_build: $*" >&2; exit 1; }
@@ -40,12 +43,13 @@ patch -R -p1 -s -f -o "$scratch/mpro_stage.tcl" "$layout" < "$patch_file" >/dev/
 cp layout/lib.tcl "$scratch/"
 
 # 2. the patched layout, as the Makefile builds it (the rule fails on a generator clamp)
-make -B "$gds" || fail "make -B $gds failed"
+make -B "$gds" PARAMS="$params" || fail "make -B $gds failed"
 [ -s "$gds" ] || fail "$gds was not written"
 [ -f "$log" ] || fail "no Magic log $log"
+[ -s "$params" ] || fail "make left no parameter file $params"
 
 # 3. the clean layout from the unpatched script, built the same way
-(cd "$scratch" && magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+(cd "$scratch" && VEERING_PARAMS="$root/$params" magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
     mpro_stage.tcl > mpro_stage.log 2>&1 < /dev/null) || fail "clean build in $scratch failed"
 [ -s "$scratch/mpro_stage.gds" ] || fail "clean build wrote no $scratch/mpro_stage.gds (see $scratch/mpro_stage.log)"
 

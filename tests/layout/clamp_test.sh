@@ -11,7 +11,7 @@ failed=0
 ok()  { echo "PASS $1"; passed=$((passed + 1)); }
 bad() { echo "FAIL $1: $2"; failed=$((failed + 1)); }
 
-for file in Makefile layout/lib.tcl layout/clamp_messages.txt layout/mpro_stage.tcl layout/mpro_tail.tcl; do
+for file in Makefile layout/lib.tcl layout/clamp_messages.txt layout/mpro_stage.tcl layout/mpro_tail.tcl tests/layout/mpro4_params.tcl; do
     if [ ! -f "$file" ]; then
         echo "clamp_test: no $file (run from the project root)"
         echo "0 passed, 1 failed"
@@ -27,13 +27,15 @@ for tool in make magic grep sed; do
 done
 
 # A case folder looks like the project root: its own layout/ with lib.tcl, the clamp
-# messages and the leaf script, built by the project's Makefile rule.
+# messages and the leaf script, and its own parameter file, built by the project's
+# Makefile rule.
 setup() {
     local name=$1 cell=$2
     rm -rf "$work/$name"
     mkdir -p "$work/$name/layout"
     cp layout/lib.tcl layout/clamp_messages.txt "$work/$name/layout/"
     cp "layout/$cell.tcl" "$work/$name/layout/"
+    cp tests/layout/mpro4_params.tcl "$work/$name/params.tcl"
 }
 
 # set a parameter in the case's copy and stop the case if the line was not there
@@ -44,9 +46,21 @@ edit() {
     grep -qE "^set $param +$value\$" "$script"
 }
 
+# the same for a size in the case's parameter file
+edit_param() {
+    local name=$1 key=$2 value=$3
+    local file=$work/$name/params.tcl
+    sed -i -E "s/^(set [a-z]+_params\\($key\\)) .*\$/\\1 $value/" "$file"
+    grep -qxF -e "set stage_params($key) $value" -e "set tail_params($key) $value" "$file"
+}
+
+# The case's parameter file is taken as it is (-o), because the Makefile's rule for
+# PARAMS would run the tool, which a case folder does not have.
 build() {
     local name=$1 cell=$2
-    make -s --no-print-directory -f "$root/Makefile" -C "$work/$name" "build/gds/$cell.gds" > "$work/$name/make.out" 2>&1
+    local params=$work/$name/params.tcl
+    make -s --no-print-directory -f "$root/Makefile" -C "$work/$name" \
+        PARAMS="$params" -o "$params" "build/gds/$cell.gds" > "$work/$name/make.out" 2>&1
 }
 
 # must fail, name the cell and every expected message, and leave no GDS
@@ -71,18 +85,26 @@ expect_clamp() {
     ok "$name"
 }
 
-# must fail with the given line, and leave no GDS
+# must fail with every given line, and leave no GDS
 expect_failure() {
-    local name=$1 cell=$2 line=$3
+    local name=$1 cell=$2
+    shift 2
     if build "$name" "$cell"; then
         bad "$name" "the build passed"
-    elif [ -e "$work/$name/build/gds/$cell.gds" ]; then
-        bad "$name" "the build failed but left build/gds/$cell.gds"
-    elif ! grep -qF "$line" "$work/$name/make.out"; then
-        bad "$name" "no line '$line' (see $work/$name/make.out)"
-    else
-        ok "$name"
+        return
     fi
+    if [ -e "$work/$name/build/gds/$cell.gds" ]; then
+        bad "$name" "the build failed but left build/gds/$cell.gds"
+        return
+    fi
+    local line
+    for line in "$@"; do
+        if ! grep -qF "$line" "$work/$name/make.out"; then
+            bad "$name" "no line '$line' (see $work/$name/make.out)"
+            return
+        fi
+    done
+    ok "$name"
 }
 
 expect_pass() {
@@ -107,23 +129,26 @@ expect_pass stage_clean mpro_stage
 setup tail_clean mpro_tail
 expect_pass tail_clean mpro_tail
 
-# trim below the MIM's 2.0 um
+# A trim below the MIM's 2.0 um never reaches the generator, because the stage script
+# refuses it first. The rule must still fail and show the script's line.
 setup trim_1.9 mpro_stage
-if edit trim_1.9 mpro_stage cap_w 1.9 && edit trim_1.9 mpro_stage cap_l 1.9; then
-    expect_clamp trim_1.9 mpro_stage "Capacitor width must be >= 2.0" "Capacitor length must be >= 2.0"
+if edit_param trim_1.9 cap_w 1.9 && edit_param trim_1.9 cap_l 1.9; then
+    expect_failure trim_1.9 mpro_stage "mpro_stage: stage_params(cap_w) = 1.9 um, the layout needs at least 2 um" \
+        "layout mpro_stage: magic failed (rc 1)"
 else
     bad trim_1.9 "could not set cap_w and cap_l in the copy"
 fi
 
 setup trim_1.99 mpro_stage
-if edit trim_1.99 mpro_stage cap_w 1.99; then
-    expect_clamp trim_1.99 mpro_stage "Capacitor width must be >= 2.0"
+if edit_param trim_1.99 cap_w 1.99; then
+    expect_failure trim_1.99 mpro_stage "mpro_stage: stage_params(cap_w) = 1.99 um, the layout needs at least 2 um" \
+        "layout mpro_stage: magic failed (rc 1)"
 else
     bad trim_1.99 "could not set cap_w in the copy"
 fi
 
 setup trim_2.0 mpro_stage
-if edit trim_2.0 mpro_stage cap_w 2.0 && edit trim_2.0 mpro_stage cap_l 2.0; then
+if edit_param trim_2.0 cap_w 2.0 && edit_param trim_2.0 cap_l 2.0; then
     expect_pass trim_2.0 mpro_stage
 else
     bad trim_2.0 "could not set cap_w and cap_l in the copy"
@@ -145,10 +170,11 @@ else
     bad load_0.36 "could not set res_w in the copy"
 fi
 
-# PMOS mirror length below pfet_01v8_lvt's 0.35 um
+# PMOS mirror length below pfet_01v8_lvt's 0.35 um, refused by the tail script (0.45 um)
 setup pmos_l_0.3 mpro_tail
-if edit pmos_l_0.3 mpro_tail pm_l 0.3; then
-    expect_clamp pmos_l_0.3 mpro_tail "Mos length must be >= 0.35 um"
+if edit_param pmos_l_0.3 pm_l 0.3; then
+    expect_failure pmos_l_0.3 mpro_tail "mpro_tail: tail_params(pm_l) = 0.3 um, the layout needs at least 0.45 um" \
+        "layout mpro_tail: magic failed (rc 1)"
 else
     bad pmos_l_0.3 "could not set pm_l in the copy"
 fi

@@ -1,5 +1,12 @@
 # mpro_stage and mpro_tail: hand sizing and measured figures
 
+The stage's sizes now come from the sizer ("The sizer and the netlister"): a
+pair of W 13 um, the same loads and a 2.85 um trim, signed off on 2026-12-25.
+This note keeps the hand sizing of the first signed-off stage (W 14 um, 2.35 um
+trim), on which the sizer's constants were fitted, and the tail's design, which
+the sizer carries over unchanged. Figures below are of the hand-sized stage
+unless a section says otherwise.
+
 mpro_stage is a CML summer: a main and a forward nfet pair (W 14 um, L 0.15 um)
 share loads of four long res_high_po_0p35 units a side (R_L 1.42 kOhm) and a
 differential 2.35 um MIM trim. mpro_tail gives it 28 units of 25 uA, 14 fixed

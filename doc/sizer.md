@@ -1,0 +1,199 @@
+# The sizer and the netlister
+
+`veering size` turns a target (designs/NAME/target.toml: frequency, supply,
+load a phase, route capacitance a node and the grid of corners, temperatures
+and supplies) into designs/NAME/design.toml, and `veering netlist` turns that
+into the cell netlists and the sizes the Magic scripts draw. For the default
+target, 2.0 GHz at 1.8 V, `make design` writes designs/mpro4/design.toml,
+cells/mpro_stage.spice, cells/mpro_tail.spice and build/design/params.tcl, and
+`make design-check` (in `make test`) fails if the committed files differ from
+what the tools write now.
+
+## What is sized
+
+The stage keeps its layout template: four nf = 1 units a pair device at
+L 0.15 um, four long res_high_po_0p35 units a side and one differential MIM.
+The sizer chooses the pair's finger width, the load length and the trim. The
+tail is the steering template of the signed-off tail ("mpro_stage and
+mpro_tail: hand sizing and measured figures", section 9), 28 units of 25 uA
+with a_lo = 0 and a_hi = 14/28, carried into the design file as it is. Its
+layout script draws 28 units only, so the tail current is not searched yet
+(listed in signoff/pending). The bias's reference devices are entries of their
+own in the design file (design review DR16).
+
+At every grid point the sizer works out the stage at alpha 0 and at a_hi:
+
+- R_L from the resistor units, with the kit's corners and temperature
+  coefficients (ngspice op runs of res_high_po_0p35 at l = 2 and 10 um: the
+  high corner moves the body by +10.1 % and the heads by +10.0 %, the low one by
+  -11.8 and -10.8 %; the body drifts by 0.50e-3/K and the heads by 0.12e-3/K).
+- Each conducting pair device from the gm/ID tables ("gm/ID tables and
+  gamma"), looked up by current density at the VDS and VSB the output common
+  mode vdd - I_T R_L/2 leaves it, iterated until VGS settles.
+- The gain (gm_main + gm_forward) R_eff, where R_eff is R_L in parallel with
+  both devices' output resistance.
+- C_L: the two loading gates (the next stage's main pair and the forward pair
+  two stages on) with their gate-drain overlap times the stage's gain, both
+  drains, 10 fF of load, the route, twice the trim, and a constant C_extra of
+  46.5 fF for the rest (wiring, junction area). C_extra was fitted once so that
+  the f0 at alpha 0 matches stage_ac on the hand-sized extracted stage at tt,
+  27 C, 1.8 V (1.1175 GHz); 16.4 fF of it is extracted wiring.
+- f0 = 1/(2 pi R_eff C_L), and the ring's rails f_lo = 1.309 f0(0) and
+  f_hi = 1.147 x(a_hi) f0(a_hi). The two factors are ring4's large-signal
+  frequency against the small-signal model on the hand-sized stage at tt
+  (stage sign-off run of 2026-12-25).
+- The lock alpha, by bisection, and the swing there: twice the tail current
+  into R_eff, filtered as 2 V_sw tanh(pi/(2x)) with x = f_target/f0. The plan's
+  form with R_L in place of R_eff was 19 % above ring4 at tt (design review
+  DR4); with the devices' output resistance it comes within 15 %.
+- The headroom at the pairs' source: vdd - I_T R_L/2 - VGS - (2/(gm/ID) of a
+  tail unit + 50 mV).
+
+The rules, at every grid point: gain at least 1.3 A_min at alpha 0 and a_hi,
+the predicted range holding the target with 5 % to spare each side (the rails'
+prediction is 4 % off at ff, -40 C, 1.98 V on the hand-sized stage), and the
+swing at least 480 mVpp. The choice runs in this order:
+
+1. The finger width is the least with gm/ID of at least 13 for a pair device
+   at a_hi (I_T/4) at tt, 27 C, which keeps the pair near moderate inversion.
+2. The load length is the shortest that meets the rules with another 5 % of
+   gain on top for the estimate's error, or, if none does, the shortest that
+   meets them without it.
+3. The trim puts the target at the geometric middle of the predicted range,
+   in 0.05 um steps and never under Magic's 2.0 um (design review DR13). A
+   route load takes its share from the trim first; past the trim's room the
+   search moves to a shorter load (a lower R_L) and checks the gain again, and
+   when nothing closes the error names C_par, the C_L the target needs and the
+   trim's least capacitance.
+
+Headroom is printed, with every grid point below zero counted, but it does not
+stop the sizer (see Headroom below).
+
+## The default target
+
+`veering size` on designs/mpro4/target.toml (designs/mpro4/design.toml):
+
+| size | hand-sized cells | sizer | what sets it |
+|---|---|---|---|
+| pair W (L 0.15 um) | 14 um (4 x 3.5) | 13 um (4 x 3.25) | gm/ID at a_hi 13.12 at 3.25 um, 12.78 at 3.0 um, against 13 |
+| load length (4 a side) | 4.75 um | 4.75 um | at 4.5 um the gain at a_hi is 3.785 against 3.861 (3.677 and 5 %) at ff, 85 C, 1.98 V |
+| trim | 2.35 um | 2.85 um | 2.0 GHz in the middle of the predicted range 1.786 .. 2.273 GHz |
+| tail | 28 units of 25 uA | the same | the tail's template |
+
+The pair is one step narrower and the trim larger. The hand-sized trim left
+the ring's low rail 7.7 % under 2.0 GHz at ff, -40 C, 1.98 V and the high rail
+18 % over it at ss, 85 C, 1.62 V. The centred trim balances the two, which is
+what the stretch rows ring4_margin_lo and ring4_margin_hi ask. The generated
+cells are the signed-off ones now: `signoff run signoff/mpro_stage.toml` on them
+(2026-12-25, 14 min wall on 8 cores, sharing the machine with the study's run)
+ended SIGNOFF PASS, with every binding row met at the 27 points: least gain at
+a_hi 3.91 against 3.677, ring4 reach at every point, least swing 886 mVpp, and
+both planted faults caught (half_tail fails ring4_swing at 16 of 27 points, least
+348 mVpp). The stretch row ring4_margin_lo is now met (greatest f_lo 1.715 GHz
+against 1.8), and ring4_margin_hi is missed at one point by 2 MHz (2.198 GHz at
+ss, 85 C, 1.62 V), as is the stage's pole_hi (1.995 GHz against 2.0); both are
+listed in signoff/pending.
+
+## Checks against the benches
+
+`make size-bench-check` (in `make test`, after the stage sign-off) holds the
+design file's figures to the sign-off run of the same cells, and fails past
+5 % on f0 and gain and past 15 % on the swing (tests/crosscheck/sizer_bench.py,
+with its own cases in sizer_bench_test.py):
+
+| bench | point | figure | sizer | bench | difference |
+|---|---|---|---|---|---|
+| stage_ac | tt, 27 C, 1.8 V | f0 at alpha 0 | 1.051 GHz | 1.062 GHz | -1.0 % |
+| stage_ac | tt, 27 C, 1.8 V | f0 at a_hi | 1.024 GHz | 1.049 GHz | -2.4 % |
+| stage_ac | tt, 27 C, 1.8 V | gain at alpha 0 | 3.864 | 3.771 | +2.5 % |
+| stage_ac | tt, 27 C, 1.8 V | gain at a_hi | 4.777 | 4.699 | +1.7 % |
+| stage_ac | ss, 85 C, 1.62 V | f0 at alpha 0 | 0.845 GHz | 0.837 GHz | +1.0 % |
+| stage_ac | ss, 85 C, 1.62 V | f0 at a_hi | 0.821 GHz | 0.826 GHz | -0.7 % |
+| stage_ac | ss, 85 C, 1.62 V | gain at alpha 0 | 4.092 | 3.951 | +3.6 % |
+| stage_ac | ss, 85 C, 1.62 V | gain at a_hi | 5.099 | 4.964 | +2.7 % |
+| ring4 | tt, 27 C, 1.8 V | swing at the lock | 975 mVpp | 1004 mVpp | -2.9 % |
+
+(`make size-bench-check` on the stage sign-off run of 2026-12-25.)
+
+The resistor's corners were first taken from the kit's documented spread
+(+13.8 / -14.8 % sheet, 12.5 % heads). That put the gain at ss, 85 C, 1.62 V
+6.2 % above stage_ac, outside the 5 % test, and the ngspice runs of the
+resistor above replaced them.
+
+Over the whole grid, the predicted rails against ring4 in the same run:
+
+| corner | temp (C) | vdd (V) | f_lo sizer | f_lo ring4 | f_hi sizer | f_hi ring4 | swing sizer (mVpp) | swing ring4 (mVpp) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.8 | 1.376 | 1.347 | 2.836 | 2.842 | 975 | 1004 |
+| ss | -40 | 1.62 | 1.198 | 1.186 | 2.460 | 2.432 | 960 | 897 |
+| ss | 85 | 1.62 | 1.106 | 1.064 | 2.273 | 2.198 | 996 | 886 |
+| ff | -40 | 1.98 | 1.786 | 1.715 | 3.652 | 3.699 | 924 | 1112 |
+
+Over all 27 points the sizer's f_lo is -0.3 to +8.0 % off ring4, its f_hi
+-3.7 to +6.2 % and its swing -16.8 to +12.4 %. The rails' error is the ring's
+large-signal factor, taken at tt on the hand-sized stage: it moves with the
+corner (f_lo over f0 is 1.27 at ff, -40 C, 1.98 V against 1.31 at tt) and with
+the stage's pole (see the study below), so the predicted middle of the range
+sat 3 % above the ring's and the high rail lost its last 2 MHz of stretch
+margin. The swing is checked at one point only; elsewhere the tail's own
+current, which the sizer takes as 0.70 mA, moves it (see Headroom).
+
+## Headroom
+
+By the plan's rule the pairs' source at the crossing (both devices at I_T/2,
+gates at the output common mode) must leave the tail unit its VDSAT and 50 mV.
+For these cells the rule fails at 7 grid points, tt and ss at 1.62 V
+and ss, 85 C, 1.8 V, least -0.177 V at ss, 85 C, 1.62 V: the tail unit
+(W 2 L 0.5 at 25 uA, VDSAT about 0.2 to 0.3 V by 2/(gm/ID)) needs more than the
+pair leaves. ring4 now prints the source node of stage 0 over the last 4 ns and
+its tail current at the lock point: at 1.62 V the
+source dips to 0.25 to 0.38 V and the tail gives 616 to 665 uA against its
+0.70 mA, while at 1.98 V it gives 663 to 703 uA (sign-off run of 2026-12-25,
+ring4's sm_min_v, sm_avg_v and itail_ua). The binding rows hold at every
+point, so the tail's compression at 1.62 V costs current but no row. The fix
+would be a wider tail unit, which the settling study traded away; it is listed
+in signoff/pending and waits for mpro_bias, which sets the unit's current.
+
+## A second target: 1.6 GHz
+
+designs/mpro4_1g6/ was sized, netlisted and laid out with the same tools
+(`veering size designs/mpro4_1g6/target.toml`, `veering netlist
+designs/mpro4_1g6/design.toml`, `make layout
+DESIGN_FILE=designs/mpro4_1g6/design.toml PARAMS=build/mpro4_1g6/params.tcl
+GDS_DIR=build/mpro4_1g6/gds`), and `veering limits` wrote
+signoff/mpro4_1g6.limits.toml from the locked file with every GHz row moved by
+0.8 (reach 1.592 .. 1.608 GHz, margins 1.44 and 1.76 GHz), never mpro4's rows.
+The sizer keeps the devices and the load and grows the trim to 4.05 um.
+
+The stage configuration's benches ran on it once, outside CI, with
+`signoff run signoff/mpro4_1g6_stage.toml` (its rows moved to 1.6 GHz; tail_tran
+left out because its lock table holds mpro4's lock points): SIGNOFF PASS (2026-12-25, 7 min
+wall), with all 12 of its binding rows met at the 27 points.
+
+| figure | sizer | study run | difference |
+|---|---|---|---|
+| trim | 4.05 um | | |
+| f0 at alpha 0, tt, 27 C, 1.8 V | 0.838 GHz | 0.834 GHz (stage_ac) | +0.5 % |
+| gain at a_hi, ss, 85 C, 1.62 V | 5.099 | 4.964 (stage_ac) | +2.7 % |
+| greatest f_lo over the grid | 1.448 GHz | 1.321 GHz (ring4, ff, -40 C, 1.98 V) | +9.6 % |
+| least f_hi over the grid | 1.816 GHz | 1.705 GHz (ring4, ss, 85 C, 1.62 V) | +6.5 % |
+| swing at tt, 27 C, 1.8 V | 983 mVpp | 946 mVpp (ring4) | +3.9 % |
+| reach | 1.6 GHz at every point | 1.5963 .. 1.6010 GHz, 27 of 27 | |
+
+The small-signal figures hold as well as on mpro4 (every check of
+`sizer_bench.py` passes on the study's run), but the ring's large-signal
+factors fall with the pole: at tt, 27 C, 1.8 V, f_lo over f0 is 1.226 and
+f_hi over x(a_hi) f0 is 1.110, against the 1.309 and 1.147 the sizer takes from
+the 2.0 GHz stage. The rails came 7 to 10 % under the prediction, so 1.6 GHz sat
+below the middle of the range: the stretch rows moved to 1.6 GHz give
+ring4_margin_lo met (1.321 against 1.44 GHz) and ring4_margin_hi missed
+(1.705 against 1.76 GHz). The factors should become a function of f0, fitted on
+both designs; that is listed in signoff/pending (veering:sizer_ring_factor).
+
+## Run time
+
+`make bench-design` runs `veering size` and `veering netlist` on the default
+target five times: 361 ms a run (2026-12-25, on this 8-core machine, while
+nothing else ran), against the plan's one minute for size, netlist and tile
+with Magic. The sizer tries 33 load lengths at one tail size, each with its
+trim search over the 27 grid points.
