@@ -59,11 +59,14 @@ it ran something.
      - the sizer sizes the trim as (C_L - C_par)/2 from its own C_par
        (src/size.rs); ``make size-bench-check`` holds its f0 to stage_ac on
        the same extracted cells at tt, 27 C, 1.8 V and ss, 85 C, 1.62 V
-       within 5 %
-     - met: the sizer's f0 is 0.8 to 2.1 % under stage_ac at both points on
+       within 5 %, and its wiring share of C_par to the extracted outputs
+       within 10 %
+     - met: the sizer's f0 is -2.4 to +1.0 % off stage_ac at both points on
        the sized stage (trim 2.85 um) in the stage sign-off run of
-       2026-12-25 ("The sizer and the netlister", section Checks against the
-       benches), and within 2.4 % on the 1.6 GHz study's cells.
+       2026-12-25, and its 16.4 fF of wiring is 0.2 % over the extraction's
+       ("The sizer and the netlister", section Checks against the benches);
+       on the 1.6 GHz study's cells f0 is within 2.4 % and the wiring 9.6 %
+       under the extraction.
    * - DR3
      - Gain was checked at ss cold and headroom from 27 C tables. With a fixed
        tail current gm/ID falls about 30 % from -40 to 85 C, so at ss, 85 C the

@@ -134,12 +134,16 @@ pub const PAIR_UNITS: usize = 4;
 pub const LOAD_UNITS: usize = 4;
 pub const PAIR_L_UM: f64 = 0.15;
 
-/// The rest of an output's capacitance beyond the devices' own (table cgg and cdd), the
-/// trim, the load and the route: wiring, junction area and the Miller share of the
-/// loading stages' overlap. Fitted so that the sizer's f0 at alpha 0 equals stage_ac's
-/// on the extracted signed-off stage at tt, 27 C, 1.8 V (1.1175 GHz, stage sign-off run
-/// of 2026-12-25); of it, 16.4 fF is extracted wiring.
-pub const C_EXTRA_FF: f64 = 46.5;
+/// Extracted wiring of an output (Magic, signoff pex of the hand-sized stage: 16.2 fF on
+/// outp, 16.6 fF on outn).
+pub const C_WIRING_FF: f64 = 16.4;
+
+/// The rest of an output's capacitance beyond the devices' own (table cgg and cdd and the
+/// overlap's Miller share), the wiring, the trim, the load and the route: junction area
+/// and what the device model leaves out. Fitted so that the sizer's f0 at alpha 0 equals
+/// stage_ac's on the extracted hand-sized stage at tt, 27 C, 1.8 V (1.1175 GHz, stage
+/// sign-off run of 2026-12-25).
+pub const C_REST_FF: f64 = 30.1;
 
 /// Gate-drain overlap of nfet_01v8, F/um: cgdo of a 3.5 um finger, 0.862 fF, at tt (ngspice
 /// op of the kit's model).
@@ -372,7 +376,8 @@ pub fn at_alpha(
     let c_drains = w * (main.cdd_w + forward.map_or(main.cdd_w, |f| f.cdd_w));
     let c_devices = (c_gates + c_miller + c_drains) * 1e15;
     let c_total = c_devices
-        + C_EXTRA_FF
+        + C_WIRING_FF
+        + C_REST_FF
         + target.c_load_ff
         + target.c_route_ff
         + 2.0 * mim_ff(stage.trim_side, spread);

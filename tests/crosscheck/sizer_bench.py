@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The sizer's figures against the stage sign-off's benches: f0 and gain against
-stage_ac at tt, 27 C, 1.8 V and at ss, 85 C, 1.62 V within 5 %, and the swing
-estimate against ring4 at tt, 27 C, 1.8 V within 15 %."""
+stage_ac at tt, 27 C, 1.8 V and at ss, 85 C, 1.62 V within 5 %, the swing
+estimate against ring4 at tt, 27 C, 1.8 V within 15 %, and the sizer's wiring
+share of C_par against the extracted stage's outputs within 10 %."""
 import re
 import sys
 import tomllib
@@ -51,12 +52,45 @@ def design_figure(design, point, name):
     return float(value)
 
 
+WIRING_LIMIT = 0.10
+CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.M)
+
+
+def extracted_wiring(netlist):
+    """Mean of the extracted capacitance on outp and on outn, fF."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CheckError(f"{path}: no extracted netlist")
+    total = {"outp": 0.0, "outn": 0.0}
+    for a, b, value in CAPACITOR.findall(path.read_text()):
+        try:
+            farad = float(value)
+        except ValueError:
+            raise CheckError(f"{path}: capacitor value '{value}' is not a number")
+        for node in total:
+            if node in (a, b):
+                total[node] += farad
+    if not all(total.values()):
+        raise CheckError(f"{path}: no capacitance on outp or outn")
+    return 1e15 * (total["outp"] + total["outn"]) / 2
+
+
 def check(design_path, run_root, checks=CHECKS):
     try:
         design = tomllib.loads(Path(design_path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CheckError(f"{design_path}: {error}")
     rows, failed = [], []
+
+    wiring = design.get("figures", {}).get("c_wiring_ff")
+    if not isinstance(wiring, (int, float)):
+        raise CheckError(f"{design_path}: no figures.c_wiring_ff")
+    measured = extracted_wiring(Path(run_root).parent / "netlists" / "mpro_stage.spice")
+    error = (wiring - measured) / measured
+    ok = abs(error) <= WIRING_LIMIT
+    rows.append(f"{'pex':9} {'outp and outn':22} {'wiring_ff':11} sizer {wiring:10.4f}  bench {measured:10.4f}  {100 * error:+6.2f} %  (limit 10 %)  {'ok' if ok else 'FAIL'}")
+    if not ok:
+        failed.append("wiring of the outputs")
     for bench, folder, figure, point, name, limit in checks:
         measured = bench_figure(run_root, bench, folder, figure)
         predicted = design_figure(design, point, name)

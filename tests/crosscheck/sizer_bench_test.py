@@ -18,9 +18,16 @@ EXACT = {
 }
 
 
-def write_run(case, change=None, drop=None, garble=None):
-    root = WORK / case
-    shutil.rmtree(root, ignore_errors=True)
+def write_run(case, change=None, drop=None, garble=None, wiring=(10.0, 6.0, 16.0)):
+    top = WORK / case
+    shutil.rmtree(top, ignore_errors=True)
+    root = top / "spec"
+    # outp: 10 fF to vss and 6 fF to outn; outn: 6 fF to outp and 10 fF more
+    if wiring is not None:
+        (top / "netlists").mkdir(parents=True)
+        to_vss, coupling, outn_total = wiring
+        (top / "netlists" / "mpro_stage.spice").write_text(
+            f"* extracted stand-in\nC0 outp vss {to_vss}e-15\nC1 outp outn {coupling}e-15\nC2 outn vss {outn_total - coupling}e-15\n")
     for (bench, folder), figures in EXACT.items():
         if drop == (bench, folder):
             continue
@@ -57,6 +64,10 @@ def main():
         ("swing 14.9 % off", write_run("swing_in", change=("ring4", "tt_temp_27_vdd_1.8", "swing_mvpp", 1000.0 / 1.149)), "pass"),
         ("swing 15.1 % off", write_run("swing_past", change=("ring4", "tt_temp_27_vdd_1.8", "swing_mvpp", 1000.0 / 1.151)), "fail"),
         ("missing log", write_run("missing", drop=("ring4", "tt_temp_27_vdd_1.8")), "fail"),
+        ("wiring sizer 9.9 % high", write_run("wire_in", wiring=(16.0 / 1.099 - 6.0, 6.0, 16.0 / 1.099)), "pass"),
+        ("wiring sizer 10.1 % high", write_run("wire_past_hi", wiring=(16.0 / 1.101 - 6.0, 6.0, 16.0 / 1.101)), "fail"),
+        ("wiring sizer 10.1 % low", write_run("wire_past_lo", wiring=(16.0 / 0.899 - 6.0, 6.0, 16.0 / 0.899)), "fail"),
+        ("no extracted netlist", write_run("no_netlist", wiring=None), "fail"),
         ("garbled figure", write_run("garbled", garble=(*tt, "gain_a0")), "fail"),
     ]
     results = [(name, outcome(root), want) for name, root, want in cases]

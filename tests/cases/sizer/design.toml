@@ -1,4 +1,7 @@
-# test case: the two grid points sizer_bench.py reads, with round figures
+# test case: the two grid points and the wiring figure sizer_bench.py reads, with round figures
+[figures]
+c_wiring_ff = 16.0
+
 [[point]]
 corner = "tt"
 temp = 27

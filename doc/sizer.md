@@ -34,10 +34,11 @@ At every grid point the sizer works out the stage at alpha 0 and at a_hi:
   both devices' output resistance.
 - C_L: the two loading gates (the next stage's main pair and the forward pair
   two stages on) with their gate-drain overlap times the stage's gain, both
-  drains, 10 fF of load, the route, twice the trim, and a constant C_extra of
-  46.5 fF for the rest (wiring, junction area). C_extra was fitted once so that
-  the f0 at alpha 0 matches stage_ac on the hand-sized extracted stage at tt,
-  27 C, 1.8 V (1.1175 GHz); 16.4 fF of it is extracted wiring.
+  drains, 10 fF of load, the route, twice the trim, the output's wiring
+  (16.4 fF, extracted from the hand-sized stage) and a constant 30.1 fF for the
+  rest (junction area and what the device model leaves out). The rest was
+  fitted once so that the f0 at alpha 0 matches stage_ac on the hand-sized
+  extracted stage at tt, 27 C, 1.8 V (1.1175 GHz).
 - f0 = 1/(2 pi R_eff C_L), and the ring's rails f_lo = 1.309 f0(0) and
   f_hi = 1.147 x(a_hi) f0(a_hi). The two factors are ring4's large-signal
   frequency against the small-signal model on the hand-sized stage at tt
@@ -98,8 +99,10 @@ listed in signoff/pending.
 
 `make size-bench-check` (in `make test`, after the stage sign-off) holds the
 design file's figures to the sign-off run of the same cells, and fails past
-5 % on f0 and gain and past 15 % on the swing (tests/crosscheck/sizer_bench.py,
-with its own cases in sizer_bench_test.py):
+5 % on f0 and gain and past 15 % on the swing and past 10 % on the wiring, which it sums from
+every extracted capacitor on outp and on outn in the sign-off's netlist of the
+stage (tests/crosscheck/sizer_bench.py, with its own cases in
+sizer_bench_test.py):
 
 | bench | point | figure | sizer | bench | difference |
 |---|---|---|---|---|---|
@@ -112,6 +115,7 @@ with its own cases in sizer_bench_test.py):
 | stage_ac | ss, 85 C, 1.62 V | gain at alpha 0 | 4.092 | 3.951 | +3.6 % |
 | stage_ac | ss, 85 C, 1.62 V | gain at a_hi | 5.099 | 4.964 | +2.7 % |
 | ring4 | tt, 27 C, 1.8 V | swing at the lock | 975 mVpp | 1004 mVpp | -2.9 % |
+| extraction | outp and outn | wiring (mean) | 16.4 fF | 16.4 fF | +0.2 % |
 
 (`make size-bench-check` on the stage sign-off run of 2026-12-25.)
 
@@ -178,6 +182,7 @@ wall), with all 12 of its binding rows met at the 27 points.
 | greatest f_lo over the grid | 1.448 GHz | 1.321 GHz (ring4, ff, -40 C, 1.98 V) | +9.6 % |
 | least f_hi over the grid | 1.816 GHz | 1.705 GHz (ring4, ss, 85 C, 1.62 V) | +6.5 % |
 | swing at tt, 27 C, 1.8 V | 983 mVpp | 946 mVpp (ring4) | +3.9 % |
+| wiring of an output | 16.4 fF | 18.1 fF (extraction) | -9.6 % |
 | reach | 1.6 GHz at every point | 1.5963 .. 1.6010 GHz, 27 of 27 | |
 
 The small-signal figures hold as well as on mpro4 (every check of
@@ -189,6 +194,8 @@ below the middle of the range: the stretch rows moved to 1.6 GHz give
 ring4_margin_lo met (1.321 against 1.44 GHz) and ring4_margin_hi missed
 (1.705 against 1.76 GHz). The factors should become a function of f0, fitted on
 both designs; that is listed in signoff/pending (veering:sizer_ring_factor).
+The larger trim also brings more wiring onto the outputs (18.1 fF against the
+16.4 fF the sizer holds), just inside the check's 10 %.
 
 ## Run time
 
