@@ -3,6 +3,7 @@ pub mod gamma;
 pub mod gmid;
 pub mod gmid_run;
 pub mod limits;
+pub mod measure;
 pub mod model;
 pub mod netlist;
 pub mod plot;

@@ -40,6 +40,20 @@ enum Command {
     Netlist(NetlistArgs),
     /// Write a design's limits file from the locked one, frequency rows moved to its target
     Limits(LimitsArgs),
+    /// Frequency, phase spacings and swing from a deck's eight-phase waveforms
+    Measure(MeasureArgs),
+}
+
+#[derive(Args)]
+struct MeasureArgs {
+    /// wrdata file with wr_singlescale: time, then p0 .. p7
+    waves: PathBuf,
+    /// Start of the window, seconds
+    #[arg(long, default_value_t = 0.0)]
+    from: f64,
+    /// Phases in the file
+    #[arg(long, default_value_t = 8)]
+    phases: usize,
 }
 
 #[derive(Args)]
@@ -550,6 +564,12 @@ fn run_limits(args: &LimitsArgs) -> Result<(String, bool), String> {
     Ok((format!("limits: wrote {}\n", out.display()), true))
 }
 
+fn run_measure(args: &MeasureArgs) -> Result<(String, bool), String> {
+    let waves = veering::measure::load(&args.waves, args.phases).map_err(|e| e.to_string())?;
+    let figures = veering::measure::measure(&waves, args.from).map_err(|e| e.to_string())?;
+    Ok((veering::measure::report(&figures), true))
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let (name, result) = match &cli.command {
@@ -561,6 +581,7 @@ fn main() -> ExitCode {
         Command::Size(args) => ("size", run_size(args)),
         Command::Netlist(args) => ("netlist", run_netlist(args)),
         Command::Limits(args) => ("limits", run_limits(args)),
+        Command::Measure(args) => ("measure", run_measure(args)),
     };
 
     // Output is printed only once it is whole, so a failure leaves stdout empty.

@@ -98,3 +98,37 @@ fn size_netlist_and_limits_refuse_bad_input() {
     refused(&["limits", "designs/mpro4/design.toml"], "locked one");
     refused(&["limits", "designs/mpro4_1g6/design.toml", "--locked", "tests/cases/size/low_supply.toml", "--out", "build/tests/limits.toml"], "no [[spec]] rows");
 }
+
+#[test]
+fn measure_prints_figures_and_refuses_bad_files() {
+    // 12 cycles of 500 ps, eight square-edged phases 45 degrees apart, sampled every 5 ps
+    let dir = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("measure_cli");
+    std::fs::create_dir_all(&dir).unwrap();
+    let mut text = String::new();
+    for i in 0..1200 {
+        let t = i as f64 * 5e-12;
+        text += &format!("{t:e}");
+        for k in 0..8 {
+            let u = (t / 500e-12 - k as f64 / 8.0 - 0.05).rem_euclid(1.0);
+            let tri = if u < 0.25 { 4.0 * u } else if u < 0.75 { 2.0 - 4.0 * u } else { 4.0 * u - 4.0 };
+            text += &format!(" {}", 0.9 + 0.25 * tri);
+        }
+        text += "\n";
+    }
+    let good = dir.join("good.txt");
+    std::fs::write(&good, &text).unwrap();
+    let out = veering(&["measure", good.to_str().unwrap()]);
+    let stdout = String::from_utf8_lossy(&out.stdout);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    assert!(stdout.contains("f_ghz = 2.000000"), "{stdout}");
+    assert!(stdout.contains("spacing_min_deg = 45.0000"), "{stdout}");
+
+    let garbled = dir.join("garbled.txt");
+    std::fs::write(&garbled, text.replacen(" 0.9", " x", 1)).unwrap();
+    refused(&["measure", garbled.to_str().unwrap()], "not numbers");
+    let empty = dir.join("empty.txt");
+    std::fs::write(&empty, "").unwrap();
+    refused(&["measure", empty.to_str().unwrap()], "no waveform");
+    refused(&["measure", "tests/cases/measure/none.txt"], "cannot read the waveforms");
+    refused(&["measure", good.to_str().unwrap(), "--from", "5.5e-9"], "at least 11 (10 cycles)");
+}
