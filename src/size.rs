@@ -88,6 +88,9 @@ impl Target {
         if self.supplies.is_empty() || self.temperatures.is_empty() || self.corners.is_empty() {
             return bad("the grid needs corners, temperatures and supplies".into());
         }
+        if !self.corners.iter().any(|c| c == "tt") || !self.temperatures.contains(&27) {
+            return bad("the grid must hold tt and 27 C, where the pair's width and the trim are set".into());
+        }
         for c in &self.corners {
             if !gmid::CORNERS.contains(&c.as_str()) {
                 return bad(format!("corner '{c}' has no gm/ID table (tt, ss, ff)"));
@@ -583,8 +586,7 @@ pub fn centre_trim(
         trim_side: MIM_MIN_UM,
         ..*stage
     };
-    let figures = figures_without_lock(&at_min, target, tables)?;
-    let (f_lo, f_hi) = range(&figures);
+    let (f_lo, f_hi) = rails(&at_min, target, tables)?;
     let centre = (f_lo * f_hi).sqrt();
     // slow-down factor the trim must give at typical, taking C_L at tt, 27 C as the scale
     let tt = at_alpha(&at_min, target, tables, &grid_point_typical(target), 0.0)?;
@@ -600,7 +602,7 @@ pub fn centre_trim(
 }
 
 fn grid_point_typical(target: &Target) -> Point {
-    let corner = target.corners.iter().position(|c| c == "tt").unwrap_or(0);
+    let corner = target.corners.iter().position(|c| c == "tt").expect("Target::check keeps tt in the grid");
     Point {
         corner,
         temperature: 27,
@@ -608,13 +610,16 @@ fn grid_point_typical(target: &Target) -> Point {
     }
 }
 
-fn figures_without_lock(stage: &Stage, target: &Target, tables: &Tables) -> Result<Vec<PointFigures>, SizeError> {
-    // f_lo and f_hi only; the lock search is skipped by asking for no target
-    let probe = Target {
-        f_target_ghz: -1.0,
-        ..target.clone()
-    };
-    figures(stage, &probe, tables)
+/// The greatest f_lo and the least f_hi over the grid, without the lock search.
+fn rails(stage: &Stage, target: &Target, tables: &Tables) -> Result<(f64, f64), SizeError> {
+    let (mut f_lo, mut f_hi) = (f64::NEG_INFINITY, f64::INFINITY);
+    for p in grid(target) {
+        let lo = at_alpha(stage, target, tables, &p, 0.0)?;
+        let hi = at_alpha(stage, target, tables, &p, stage.a_hi())?;
+        f_lo = f_lo.max(RING_OVER_MODEL_LO * lo.f0_ghz);
+        f_hi = f_hi.min(RING_OVER_MODEL_HI * x_of(stage.a_hi()) * hi.f0_ghz);
+    }
+    Ok((f_lo, f_hi))
 }
 
 /// The sized design with the figures it was chosen on.
@@ -876,6 +881,10 @@ mod tests {
         assert!(e.0.contains("supply 1.981 V"), "{e}");
         let e = Target::parse(&with("corners", r#"["tt", "nokit"]"#), "t").unwrap_err();
         assert!(e.0.contains("corner 'nokit'"), "{e}");
+        let e = Target::parse(&with("temperatures", "[-40, 85]"), "t").unwrap_err();
+        assert!(e.0.contains("must hold tt and 27 C"), "{e}");
+        let e = Target::parse(&with("corners", r#"["ss", "ff"]"#), "t").unwrap_err();
+        assert!(e.0.contains("must hold tt and 27 C"), "{e}");
         let e = Target::parse(&with("stages", "5"), "t").unwrap_err();
         assert!(e.0.contains("stages 5"), "{e}");
         let e = Target::parse(&with("f_target_ghz", "-2.0"), "t").unwrap_err();
