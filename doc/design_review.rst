@@ -61,11 +61,11 @@ it ran something.
        the same extracted cells at tt, 27 C, 1.8 V and ss, 85 C, 1.62 V
        within 5 %, and its wiring share of C_par to the extracted outputs
        within 10 %
-     - met: the sizer's f0 is -2.4 to +1.0 % off stage_ac at both points on
-       the sized stage (trim 2.85 um) in the stage sign-off run of
-       2026-12-25, and its 16.4 fF of wiring is 0.2 % over the extraction's
+     - met: the sizer's f0 is -2.4 to +0.9 % off stage_ac at both points on
+       the sized stage (trim 2.8 um) in the stage sign-off run of
+       2026-12-25, and its 16.4 fF of wiring is 0.6 % over the extraction's
        ("The sizer and the netlister", section Checks against the benches);
-       on the 1.6 GHz study's cells f0 is within 2.4 % and the wiring 9.6 %
+       on the 1.6 GHz study's cells f0 is within 2.2 % and the wiring 7.9 %
        under the extraction.
    * - DR3
      - Gain was checked at ss cold and headroom from 27 C tables. With a fixed
@@ -102,8 +102,8 @@ it ran something.
        stage sign-off. The sizer's estimate takes R_L in parallel with the
        pairs' output resistance instead of R_L alone (19 % high at tt), and
        ``make size-bench-check`` holds it to ring4 at tt, 27 C, 1.8 V within
-       15 %: 2.9 % under in the run of 2026-12-25; over the 27 points it is
-       -16.8 to +12.4 % ("The sizer and the netlister", section Checks against
+       15 %: 3.5 % under in the run of 2026-12-25; over the 27 points it is
+       -17.1 to +11.7 % ("The sizer and the netlister", section Checks against
        the benches).
    * - DR5
      - The classifier tested "dead" (differential swing under 100 mV) before
@@ -189,8 +189,8 @@ it ran something.
        ff; the sizer's rails at every grid point against ring4
      - met: ring4_reach holds at every point. The sizer models the long
        units' spread from ngspice runs of the kit's resistor (body +10.1 /
-       -11.8 %, heads +10.0 / -10.8 %) and predicts the rails within -0.3 to
-       +8.0 % (f_lo) and -3.7 to +6.2 % (f_hi) of ring4 over the 27 points
+       -11.8 %, heads +10.0 / -10.8 %) and predicts the rails within -3.1 to
+       +4.9 % (f_lo) and -5.2 to +4.4 % (f_hi) of ring4 over the 27 points
        (stage sign-off run of 2026-12-25).
 
 Review of the changed plan
@@ -241,7 +241,7 @@ figures of this round are hand estimates.
        points
      - sizer: the Rust test size::tests::default_target_sizes_and_bad_targets_fail
        sizes the default target with 8 fF of route a node (the trim shrinks
-       from 2.85 to about 2.5 um) and fails at 40 fF with a message naming
+       from 2.8 to 2.4 um) and fails at 40 fF with a message naming
        C_par, the C_L needed and the trim's minimum; the layout scripts
        refuse a trim under 2.0 um before Magic draws it
        (tests/layout/params_test.sh). The tune bench (step 5,
@@ -298,7 +298,7 @@ figures of this round are hand estimates.
        from) and cells/mpro_tail.spice only; the design file keeps the bias's
        reference devices as entries of their own ([bias]), and ring4's vtail
        diode (XDB) is the bench's own device (both read). The fault fails
-       ring4_swing at 16 of 27 points, least 348 mVpp at ss, 85 C, 1.62 V, on
+       ring4_swing at 15 of 27 points, least 349 mVpp at ss, 85 C, 1.62 V, on
        the sized cells (stage sign-off run of 2026-12-25, "The sizer and the
        netlister", section The default target). Against mpro4: not built yet (mpro_bias, step 5; mpro4's
        swing, step 7), listed as veering:fault:half_tail_mpro4.

@@ -493,7 +493,7 @@ fn run_size(args: &SizeArgs) -> Result<(String, bool), String> {
         netlist::number(design.tail.unit_current_ua),
     );
     report += &format!(
-        "size: predicted range {:.3} .. {:.3} GHz over the grid; trim sets f0 {:.3} times slower than at 2.0 um\n",
+        "size: predicted range {:.3} .. {:.3} GHz over the grid; the trim puts its middle {:.3} times lower than a 2.0 um trim would\n",
         f.predicted_f_lo_max_ghz, f.predicted_f_hi_min_ghz, f.trim_slow_down
     );
     report += &format!(

@@ -152,11 +152,23 @@ pub const C_REST_FF: f64 = 30.1;
 /// op of the kit's model).
 pub const CGDO_F_PER_UM: f64 = 0.862e-15 / 3.5 * 1e-6;
 
-/// The large-signal ring against x(alpha) f0 of the small-signal model: f_lo / f0(0)
-/// and f_hi / (x(a_hi) f0(a_hi)) of ring4 at tt, 27 C, 1.8 V (1.463 against 1.1175 GHz
-/// and 3.036 against 2.414 x 1.0960 GHz, stage sign-off run of 2026-12-25).
-pub const RING_OVER_MODEL_LO: f64 = 1.309;
-pub const RING_OVER_MODEL_HI: f64 = 1.147;
+/// The large-signal ring runs faster than x(alpha) f0 of the small-signal model, by a
+/// share of the devices' part of C_L: the ring's rail over the model is
+/// 1 + k (C_devices / C_L). k is fitted through the origin on three stages at tt, 27 C,
+/// 1.8 V (the hand-sized stage, the sized one and the 1.6 GHz study, whose device shares
+/// at alpha 0 are 0.369, 0.322 and 0.257): ring4's f_lo over stage_ac's f0 at alpha 0 is
+/// 1.309, 1.269 and 1.226, and f_hi over x(a_hi) f0 at a_hi is 1.147, 1.122 and 1.110
+/// (stage sign-off runs of 2026-12-25).
+pub const RING_LO_PER_SHARE: f64 = 0.845;
+pub const RING_HI_PER_SHARE: f64 = 0.343;
+
+pub fn ring_over_model_lo(s: &AtAlpha) -> f64 {
+    1.0 + RING_LO_PER_SHARE * s.c_devices_ff / s.c_total_ff
+}
+
+pub fn ring_over_model_hi(s: &AtAlpha) -> f64 {
+    1.0 + RING_HI_PER_SHARE * s.c_devices_ff / s.c_total_ff
+}
 
 /// Tail: units of 25 uA from the bias, half of them steered (a_hi = 1/2). The steering
 /// pair, its tail, the diodes and the PMOS mirrors are the settling design of the
@@ -418,8 +430,10 @@ pub struct PointFigures {
     pub tail_vds_v: f64,
 }
 
-fn ring_over_model(alpha: f64, a_hi: f64) -> f64 {
-    RING_OVER_MODEL_LO + (RING_OVER_MODEL_HI - RING_OVER_MODEL_LO) * alpha / a_hi
+/// Between the rails the factor moves with alpha, from its alpha 0 form to its a_hi form.
+fn ring_over_model(s: &AtAlpha, a_hi: f64) -> f64 {
+    let t = s.alpha / a_hi;
+    (1.0 - t) * ring_over_model_lo(s) + t * ring_over_model_hi(s)
 }
 
 pub fn figures_at(
@@ -431,8 +445,8 @@ pub fn figures_at(
     let a_hi = stage.a_hi();
     let lo = at_alpha(stage, target, tables, point, 0.0)?;
     let hi = at_alpha(stage, target, tables, point, a_hi)?;
-    let f_lo = RING_OVER_MODEL_LO * lo.f0_ghz;
-    let f_hi = RING_OVER_MODEL_HI * x_of(a_hi) * hi.f0_ghz;
+    let f_lo = ring_over_model_lo(&lo) * lo.f0_ghz;
+    let f_hi = ring_over_model_hi(&hi) * x_of(a_hi) * hi.f0_ghz;
 
     // lock alpha by bisection on the predicted ring frequency
     let f = target.f_target_ghz;
@@ -443,7 +457,7 @@ pub fn figures_at(
         for _ in 0..40 {
             let m = 0.5 * (a + b);
             let s = at_alpha(stage, target, tables, point, m)?;
-            if ring_over_model(m, a_hi) * x_of(m) * s.f0_ghz < f {
+            if ring_over_model(&s, a_hi) * x_of(m) * s.f0_ghz < f {
                 a = m;
             } else {
                 b = m;
@@ -575,30 +589,36 @@ pub fn range(figures: &[PointFigures]) -> (f64, f64) {
 }
 
 /// The trim that puts the target at the geometric middle of the predicted range, in
-/// trim steps and at least Magic's 2.0 um. Only the trim's share of C_L moves, so f0
-/// scales as C_L(2.0 um) / C_L(side) at every point, which we use to solve for it.
+/// trim steps and at least Magic's 2.0 um, by bisection on its side (the middle falls as
+/// the trim grows). Returns the side and how much slower the middle is than at 2.0 um.
 pub fn centre_trim(
     stage: &Stage,
     target: &Target,
     tables: &Tables,
 ) -> Result<(f64, f64), SizeError> {
-    let at_min = Stage {
-        trim_side: MIM_MIN_UM,
-        ..*stage
+    let centre = |side: f64| -> Result<f64, SizeError> {
+        let (f_lo, f_hi) = rails(&Stage { trim_side: side, ..*stage }, target, tables)?;
+        Ok((f_lo * f_hi).sqrt())
     };
-    let (f_lo, f_hi) = rails(&at_min, target, tables)?;
-    let centre = (f_lo * f_hi).sqrt();
-    // slow-down factor the trim must give at typical, taking C_L at tt, 27 C as the scale
-    let tt = at_alpha(&at_min, target, tables, &grid_point_typical(target), 0.0)?;
-    let slow = centre / target.f_target_ghz;
-    let c_needed = tt.c_total_ff * slow;
-    let extra = c_needed - tt.c_total_ff;
-    if extra <= 0.0 {
-        return Ok((MIM_MIN_UM, slow));
+    let at_min = centre(MIM_MIN_UM)?;
+    let f = target.f_target_ghz;
+    if at_min <= f {
+        return Ok((MIM_MIN_UM, 1.0));
     }
-    let c_mim = mim_ff(MIM_MIN_UM, Spread::Typical) + extra / 2.0;
-    let side = (mim_side_for(c_mim) / TRIM_STEP_UM).round() * TRIM_STEP_UM;
-    Ok((side.clamp(MIM_MIN_UM, TRIM_MAX_UM), slow))
+    let (mut small, mut large) = (MIM_MIN_UM, TRIM_MAX_UM);
+    if centre(large)? > f {
+        return Ok((TRIM_MAX_UM, at_min / centre(large)?));
+    }
+    for _ in 0..30 {
+        let mid = 0.5 * (small + large);
+        if centre(mid)? > f {
+            small = mid;
+        } else {
+            large = mid;
+        }
+    }
+    let side = ((0.5 * (small + large) / TRIM_STEP_UM).round() * TRIM_STEP_UM).clamp(MIM_MIN_UM, TRIM_MAX_UM);
+    Ok((side, at_min / centre(side)?))
 }
 
 fn grid_point_typical(target: &Target) -> Point {
@@ -616,8 +636,8 @@ fn rails(stage: &Stage, target: &Target, tables: &Tables) -> Result<(f64, f64), 
     for p in grid(target) {
         let lo = at_alpha(stage, target, tables, &p, 0.0)?;
         let hi = at_alpha(stage, target, tables, &p, stage.a_hi())?;
-        f_lo = f_lo.max(RING_OVER_MODEL_LO * lo.f0_ghz);
-        f_hi = f_hi.min(RING_OVER_MODEL_HI * x_of(stage.a_hi()) * hi.f0_ghz);
+        f_lo = f_lo.max(ring_over_model_lo(&lo) * lo.f0_ghz);
+        f_hi = f_hi.min(ring_over_model_hi(&hi) * x_of(stage.a_hi()) * hi.f0_ghz);
     }
     Ok((f_lo, f_hi))
 }

@@ -76,4 +76,4 @@ sign-off run). CI runs `.ci/run`, which calls `make test`.
 | tests/layout/ | clamp_test.sh: leaf builds with a clamped device must fail; params_test.sh: the layout scripts refuse a missing or garbled parameter file and sizes they cannot draw (`make test-layout`) |
 | tests/faults/ | planted faults (patches applied to a copy, never a switch in the product) |
 | tests/benches/, tests/cases/ | tests of the benches' own measurement code (`make test-benches`); tests/cases/ holds their stand-in cells and other inputs written for them |
-| doc/ | model.md (the model, the solver and its checks), gmid.md (the gm/ID tables and gamma, with plots in img/), design_review.rst (the review table: each finding and case, its severity, fix, test or run and result), stage-sizing.md (the hand sizing and measured figures), budget.md (simulation counts and times) |
+| doc/ | model.md (the model, the solver and its checks), gmid.md (the gm/ID tables and gamma, with plots in img/), sizer.md (the sizer, the netlister and the 1.6 GHz study), bias.md (a first exploration of mpro_bias), design_review.rst (the review table: each finding and case, its severity, fix, test or run and result), stage-sizing.md (the hand sizing and measured figures), budget.md (simulation counts and times) |

@@ -25,7 +25,7 @@ not built (signoff/pending).
 | macromodel (`make test-macromodel`) | 11 alphas | 15 a point, 165 in all | 32, fixed step 2 ps | about 20 s on one thread (run of 2026-12-25) |
 | fault h3_sign (`make test-model` in signoff's copy) | - | as the macromodel | - | 29 s for the faults check of `signoff run signoff/mpro4.toml`, 2026-12-25 |
 | gm/ID tables (`make gmid`) | 9 corners and temperatures x 5 lengths | 45 DC runs | - | 35.5 s wall on 8 workers, 257 CPU-s (2026-12-25) |
-| sizer and netlister (`make bench-design`) | 27 grid points | none | - | 361 ms a run (2026-12-25) |
+| sizer and netlister (`make bench-design`) | 27 grid points | none | - | 609 ms a run (2026-12-25) |
 
 ## Measured
 
@@ -35,8 +35,8 @@ not built (signoff/pending).
 | ngspice analysis time of that run | 35.1 s | same |
 | ms per time point, extracted ring of four stage and tail pairs | 3.5 ms | same: 35.1 s / 10045 |
 | ring4, all 27 points | about 16 CPU-minutes (27 x 36 s) | estimate from the figures above |
-| whole stage sign-off of the sized cells, faults included | 14 min 3 s wall, 64 CPU-minutes | `time signoff run signoff/mpro_stage.toml`, 2026-12-25, sharing the 8 cores with the 1.6 GHz study's run (SIGNOFF PASS; spec 557 s, faults 285 s) |
-| the 1.6 GHz study's stage configuration, no faults | 7 min 22 s wall | `time signoff run signoff/mpro4_1g6_stage.toml`, the same day and machine (SIGNOFF PASS) |
+| whole stage sign-off of the sized cells, faults included | 14 min 18 s wall | `time signoff run signoff/mpro_stage.toml`, 2026-12-25, sharing the 8 cores with the 1.6 GHz study's run (SIGNOFF PASS; spec 594 s, faults 263 s) |
+| the 1.6 GHz study's stage configuration, no faults | 7 min 51 s wall | `time signoff run signoff/mpro4_1g6_stage.toml`, the same day and machine (SIGNOFF PASS) |
 | whole stage sign-off of the hand-sized cells, faults included | 11 min 40 s wall on 8 cores, 406 MB peak | `/usr/bin/time -v signoff run signoff/mpro_stage.toml`, 2026-12-25, with the repaired tail and the tail_tran bench (SIGNOFF PASS) |
 | spec check alone | 394 s wall | the same run's spec line |
 | faults check | 305 s wall | the same run's faults line |

@@ -39,16 +39,31 @@ At every grid point the sizer works out the stage at alpha 0 and at a_hi:
   rest (junction area and what the device model leaves out). The rest was
   fitted once so that the f0 at alpha 0 matches stage_ac on the hand-sized
   extracted stage at tt, 27 C, 1.8 V (1.1175 GHz).
-- f0 = 1/(2 pi R_eff C_L), and the ring's rails f_lo = 1.309 f0(0) and
-  f_hi = 1.147 x(a_hi) f0(a_hi). The two factors are ring4's large-signal
-  frequency against the small-signal model on the hand-sized stage at tt
-  (stage sign-off run of 2026-12-25).
+- f0 = 1/(2 pi R_eff C_L), and the ring's rails f_lo = k_lo f0(0) and
+  f_hi = k_hi x(a_hi) f0(a_hi). The large-signal ring runs faster than the
+  small-signal model by a share of the devices' part of C_L, which a switching
+  stage does not see whole: k_lo = 1 + 0.845 C_dev/C_L at alpha 0 and
+  k_hi = 1 + 0.343 C_dev/C_L at a_hi. The two slopes are a least-squares fit
+  through the origin on three stages at tt, 27 C, 1.8 V (table below), so they
+  are not yet tested on a design outside the fit.
 - The lock alpha, by bisection, and the swing there: twice the tail current
   into R_eff, filtered as 2 V_sw tanh(pi/(2x)) with x = f_target/f0. The plan's
   form with R_L in place of R_eff was 19 % above ring4 at tt (design review
   DR4); with the devices' output resistance it comes within 15 %.
 - The headroom at the pairs' source: vdd - I_T R_L/2 - VGS - (2/(gm/ID) of a
   tail unit + 50 mV).
+
+| stage | C_dev/C_L at alpha 0 | f_lo / f0(0) | C_dev/C_L at a_hi | f_hi / (x(a_hi) f0(a_hi)) |
+|---|---|---|---|---|
+| hand-sized (W 14, trim 2.35 um) | 0.369 | 1.309 | 0.424 | 1.147 |
+| sized, second version (W 13, trim 2.85 um) | 0.322 | 1.269 | 0.375 | 1.122 |
+| 1.6 GHz study, first version (W 13, trim 4.05 um) | 0.257 | 1.226 | 0.304 | 1.110 |
+
+(f0 from stage_ac and the rails from ring4 in the stage sign-off runs of
+2026-12-25; C_dev/C_L from the sizer's model.) A first version took the
+hand-sized stage's factors as constants. They fall with the trim, so on the
+sized stage its rails were up to 8 % high and on the study 7 to 10 % high, and
+the target sat off the middle of the range (see the study below).
 
 The rules, at every grid point: gain at least 1.3 A_min at alpha 0 and a_hi,
 the predicted range holding the target with 5 % to spare each side (the rails'
@@ -78,85 +93,83 @@ stop the sizer (see Headroom below).
 |---|---|---|---|
 | pair W (L 0.15 um) | 14 um (4 x 3.5) | 13 um (4 x 3.25) | gm/ID at a_hi 13.12 at 3.25 um, 12.78 at 3.0 um, against 13 |
 | load length (4 a side) | 4.75 um | 4.75 um | at 4.5 um the gain at a_hi is 3.785 against 3.861 (3.677 and 5 %) at ff, 85 C, 1.98 V |
-| trim | 2.35 um | 2.85 um | 2.0 GHz in the middle of the predicted range 1.786 .. 2.273 GHz |
+| trim | 2.35 um | 2.8 um | 2.0 GHz in the middle of the predicted range 1.760 .. 2.255 GHz |
 | tail | 28 units of 25 uA | the same | the tail's template |
 
 The pair is one step narrower and the trim larger. The hand-sized trim left
 the ring's low rail 7.7 % under 2.0 GHz at ff, -40 C, 1.98 V and the high rail
 18 % over it at ss, 85 C, 1.62 V. The centred trim balances the two, which is
 what the stretch rows ring4_margin_lo and ring4_margin_hi ask. The generated
-cells are the signed-off ones now: `signoff run signoff/mpro_stage.toml` on them
-(2026-12-25, 14 min wall on 8 cores, sharing the machine with the study's run)
-ended SIGNOFF PASS, with every binding row met at the 27 points: least gain at
-a_hi 3.91 against 3.677, ring4 reach at every point, least swing 886 mVpp, and
-both planted faults caught (half_tail fails ring4_swing at 16 of 27 points, least
-348 mVpp). The stretch row ring4_margin_lo is now met (greatest f_lo 1.715 GHz
-against 1.8), and ring4_margin_hi is missed at one point by 2 MHz (2.198 GHz at
-ss, 85 C, 1.62 V), as is the stage's pole_hi (1.995 GHz against 2.0); both are
-listed in signoff/pending.
+cells are the signed-off ones now: `signoff run signoff/mpro_stage.toml` on
+them (2026-12-25, 14 min 18 s wall on 8 cores, sharing the machine with the
+study's run) ended SIGNOFF PASS, with every binding row met at the 27 points:
+least gain at a_hi 3.91 against 3.677, ring4 reach at every point, least swing
+898 mVpp, and both planted faults caught (half_tail fails ring4_swing at 15 of
+27 points, least 349 mVpp). Every stretch row of the stage configuration is met
+but the mismatch row tail_alpha_hi_mc, which is the tail's: ring4_margin_lo
+(greatest f_lo 1.733 GHz against 1.8), ring4_margin_hi (least f_hi 2.221 GHz
+against 2.2) and pole_hi (2.013 GHz against 2.0).
+
+Two sized stages came before this one on the same day. The first (load 5.0 um,
+trim 2.65 um) used the kit's documented resistor spread, which put the gain at
+ss, 85 C, 1.62 V 6.2 % over stage_ac; ngspice runs of the resistor replaced it.
+The second (trim 2.85 um) took the ring's large-signal factors as constants and
+missed ring4_margin_hi by 2 MHz; the factors' dependence on the devices' share
+of C_L replaced them. Both were signed off, SIGNOFF PASS, before being
+replaced.
 
 ## Checks against the benches
 
 `make size-bench-check` (in `make test`, after the stage sign-off) holds the
 design file's figures to the sign-off run of the same cells, and fails past
-5 % on f0 and gain and past 15 % on the swing and past 10 % on the wiring, which it sums from
-every extracted capacitor on outp and on outn in the sign-off's netlist of the
-stage (tests/crosscheck/sizer_bench.py, with its own cases in
-sizer_bench_test.py):
+5 % on f0 and gain, past 15 % on the swing and past 10 % on the wiring, which it
+sums from every extracted capacitor on outp and on outn in the sign-off's
+netlist of the stage (tests/crosscheck/sizer_bench.py, with its own cases in
+sizer_bench_test.py). On the stage sign-off run of 2026-12-25:
 
 | bench | point | figure | sizer | bench | difference |
 |---|---|---|---|---|---|
-| stage_ac | tt, 27 C, 1.8 V | f0 at alpha 0 | 1.051 GHz | 1.062 GHz | -1.0 % |
-| stage_ac | tt, 27 C, 1.8 V | f0 at a_hi | 1.024 GHz | 1.049 GHz | -2.4 % |
+| stage_ac | tt, 27 C, 1.8 V | f0 at alpha 0 | 1.060 GHz | 1.072 GHz | -1.1 % |
+| stage_ac | tt, 27 C, 1.8 V | f0 at a_hi | 1.032 GHz | 1.058 GHz | -2.4 % |
 | stage_ac | tt, 27 C, 1.8 V | gain at alpha 0 | 3.864 | 3.771 | +2.5 % |
 | stage_ac | tt, 27 C, 1.8 V | gain at a_hi | 4.777 | 4.699 | +1.7 % |
-| stage_ac | ss, 85 C, 1.62 V | f0 at alpha 0 | 0.845 GHz | 0.837 GHz | +1.0 % |
-| stage_ac | ss, 85 C, 1.62 V | f0 at a_hi | 0.821 GHz | 0.826 GHz | -0.7 % |
+| stage_ac | ss, 85 C, 1.62 V | f0 at alpha 0 | 0.853 GHz | 0.845 GHz | +0.9 % |
+| stage_ac | ss, 85 C, 1.62 V | f0 at a_hi | 0.828 GHz | 0.834 GHz | -0.7 % |
 | stage_ac | ss, 85 C, 1.62 V | gain at alpha 0 | 4.092 | 3.951 | +3.6 % |
 | stage_ac | ss, 85 C, 1.62 V | gain at a_hi | 5.099 | 4.964 | +2.7 % |
-| ring4 | tt, 27 C, 1.8 V | swing at the lock | 975 mVpp | 1004 mVpp | -2.9 % |
-| extraction | outp and outn | wiring (mean) | 16.4 fF | 16.4 fF | +0.2 % |
-
-(`make size-bench-check` on the stage sign-off run of 2026-12-25.)
-
-The resistor's corners were first taken from the kit's documented spread
-(+13.8 / -14.8 % sheet, 12.5 % heads). That put the gain at ss, 85 C, 1.62 V
-6.2 % above stage_ac, outside the 5 % test, and the ngspice runs of the
-resistor above replaced them.
+| ring4 | tt, 27 C, 1.8 V | swing at the lock | 980 mVpp | 1016 mVpp | -3.5 % |
+| extraction | outp and outn | wiring (mean) | 16.4 fF | 16.3 fF | +0.6 % |
 
 Over the whole grid, the predicted rails against ring4 in the same run:
 
 | corner | temp (C) | vdd (V) | f_lo sizer | f_lo ring4 | f_hi sizer | f_hi ring4 | swing sizer (mVpp) | swing ring4 (mVpp) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 | 1.8 | 1.376 | 1.347 | 2.836 | 2.842 | 975 | 1004 |
-| ss | -40 | 1.62 | 1.198 | 1.186 | 2.460 | 2.432 | 960 | 897 |
-| ss | 85 | 1.62 | 1.106 | 1.064 | 2.273 | 2.198 | 996 | 886 |
-| ff | -40 | 1.98 | 1.786 | 1.715 | 3.652 | 3.699 | 924 | 1112 |
+| tt | 27 | 1.8 | 1.351 | 1.362 | 2.816 | 2.868 | 980 | 1016 |
+| ss | -40 | 1.62 | 1.181 | 1.200 | 2.448 | 2.456 | 966 | 908 |
+| ss | 85 | 1.62 | 1.085 | 1.077 | 2.255 | 2.221 | 1002 | 898 |
+| ff | -40 | 1.98 | 1.760 | 1.733 | 3.633 | 3.731 | 929 | 1120 |
 
-Over all 27 points the sizer's f_lo is -0.3 to +8.0 % off ring4, its f_hi
--3.7 to +6.2 % and its swing -16.8 to +12.4 %. The rails' error is the ring's
-large-signal factor, taken at tt on the hand-sized stage: it moves with the
-corner (f_lo over f0 is 1.27 at ff, -40 C, 1.98 V against 1.31 at tt) and with
-the stage's pole (see the study below), so the predicted middle of the range
-sat 3 % above the ring's and the high rail lost its last 2 MHz of stretch
-margin. The swing is checked at one point only; elsewhere the tail's own
-current, which the sizer takes as 0.70 mA, moves it (see Headroom).
+Over all 27 points the sizer's f_lo is -3.1 to +4.9 % off ring4, its f_hi -5.2
+to +4.4 % and its swing -17.1 to +11.7 %. The predicted range over the grid,
+1.760 .. 2.255 GHz, is 1.6 and 1.5 % above the ring's 1.733 .. 2.221 GHz. The
+swing is checked at one point only; elsewhere the tail's own current, which the
+sizer takes as 0.70 mA, moves it (see Headroom).
 
 ## Headroom
 
 By the plan's rule the pairs' source at the crossing (both devices at I_T/2,
 gates at the output common mode) must leave the tail unit its VDSAT and 50 mV.
-For these cells the rule fails at 7 grid points, tt and ss at 1.62 V
-and ss, 85 C, 1.8 V, least -0.177 V at ss, 85 C, 1.62 V: the tail unit
-(W 2 L 0.5 at 25 uA, VDSAT about 0.2 to 0.3 V by 2/(gm/ID)) needs more than the
-pair leaves. ring4 now prints the source node of stage 0 over the last 4 ns and
-its tail current at the lock point: at 1.62 V the
-source dips to 0.25 to 0.38 V and the tail gives 616 to 665 uA against its
-0.70 mA, while at 1.98 V it gives 663 to 703 uA (sign-off run of 2026-12-25,
-ring4's sm_min_v, sm_avg_v and itail_ua). The binding rows hold at every
-point, so the tail's compression at 1.62 V costs current but no row. The fix
-would be a wider tail unit, which the settling study traded away; it is listed
-in signoff/pending and waits for mpro_bias, which sets the unit's current.
+For these cells the rule fails at 7 grid points (tt and ss at 1.62 V, and ss,
+85 C, 1.8 V), least -0.177 V at ss, 85 C, 1.62 V: the tail unit (W 2 L 0.5 at
+25 uA, VDSAT about 0.2 to 0.3 V by 2/(gm/ID)) needs more than the pair leaves.
+ring4 now prints the source node of stage 0 over the last 4 ns and its tail
+current at the lock point: at 1.62 V the source dips to 0.25 to 0.38 V and the
+tail gives 616 to 665 uA against its 0.70 mA, while at 1.98 V it gives 663 to
+703 uA (sign-off run of 2026-12-25, ring4's sm_min_v, sm_avg_v and itail_ua).
+The binding rows hold at every point, so the tail's compression at 1.62 V
+costs current but no row. The fix would be a wider tail unit, which the
+settling study traded away; it is listed in signoff/pending and waits for
+mpro_bias, which sets the unit's current.
 
 ## A second target: 1.6 GHz
 
@@ -167,40 +180,39 @@ DESIGN_FILE=designs/mpro4_1g6/design.toml PARAMS=build/mpro4_1g6/params.tcl
 GDS_DIR=build/mpro4_1g6/gds`), and `veering limits` wrote
 signoff/mpro4_1g6.limits.toml from the locked file with every GHz row moved by
 0.8 (reach 1.592 .. 1.608 GHz, margins 1.44 and 1.76 GHz), never mpro4's rows.
-The sizer keeps the devices and the load and grows the trim to 4.05 um.
+The sizer keeps the devices and the load and grows the trim to 3.85 um.
 
 The stage configuration's benches ran on it once, outside CI, with
 `signoff run signoff/mpro4_1g6_stage.toml` (its rows moved to 1.6 GHz; tail_tran
-left out because its lock table holds mpro4's lock points): SIGNOFF PASS (2026-12-25, 7 min
-wall), with all 12 of its binding rows met at the 27 points.
+left out because its lock table holds mpro4's lock points): SIGNOFF PASS
+(2026-12-25, 7 min 51 s wall), all 12 binding rows met at the 27 points, and
+every stretch row but the tail's mismatch row met.
 
 | figure | sizer | study run | difference |
 |---|---|---|---|
-| trim | 4.05 um | | |
-| f0 at alpha 0, tt, 27 C, 1.8 V | 0.838 GHz | 0.834 GHz (stage_ac) | +0.5 % |
+| trim | 3.85 um | | |
+| f0 at alpha 0, tt, 27 C, 1.8 V | 0.872 GHz | 0.869 GHz (stage_ac) | +0.3 % |
 | gain at a_hi, ss, 85 C, 1.62 V | 5.099 | 4.964 (stage_ac) | +2.7 % |
-| greatest f_lo over the grid | 1.448 GHz | 1.321 GHz (ring4, ff, -40 C, 1.98 V) | +9.6 % |
-| least f_hi over the grid | 1.816 GHz | 1.705 GHz (ring4, ss, 85 C, 1.62 V) | +6.5 % |
-| swing at tt, 27 C, 1.8 V | 983 mVpp | 946 mVpp (ring4) | +3.9 % |
-| wiring of an output | 16.4 fF | 18.1 fF (extraction) | -9.6 % |
-| reach | 1.6 GHz at every point | 1.5963 .. 1.6010 GHz, 27 of 27 | |
+| greatest f_lo over the grid | 1.415 GHz | 1.382 GHz (ring4, ff, -40 C, 1.98 V) | +2.4 % |
+| least f_hi over the grid | 1.820 GHz | 1.781 GHz (ring4, ss, 85 C, 1.62 V) | +2.2 % |
+| swing at tt, 27 C, 1.8 V | 1007 mVpp | 992 mVpp (ring4) | +1.5 % |
+| wiring of an output | 16.4 fF | 17.8 fF (extraction) | -7.9 % |
+| reach | 1.6 GHz at every point | 27 of 27 inside 1.592 .. 1.608 GHz | |
 
-The small-signal figures hold as well as on mpro4 (every check of
-`sizer_bench.py` passes on the study's run), but the ring's large-signal
-factors fall with the pole: at tt, 27 C, 1.8 V, f_lo over f0 is 1.226 and
-f_hi over x(a_hi) f0 is 1.110, against the 1.309 and 1.147 the sizer takes from
-the 2.0 GHz stage. The rails came 7 to 10 % under the prediction, so 1.6 GHz sat
-below the middle of the range: the stretch rows moved to 1.6 GHz give
-ring4_margin_lo met (1.321 against 1.44 GHz) and ring4_margin_hi missed
-(1.705 against 1.76 GHz). The factors should become a function of f0, fitted on
-both designs; that is listed in signoff/pending (veering:sizer_ring_factor).
-The larger trim also brings more wiring onto the outputs (18.1 fF against the
-16.4 fF the sizer holds), just inside the check's 10 %.
+Every check of `sizer_bench.py` passes on the study's run too. The first
+version of the study (trim 4.05 um, sized with the constant factors) came in 7
+to 10 % under its predicted rails and missed ring4_margin_hi (1.705 against
+1.76 GHz); that miss, with the second mpro4 stage's, is what moved the sizer to
+factors that follow the devices' share of C_L. Note that both the study's
+first run and mpro4's are inside that fit, so the figures above are the first
+runs of the factors on cells they were not fitted on. The larger trim also
+brings more wiring onto the outputs (17.8 fF against the 16.4 fF the sizer
+holds), inside the check's 10 %.
 
 ## Run time
 
 `make bench-design` runs `veering size` and `veering netlist` on the default
-target five times: 361 ms a run (2026-12-25, on this 8-core machine, while
+target five times: 609 ms a run (2026-12-25, on this 8-core machine, while
 nothing else ran), against the plan's one minute for size, netlist and tile
-with Magic. The sizer tries 33 load lengths at one tail size, each with its
-trim search over the 27 grid points.
+with Magic. The sizer tries the 33 load lengths at one tail size, and for each
+it bisects the trim in 30 steps over the 27 grid points.

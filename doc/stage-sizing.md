@@ -1,7 +1,7 @@
 # mpro_stage and mpro_tail: hand sizing and measured figures
 
 The stage's sizes now come from the sizer ("The sizer and the netlister"): a
-pair of W 13 um, the same loads and a 2.85 um trim, signed off on 2026-12-25.
+pair of W 13 um, the same loads and a 2.8 um trim, signed off on 2026-12-25.
 This note keeps the hand sizing of the first signed-off stage (W 14 um, 2.35 um
 trim), on which the sizer's constants were fitted, and the tail's design, which
 the sizer carries over unchanged. Figures below are of the hand-sized stage
