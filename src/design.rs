@@ -103,6 +103,7 @@ pub struct PointOut {
     pub swing_mvpp: f64,
     pub headroom_v: f64,
     pub tail_vds_v: f64,
+    pub ft_a_hi_ghz: f64,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -141,6 +142,7 @@ fn point_out(p: &PointFigures) -> PointOut {
         swing_mvpp: round5(p.swing_mvpp.unwrap_or(f64::NAN)),
         headroom_v: round5(p.headroom_v),
         tail_vds_v: round5(p.tail_vds_v),
+        ft_a_hi_ghz: round5(p.ft_a_hi_ghz),
     }
 }
 

@@ -503,6 +503,11 @@ fn run_size(args: &SizeArgs) -> Result<(String, bool), String> {
         f.pair_gm_id_narrower,
         f.gm_id_min
     );
+    let least_ft = design.point.iter().map(|p| p.ft_a_hi_ghz).fold(f64::INFINITY, f64::min);
+    report += &format!(
+        "size: pair fT at a_hi at least {least_ft:.1} GHz over the grid, {:.1} times the target\n",
+        least_ft / target.f_target_ghz
+    );
     if let Some(last) = f.rejected.last() {
         report += &format!("size: the candidate before it: {last}\n");
     }

@@ -307,6 +307,10 @@ pub struct AtAlpha {
     pub c_devices_ff: f64,
     pub c_total_ff: f64,
     pub f0_ghz: f64,
+    /// fT of the main pair's device at its bias. The plan's speed step, fT at least
+    /// (C_L / C_gate) A f0, is an identity here (A f0 = gm / (2 pi C_L)), so fT is reported
+    /// against the target frequency instead of checked.
+    pub ft_ghz: f64,
 }
 
 #[derive(Debug)]
@@ -405,6 +409,7 @@ pub fn at_alpha(
         r_eff,
         gain,
         c_devices_ff: c_devices,
+        ft_ghz: main.ft / 1e9,
         c_total_ff: c_total,
         f0_ghz: f0 / 1e9,
     })
@@ -428,6 +433,7 @@ pub struct PointFigures {
     pub swing_mvpp: Option<f64>,
     pub headroom_v: f64,
     pub tail_vds_v: f64,
+    pub ft_a_hi_ghz: f64,
 }
 
 /// Between the rails the factor moves with alpha, from its alpha 0 form to its a_hi form.
@@ -497,6 +503,7 @@ pub fn figures_at(
         swing_mvpp: swing,
         headroom_v: headroom,
         tail_vds_v: tail_vds,
+        ft_a_hi_ghz: hi.ft_ghz,
     })
 }
 
@@ -842,6 +849,7 @@ mod tests {
             swing_mvpp: Some(swing),
             headroom_v: headroom,
             tail_vds_v: 0.3,
+            ft_a_hi_ghz: 30.0,
         }
     }
 

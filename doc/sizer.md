@@ -50,6 +50,10 @@ At every grid point the sizer works out the stage at alpha 0 and at a_hi:
   into R_eff, filtered as 2 V_sw tanh(pi/(2x)) with x = f_target/f0. The plan's
   form with R_L in place of R_eff was 19 % above ring4 at tt (design review
   DR4); with the devices' output resistance it comes within 15 %.
+- The pair's fT at a_hi, printed against the target. The plan's speed step
+  (fT at least (C_L/C_gate) A f0) is an identity in this model, where
+  A f0 = gm/(2 pi C_L), so it is not a rule; the sized pair has 21.0 to
+  27.4 GHz over the grid, at least 10.5 times the target.
 - The headroom at the pairs' source: vdd - I_T R_L/2 - VGS - (2/(gm/ID) of a
   tail unit + 50 mV).
 
