@@ -336,10 +336,11 @@ impl Tables {
     }
 }
 
-/// One conducting device: its VGS and gm/ID with the source where VGS puts it.
+/// One conducting device: its VGS and gm/ID with the source where VGS puts it. The drain
+/// sits at the gate's common mode, so VDS = VGS. VDS and VSB are held inside the tables'
+/// grid (0.3 .. 0.9 V and 0 .. 0.9 V); past its edge the nearest curve stands in.
 fn device(table: &Table, w: f64, current: f64, gate: f64) -> Result<gmid::Point, SizeError> {
     let mut vgs = 0.9;
-    let mut p = None;
     for _ in 0..30 {
         let source = (gate - vgs).clamp(0.0, 0.9);
         let vds = (gate - source).clamp(0.3, 0.9);
@@ -350,9 +351,12 @@ fn device(table: &Table, w: f64, current: f64, gate: f64) -> Result<gmid::Point,
             return Ok(point);
         }
         vgs = point.vgs;
-        p = Some(point);
     }
-    p.ok_or_else(|| SizeError("no operating point".into()))
+    fail(format!(
+        "{}: VGS did not settle in 30 steps for {:.1} uA in {w} um at a gate of {gate:.3} V",
+        table.source,
+        current * 1e6
+    ))
 }
 
 pub fn at_alpha(
