@@ -59,7 +59,6 @@ test: test-model design-check layout test-layout test-benches
 design: veering
 	target/release/veering size
 	target/release/veering netlist
-	target/release/veering netlist --cells build/design/cells --params $(PARAMS)
 
 # The committed design file and netlists must be what the sizer and netlister write now.
 design-check: veering
