@@ -159,6 +159,17 @@ to +4.4 % and its swing -17.1 to +11.7 %. The predicted range over the grid,
 swing is checked at one point only; elsewhere the tail's own current, which the
 sizer takes as 0.70 mA, moves it (see Headroom).
 
+## Crossings
+
+The sized cells also ran once, outside CI, at the crossings of the passives
+against the transistors (`signoff run signoff/mpro_stage_crossings.toml`, ss with
+resistors and capacitors low and ff with both high, each at -40, 27 and 85 C and
+1.62, 1.8 and 1.98 V, and tt; 2026-12-25, 6 min 15 s wall): SIGNOFF PASS, every
+binding row met. The least gain at a_hi is 3.93 (ss with RC low, 85 C, 1.98 V)
+against 3.677, reach is 1.9969 .. 2.0013 GHz, the least swing 941 mVpp, the
+greatest tail_settle_ns 3.95 ns, and both tuning margins hold (greatest f_lo
+1.700 GHz, least f_hi 2.406 GHz).
+
 ## Headroom
 
 By the plan's rule the pairs' source at the crossing (both devices at I_T/2,
