@@ -226,17 +226,6 @@ fn round_to(value: f64, quantum: f64) -> f64 {
     }
 }
 
-/// A grid value without float noise: 0.07 and not 0.06999999999999999.
-fn grid(value: f64) -> String {
-    let text = format!("{value:.4}");
-    let text = text.trim_end_matches('0').trim_end_matches('.');
-    if text == "-0" {
-        "0".to_string()
-    } else {
-        text.to_string()
-    }
-}
-
 pub fn table_text(header: &str, rows: &[Row]) -> String {
     let mut text = String::with_capacity(rows.len() * 90);
     for line in header.lines() {
@@ -248,6 +237,7 @@ pub fn table_text(header: &str, rows: &[Row]) -> String {
     text += "\n";
     for row in rows {
         let v = row.values();
+        let grid = crate::netlist::number;
         text += &format!("{},{},{},{}", grid(v[0]), grid(v[1]), grid(v[2]), grid(v[3]));
         for value in &v[4..] {
             text += &format!(",{value:.5e}");
@@ -725,15 +715,6 @@ mod tests {
         let mut dead = data.clone();
         dead[3][4] = 0.0;
         assert!(rows_from_sweep(0.15, 0.6, &dead, "s").unwrap_err().0.contains("not positive"));
-    }
-
-    #[test]
-    fn grid_values_print_clean() {
-        assert_eq!(grid(0.06999999999999999), "0.07");
-        assert_eq!(grid(0.0), "0");
-        assert_eq!(grid(-0.0), "0");
-        assert_eq!(grid(1.8), "1.8");
-        assert_eq!(grid(0.15), "0.15");
     }
 
     #[test]

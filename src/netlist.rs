@@ -4,11 +4,16 @@ use std::fmt::Write;
 
 use crate::design::Design;
 
-/// A size as SPICE and Tcl take it: 14 and not 14.0, 2.65 and not 2.6500000000000004.
+/// A size or grid value without float noise, as SPICE, Tcl and the tables take it: 14 and
+/// not 14.0, 2.65 and not 2.6500000000000004, 0 and not -0.
 pub fn number(value: f64) -> String {
     let text = format!("{value:.4}");
     let text = text.trim_end_matches('0').trim_end_matches('.');
-    text.to_string()
+    if text == "-0" {
+        "0".to_string()
+    } else {
+        text.to_string()
+    }
 }
 
 pub fn stage_spice(d: &Design, source: &str) -> String {
@@ -145,5 +150,9 @@ mod tests {
         assert_eq!(number(2.6500000000000004), "2.65");
         assert_eq!(number(0.15), "0.15");
         assert_eq!(number(13.5), "13.5");
+        assert_eq!(number(0.06999999999999999), "0.07");
+        assert_eq!(number(0.0), "0");
+        assert_eq!(number(-0.0), "0");
+        assert_eq!(number(1.8), "1.8");
     }
 }
