@@ -405,11 +405,10 @@ fn run_plot(args: &PlotArgs) -> Result<(String, bool), String> {
             ),
         ),
     ];
-    std::fs::create_dir_all(&args.out).map_err(|e| format!("{}: {e}", args.out.display()))?;
     let mut out = String::new();
     for (name, text) in files {
         let path = args.out.join(name);
-        std::fs::write(&path, text).map_err(|e| format!("{}: {e}", path.display()))?;
+        write_file(&path, &text)?;
         out += &format!("gmid-plot: wrote {}\n", path.display());
     }
     Ok((out, true))
