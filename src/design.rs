@@ -5,6 +5,7 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
+use crate::bias::{self, BiasSizes};
 use crate::size::{self, PointFigures, SizeError, Sized, Target};
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -43,18 +44,6 @@ pub struct TailSizes {
     pub mirror_device: String,
     pub a_lo: f64,
     pub a_hi: f64,
-}
-
-/// The bias's own reference devices (design review DR16): never the tail's unit entry,
-/// so a change of the tail unit does not move the bias with it.
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct BiasSizes {
-    pub vtail_reference_device: String,
-    pub vtail_reference_w_um: f64,
-    pub vtail_reference_l_um: f64,
-    pub vtail_reference_current_ua: f64,
-    pub vref_v: f64,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -189,13 +178,7 @@ pub fn from_sized(target: &Target, sized: &Sized) -> Design {
             a_lo: 0.0,
             a_hi: s.a_hi(),
         },
-        bias: BiasSizes {
-            vtail_reference_device: "sky130_fd_pr__nfet_01v8".into(),
-            vtail_reference_w_um: 2.0,
-            vtail_reference_l_um: 0.5,
-            vtail_reference_current_ua: size::UNIT_CURRENT_UA,
-            vref_v: 1.1,
-        },
+        bias: bias::template(),
         figures: Figures {
             gm_id_min: size::GM_ID_MIN,
             gain_factor: size::GAIN_FACTOR,
@@ -237,5 +220,8 @@ pub fn load(path: &Path) -> Result<Design, SizeError> {
     let source = path.display().to_string();
     let text = std::fs::read_to_string(path)
         .map_err(|e| SizeError(format!("{source}: cannot read the design ({e})")))?;
-    toml::from_str(&text).map_err(|e| SizeError(format!("{source}: {}", e.message())))
+    let design: Design =
+        toml::from_str(&text).map_err(|e| SizeError(format!("{source}: {}", e.message())))?;
+    bias::check(&design.bias, &source).map_err(SizeError)?;
+    Ok(design)
 }

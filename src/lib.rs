@@ -1,3 +1,4 @@
+pub mod bias;
 pub mod design;
 pub mod gamma;
 pub mod gmid;

@@ -541,6 +541,8 @@ fn run_netlist(args: &NetlistArgs) -> Result<(String, bool), String> {
     let files = [
         (cells.join("mpro_stage.spice"), netlist::stage_spice(&d, &source)),
         (cells.join("mpro_tail.spice"), netlist::tail_spice(&d, &source)),
+        (cells.join("mpro_bias.spice"), netlist::bias_spice(&d, &source)),
+        (cells.join("mpro4.spice"), netlist::ring_spice(&d, &source)),
         (params.clone(), netlist::params_tcl(&d, &source)),
     ];
     let mut report = String::new();

@@ -12,7 +12,7 @@ failed=0
 ok()  { echo "PASS $1: $2"; passed=$((passed + 1)); }
 bad() { echo "FAIL $1: $2"; failed=$((failed + 1)); }
 
-for file in layout/lib.tcl layout/clamp_messages.txt layout/mpro_stage.tcl layout/mpro_tail.tcl "$fixture"; do
+for file in layout/lib.tcl layout/clamp_messages.txt layout/mpro_stage.tcl layout/mpro_tail.tcl layout/mpro_bias.tcl "$fixture"; do
     if [ ! -f "$file" ]; then
         echo "params_test: no $file (run from the project root)"
         echo "0 passed, 1 failed"
@@ -46,7 +46,8 @@ edit() {
     local name=$1 key=$2 value=$3
     local file=$work/$name/params.tcl
     sed -i -E "s/^(set [a-z]+_params\\($key\\)) .*\$/\\1 $value/" "$file"
-    grep -qxF -e "set stage_params($key) $value" -e "set tail_params($key) $value" "$file"
+    grep -qxF -e "set stage_params($key) $value" -e "set tail_params($key) $value" \
+        -e "set bias_params($key) $value" "$file"
 }
 
 drop() {
@@ -152,6 +153,85 @@ tail_refusal() {
         expect_refusal "$name" mpro_tail params.tcl "$message"
     else
         bad "$name" "could not set $key in the copy"
+    fi
+}
+
+# mpro_bias sizes of the mpro4 design in the form veering netlist writes, added to a
+# case's copy of the fixture
+setup_bias() {
+    local name=$1
+    setup "$name"
+    cat >> "$work/$name/params.tcl" <<'EOF'
+set bias_params(xgd_w) 2
+set bias_params(xgd_l) 0.15
+set bias_params(xgd_nf) 1
+set bias_params(xgr_w) 2
+set bias_params(xgr_l) 0.5
+set bias_params(xgr_nf) 1
+set bias_params(xkb_w) 2
+set bias_params(xkb_l) 0.5
+set bias_params(xkb_nf) 1
+set bias_params(xkp_w) 2
+set bias_params(xkp_l) 0.5
+set bias_params(xkp_nf) 4
+set bias_params(xmk_w) 2
+set bias_params(xmk_l) 0.15
+set bias_params(xmk_nf) 2
+set bias_params(xn1_w) 2
+set bias_params(xn1_l) 0.5
+set bias_params(xn1_nf) 1
+set bias_params(xn2_w) 2
+set bias_params(xn2_l) 0.5
+set bias_params(xn2_nf) 4
+set bias_params(xnc_w) 4
+set bias_params(xnc_l) 0.15
+set bias_params(xnc_nf) 2
+set bias_params(xnd_w) 2
+set bias_params(xnd_l) 0.5
+set bias_params(xnd_nf) 9
+set bias_params(xp1_w) 5
+set bias_params(xp1_l) 0.65
+set bias_params(xp1_nf) 2
+set bias_params(xp2_w) 5
+set bias_params(xp2_l) 0.65
+set bias_params(xp2_nf) 6
+set bias_params(xr1_l) 1.28
+set bias_params(xr2_l) 3.6
+set bias_params(xrg_l) 50
+set bias_params(xrk_l) 40
+EOF
+}
+
+# set every key=value pair in the case's copy, or fail if one line was not there
+edit_all() {
+    local name=$1 pair
+    shift
+    for pair in "$@"; do
+        edit "$name" "${pair%%=*}" "${pair#*=}" || return 1
+    done
+}
+
+# bias refusal: the pairs to change (key=value, space separated), then the expected message
+bias_refusal() {
+    local name=$1 pairs=$2 message=$3
+    setup_bias "$name"
+    # word splitting of pairs is wanted here
+    # shellcheck disable=SC2086
+    if edit_all "$name" $pairs; then
+        expect_refusal "$name" mpro_bias params.tcl "$message"
+    else
+        bad "$name" "could not set $pairs in the copy"
+    fi
+}
+
+bias_build() {
+    local name=$1 pairs=$2
+    setup_bias "$name"
+    # shellcheck disable=SC2086
+    if edit_all "$name" $pairs; then
+        expect_build "$name" mpro_bias params.tcl
+    else
+        bad "$name" "could not set $pairs in the copy"
     fi
 }
 
@@ -279,6 +359,72 @@ if edit integer_form unit_w 3 && edit decimal_form unit_w 3.0; then
 else
     bad integer_form "could not set unit_w in the copies"
 fi
+
+# mpro_bias: the file, then each limit just past, then builds at the limits
+setup_bias no_variable_bias
+expect_refusal no_variable_bias mpro_bias - "VEERING_PARAMS is not set"
+setup_bias no_key_bias
+if drop no_key_bias xrk_l; then
+    expect_refusal no_key_bias mpro_bias params.tcl "params.tcl does not set bias_params(xrk_l)"
+else
+    bad no_key_bias "could not drop xrk_l from the copy"
+fi
+bias_refusal not_number_bias xnd_w=2.0.5 "bias_params(xnd_w) = '2.0.5' in params.tcl is not a number"
+setup_bias unknown_key_bias
+echo "set bias_params(xrg_w) 0.35" >> "$work/unknown_key_bias/params.tcl"
+expect_refusal unknown_key_bias mpro_bias params.tcl "params.tcl sets bias_params(xrg_w), which mpro_bias does not use"
+
+bias_refusal off_grid_bias xrg_l=50.005 "bias_params(xrg_l) = 50.005 um, the layout needs a multiple of 0.01 um"
+bias_refusal xn1_nf_1.5 xn1_nf=1.5 "bias_params(xn1_nf) = 1.5, the layout needs a whole number of fingers, at least 1"
+bias_refusal xkb_nf_0 xkb_nf=0 "bias_params(xkb_nf) = 0.0, the layout needs a whole number of fingers, at least 1"
+bias_refusal xn2_nf_3 xn2_nf=3 "bias_params(xn2_nf) = 3, the layout needs an even count"
+bias_refusal xkp_nf_5 xkp_nf=5 "bias_params(xkp_nf) = 5, the layout needs an even count"
+bias_refusal xnc_nf_3 xnc_nf=3 "bias_params(xnc_nf) = 3, the layout draws exactly 2"
+bias_refusal xmk_nf_1 xmk_nf=1 "bias_params(xmk_nf) = 1, the layout draws exactly 2"
+bias_refusal xgd_nf_2 xgd_nf=2 "bias_params(xgd_nf) = 2, the layout draws exactly 1"
+bias_refusal xgr_w_2.01 xgr_w=2.01 "bias_params(xgr_w) = 2.01 um, the layout needs exactly 2 um (row A"
+bias_refusal xn2_l_0.51 xn2_l=0.51 "bias_params(xn2_l) = 0.51 um, the layout needs exactly 0.5 um (row A"
+bias_refusal xkb_w_1.99 xkb_w=1.99 "bias_params(xkb_w) = 1.99 um, the layout needs exactly 2 um (row B"
+bias_refusal xkp_l_0.49 xkp_l=0.49 "bias_params(xkp_l) = 0.49 um, the layout needs exactly 0.5 um (row B"
+bias_refusal xp2_w_5.01 xp2_w=5.01 "bias_params(xp2_w) = 5.01 um, the layout needs exactly 5 um (the PMOS row"
+bias_refusal xp2_l_0.64 xp2_l=0.64 "bias_params(xp2_l) = 0.64 um, the layout needs exactly 0.65 um (the PMOS row"
+bias_refusal xnc_l_0.16 xnc_l=0.16 "bias_params(xnc_l) = 0.16 um, the layout needs exactly 0.15 um"
+bias_refusal xgd_l_0.14 xgd_l=0.14 "bias_params(xgd_l) = 0.14 um, the layout needs exactly 0.15 um"
+bias_refusal xmk_l_0.16 xmk_l=0.16 "bias_params(xmk_l) = 0.16 um, the layout needs exactly 0.15 um"
+bias_refusal row_a_l_0.25 "xn1_l=0.25 xn2_l=0.25 xgr_l=0.25" "bias_params(xn1_l) = 0.25 um, the layout needs at least 0.26 um"
+bias_refusal row_b_l_0.25 "xnd_l=0.25 xkp_l=0.25 xkb_l=0.25" "bias_params(xnd_l) = 0.25 um, the layout needs at least 0.26 um"
+bias_refusal pmos_l_0.34 "xp1_l=0.34 xp2_l=0.34" "bias_params(xp1_l) = 0.34 um, the layout needs at least 0.35 um"
+bias_refusal row_a_w_1.38 "xn1_w=1.38 xn2_w=1.38 xgr_w=1.38" "bias_params(xn1_w) = 1.38 um, the layout needs at least 1.39 um"
+bias_refusal row_b_w_1.38 "xnd_w=1.38 xkp_w=1.38 xkb_w=1.38" "bias_params(xnd_w) = 1.38 um, the layout needs at least 1.39 um"
+bias_refusal row_a_w_14.01 "xn1_w=14.01 xn2_w=14.01 xgr_w=14.01" "bias_params(xn1_w) = 14.01 um, the layout needs at most 14 um"
+bias_refusal row_b_w_14.01 "xnd_w=14.01 xkp_w=14.01 xkb_w=14.01" "bias_params(xnd_w) = 14.01 um, the layout needs at most 14 um"
+bias_refusal pmos_w_0.41 "xp1_w=0.41 xp2_w=0.41" "bias_params(xp1_w) = 0.41 um, the layout needs at least 0.42 um"
+bias_refusal pmos_w_14.51 "xp1_w=14.51 xp2_w=14.51" "bias_params(xp1_w) = 14.51 um, the layout needs at most 14.5 um"
+bias_refusal xgd_w_1.68 xgd_w=1.68 "bias_params(xgd_w) = 1.68 um, the layout needs at least 1.685 um"
+bias_refusal xgd_w_14.01 xgd_w=14.01 "bias_params(xgd_w) = 14.01 um, the layout needs at most 14 um"
+bias_refusal xnc_w_1.94 xnc_w=1.94 "bias_params(xnc_w) = 1.94 um, the layout needs at least 1.95 um"
+bias_refusal xnc_w_14.01 xnc_w=14.01 "bias_params(xnc_w) = 14.01 um, the layout needs at most 14 um"
+bias_refusal xmk_w_1.34 xmk_w=1.34 "bias_params(xmk_w) = 1.34 um, the layout needs at least 1.345 um"
+bias_refusal xmk_w_3.49 xmk_w=3.49 "bias_params(xmk_w) = 3.49 um, the layout needs at most 3.48 um"
+bias_refusal xrk_l_0.5 xrk_l=0.5 "bias_params(xrk_l) = 0.5 um, the layout needs at least 0.51 um"
+bias_refusal xr2_l_0.5 xr2_l=0.5 "bias_params(xr2_l) = 0.5 um, the layout needs at least 0.51 um"
+# floorplan: a short row B, and an XND without a source strip left of the tracks
+bias_refusal short_row_b "xnd_l=0.3 xkp_l=0.3 xkb_l=0.3 xn1_l=0.3 xn2_l=0.3 xgr_l=0.3" \
+    "row B's vtail via at x = "
+bias_refusal no_vss_link "xnd_nf=1 xnd_l=2.0 xkp_l=2.0 xkb_l=2.0" \
+    "row B has no XND source strip left of its pa and vtail tracks"
+
+bias_build bias_default ""
+bias_build bias_low "xn1_w=1.39 xn2_w=1.39 xgr_w=1.39 xn1_l=0.35 xn2_l=0.35 xgr_l=0.35
+    xnd_w=1.39 xkp_w=1.39 xkb_w=1.39 xnd_l=0.35 xkp_l=0.35 xkb_l=0.35
+    xp1_w=0.42 xp2_w=0.42 xp1_l=0.35 xp2_l=0.35 xgd_w=1.38 xnc_w=1.87 xmk_w=1.35
+    xrg_l=0.51 xrk_l=0.51 xr1_l=0.51 xr2_l=0.51"
+bias_build bias_high "xn1_w=14.0 xn2_w=14.0 xgr_w=14.0 xn1_l=2.0 xn2_l=2.0 xgr_l=2.0
+    xnd_w=14.0 xkp_w=14.0 xkb_w=14.0 xnd_l=2.0 xkp_l=2.0 xkb_l=2.0
+    xp1_w=14.5 xp2_w=14.5 xp1_l=2.0 xp2_l=2.0 xgd_w=14.0 xnc_w=14.0 xmk_w=13.48
+    xrg_l=83.3 xr1_l=20 xr2_l=25"
+# odd and even finger counts at each end of the rows
+bias_build bias_fingers "xn1_nf=2 xn2_nf=2 xgr_nf=2 xnd_nf=12 xkp_nf=2 xkb_nf=2 xp1_nf=1 xp2_nf=3"
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
