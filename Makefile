@@ -2,9 +2,9 @@
 SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-LEAVES := mpro_stage mpro_tail
+LEAVES := mpro_stage mpro_tail mpro_bias
 
-.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid design design-check bench-design size-bench-check test-benches test-layout ring4-table ring4-lock ring4-lock-check pending clean review-stacked-tail
+.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid design design-check bench-design size-bench-check test-benches test-layout ring4-table ring4-lock ring4-lock-check tune-seed tune-seed-check tune-schematic tune-extracted pending clean review-stacked-tail
 all: layout
 
 # the design the layouts are drawn from; a study overrides all three
@@ -39,7 +39,7 @@ stage: layout signoff-stage
 signoff-stage: layout
 	signoff run signoff/mpro_stage.toml
 
-signoff-mpro4: layout
+signoff-mpro4: layout veering
 	signoff run signoff/mpro4.toml
 
 signoff: signoff-stage signoff-mpro4
@@ -50,6 +50,7 @@ signoff: signoff-stage signoff-mpro4
 test: test-model design-check layout test-layout test-benches
 	signoff run signoff/mpro_stage.toml
 	@$(MAKE) --no-print-directory ring4-lock-check
+	@$(MAKE) --no-print-directory tune-seed-check
 	@$(MAKE) --no-print-directory size-bench-check
 	signoff run signoff/mpro4.toml
 	@$(MAKE) --no-print-directory pending
@@ -68,7 +69,7 @@ design-check: veering
 	@failed=""; \
 	  sed 1d designs/mpro4/design.toml > build/design/check/committed.toml; sed 1d build/design/check/design.toml > build/design/check/new.toml; \
 	  cmp -s build/design/check/committed.toml build/design/check/new.toml || failed="$$failed designs/mpro4/design.toml"; \
-	  for c in mpro_stage mpro_tail; do \
+	  for c in mpro_stage mpro_tail mpro_bias mpro4; do \
 	    sed 's|build/design/check/design.toml|designs/mpro4/design.toml|' build/design/check/cells/$$c.spice | cmp -s - cells/$$c.spice || failed="$$failed cells/$$c.spice"; done; \
 	  if [ -n "$$failed" ]; then echo "design-check: differs from the sizer's output:$$failed (run make design)"; exit 1; fi; \
 	  echo "design-check: design file and netlists are the sizer's"
@@ -115,8 +116,8 @@ bench-model:
 
 # bench measurement code on stand-in cells
 # Every script runs even after one fails, and the target fails at the end if any did.
-BENCH_TESTS := ring4_test tail_dc_test stage_ac_test ring4_table_test tail_tran_test ring4_lock_test
-test-benches:
+BENCH_TESTS := ring4_test tail_dc_test stage_ac_test ring4_table_test tail_tran_test ring4_lock_test tune_seed_test tune_test bias_tran_test bias_noise_test
+test-benches: veering
 	@test -n "$(strip $(BENCH_TESTS))" || { echo "test-benches: no scripts listed"; exit 1; }
 	@cd tests/benches && failed=""; \
 	  for script in $(BENCH_TESTS); do echo "== $$script.py"; python3 $$script.py || failed="$$failed $$script.py"; done; \
@@ -142,6 +143,23 @@ ring4-lock:
 
 ring4-lock-check:
 	python3 benches/ring4_lock.py --check build/signoff/mpro_stage/spec/ring4
+
+# tune's seeds, from the same ring4 runs
+tune-seed:
+	python3 benches/tune_seed.py build/signoff/mpro_stage/spec/ring4
+
+tune-seed-check:
+	python3 benches/tune_seed.py --check build/signoff/mpro_stage/spec/ring4
+
+# tune on mpro4 at the 27 grid points, outside CI: on the schematic, and on the schematic
+# ring of extracted stage, tail and bias cells (no routes until the tiler draws mpro4)
+tune-schematic: veering
+	signoff sim signoff/mpro4.toml tune --schematic --out build/signoff/tune_schematic
+
+tune-extracted: veering layout
+	@mkdir -p build/tune_cells
+	cat benches/tune.sp cells/mpro4.spice > build/tune_cells/tune.sp
+	signoff sim signoff/mpro4_cells.toml tune --out build/signoff/tune_extracted
 
 # ring4 figures as a Markdown table
 ring4-table:

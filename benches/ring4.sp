@@ -1,10 +1,9 @@
 * ring4: four mpro_stage + mpro_tail pairs in a ring, vctl searched for the target (2.000 GHz for mpro4)
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
-* bench bias until mpro_bias makes vtail and vref on the block
-Ibias vdd vtail 25u
-XDB vtail vtail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
-Vref vref 0 1.1
+* the block's bias, fed the specification's 20 uA
+Ibias vdd ibias 20u
+XB vdd 0 ibias vtail vref mpro_bias
 Vctl vctl 0 0
 * Stage k takes its main inputs from stage k-1 and its forward inputs from k-2,
 * with p and n swapped on every path from S3 or S2 back to S0 and S1. Node pk is
@@ -134,7 +133,7 @@ while $s_stop = 0
   meas tran d2min min d2 from=6n to=10n
   meas tran d3max max d3 from=6n to=10n
   meas tran d3min min d3 from=6n to=10n
-  * mean supply current, the bench's 25 uA included
+  * mean supply current, the 20 uA into ibias included
   meas tran iddavg avg i(Vdd) from=6n to=10n
   * stage 0's source node (the tail units' drains) and its tail current
   meas tran smmin min v(sm0) from=6n to=10n

@@ -17,22 +17,23 @@ FOLDER = re.compile(r"(?P<corner>[a-z]+)_temp_(?P<temp>-?[0-9.]+)_vdd_(?P<vdd>[0
 LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
-def figures(log_text, where):
+def figures(log_text, where, names=FIGURES):
     found = {}
     for name, value in LINE.findall(log_text):
-        if name in FIGURES:
+        if name in names:
             try:
                 found[name] = float(value)
             except ValueError:
                 raise ValueError(f"{where}: {name} = {value} is not a number") from None
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"{where}: no {', '.join(missing)}")
     return found
 
 
-def runs(spec_dir):
-    """The ring4 runs of spec_dir as (corner, temp, vdd, figures), sorted."""
+def runs(spec_dir, names=FIGURES, logs=("run.log",)):
+    """The runs of spec_dir as (corner, temp, vdd, figures), sorted. The figures named are
+    read from the logs of each run folder (a bench's post script writes post.log)."""
     folders = sorted(p for p in Path(spec_dir).iterdir() if p.is_dir()) if Path(spec_dir).is_dir() else []
     if not folders:
         raise ValueError(f"{spec_dir}: no run folders")
@@ -41,10 +42,13 @@ def runs(spec_dir):
         match = FOLDER.fullmatch(folder.name)
         if not match:
             raise ValueError(f"{folder}: not a run folder name (CORNER_temp_T_vdd_V)")
-        log = folder / "run.log"
-        if not log.is_file():
-            raise ValueError(f"{log}: missing")
-        f = figures(log.read_text(errors="replace"), log)
+        text = ""
+        for name in logs:
+            log = folder / name
+            if not log.is_file():
+                raise ValueError(f"{log}: missing")
+            text += log.read_text(errors="replace") + "\n"
+        f = figures(text, folder / logs[0] if len(logs) == 1 else folder, names)
         rows.append((match["corner"], float(match["temp"]), float(match["vdd"]), f))
     rows.sort(key=lambda r: (r[0], r[1], r[2]))
     return rows

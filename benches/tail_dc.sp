@@ -1,10 +1,9 @@
-* tail_dc: the tail split alpha(vctl) of mpro_tail, swept over 0 .. vdd
+* tail_dc: the tail split alpha(vctl) of mpro_tail, swept over 0 .. vdd, with vtail and vref from mpro_bias
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
-* bench bias: vtail from 25 uA into one tail unit wired as a diode, and vref
-Ibias vdd vtail 25u
-XDB vtail vtail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
-Vref vref 0 1.1
+Vddb vddb 0 {vdd}
+Ibias vdd ibias 20u
+XB vddb 0 ibias vtail vref mpro_bias
 Vctl vctl 0 0
 * sm and sf sit at vdd - 1.26 V. At 1.62 V that is 0.36 V, the mean level of sm in
 * the extracted ring4 at 1.62 V, ss, -40 C, the lowest of the grid.
@@ -17,6 +16,8 @@ set num_threads=1
 op
 let vsup = v(vdd)
 set s_vs = "$&vsup"
+let vtail_v = v(vtail)
+let vref_v = v(vref)
 * vctl in 10 mV steps
 dc Vctl 0 $s_vs 0.01
 let ism = -i(vsm)
@@ -41,5 +42,7 @@ let a10 = alpha_lo + 0.1 * (alpha_hi - alpha_lo)
 let a90 = alpha_lo + 0.9 * (alpha_hi - alpha_lo)
 meas dc vctl_a10 when alpha=$&a10 rise=1
 meas dc vctl_a90 when alpha=$&a90 rise=1
-print alpha_lo alpha_hi mono itot_ua itot_var_pct
+let vtail_v = op1.vtail_v
+let vref_v = op1.vref_v
+print alpha_lo alpha_hi mono itot_ua itot_var_pct vtail_v vref_v
 .endc

@@ -1,15 +1,15 @@
 * tail_tran: settling of the tail split and current after power-up, four stage and tail pairs
-* The ring of ring4 with vdd ramped 0 to vdd in 1 ns from every node at 0, vtail stepped by an ideal source.
+* The ring of ring4 with vdd ramped 0 to vdd in 1 ns from every node at 0, vtail and vref stepped by ideal sources.
 .option rshunt=1e12
-.param vtail_dc=0.8 vctl_set=0
+.param vtail_dc=0.8 vref_dc=1.1 vctl_set=0
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Vsup vsup 0 {vdd}
 Vtail vtail 0 pwl(0 0 1n {vtail_dc})
-Vref vref 0 pwl(0 0 1n 1.1)
+Vref vref 0 pwl(0 0 1n {vref_dc})
 Vctl vctl 0 pwl(0 0 1n {vctl_set})
-* vtail's DC value: the bench's 25 uA into one tail unit wired as a diode
-Iref 0 vtr 25u
-XDB vtr vtr 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
+* the steps' DC values: mpro_bias on the steady supply, fed the specification's 20 uA
+Iref vsup ibr 20u
+XBR vsup 0 ibr vtr vrr mpro_bias
 * the grid point's ring4 lock vctl (node vlock; node lockok is 1 on a table point)
 .include benches/ring4_lock.inc
 *          vdd vss inp inn fp fn outp outn sm sf
@@ -36,6 +36,8 @@ C7 p7 0 10f
 set num_threads=1
 op
 let vt = v(vtr)
+let vr = v(vrr)
+set s_vr = "$&vr"
 let vl = v(vlock)
 let ok = v(lockok)
 set s_vt = "$&vt"
@@ -49,6 +51,7 @@ else
   set s_k = 0
   foreach vc 0 $s_vl $s_vs
     alterparam vtail_dc = $s_vt
+    alterparam vref_dc = $s_vr
     alterparam vctl_set = $vc
     reset
     tran 5p 20n 0 5p uic

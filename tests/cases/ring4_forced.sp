@@ -25,3 +25,9 @@ Rf sf vss 1k
 Bm sm vss I = 0.6m * (1 - 0.4583 * (1 + tanh((v(vctl) - 1.2) / 0.15)) / 2)
 Bf sf vss I = 0.6m * 0.4583 * (1 + tanh((v(vctl) - 1.2) / 0.15)) / 2
 .ends mpro_tail
+.subckt mpro_bias vdd vss ibias vtail vref
+* ibias into 10 kOhm; vtail and vref at the levels the benches held before mpro_bias
+Rib ibias vss 10k
+Vvt vtail vss 0.8
+Vvr vref vss 1.1
+.ends mpro_bias

@@ -52,3 +52,9 @@ Bf sf vss I = fx_fwd * fx_it + fx_df * v(sf_on)
 Cm sm vss {fx_ct}
 Cf sf vss {fx_ct}
 .ends mpro_tail
+.subckt mpro_bias vdd vss ibias vtail vref
+* ibias into 10 kOhm; vtail and vref at the levels the benches held before mpro_bias
+Rib ibias vss 10k
+Vvt vtail vss 0.8
+Vvr vref vss 1.1
+.ends mpro_bias
