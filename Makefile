@@ -123,9 +123,10 @@ test-benches: veering
 	  for script in $(BENCH_TESTS); do echo "== $$script.py"; python3 $$script.py || failed="$$failed $$script.py"; done; \
 	  if [ -n "$$failed" ]; then echo "test-benches: failed:$$failed"; exit 1; fi; echo "test-benches: all passed"
 
-test-layout:
+test-layout: veering
 	bash tests/layout/clamp_test.sh
 	bash tests/layout/params_test.sh
+	bash tests/faults/half_tail_build_test.sh
 
 # the sizer's figures against the stage sign-off's stage_ac and ring4 runs
 # The comparison and the tests of its checker both run, and the target fails at the end if either did.
