@@ -224,9 +224,16 @@ figures of this round are hand estimates.
        settled vtail by 10 ns in the same run.
      - a power-up transient of mpro_bias with four tails at ss, -40 C, 1.62 V,
        printing the settling time; then startup on the schematic ring
-     - not built yet: mpro_bias and the startup bench (step 5), listed as
-       veering:cell:mpro_bias (vtail settled within 3 ns) and
-       mpro4:spec:startup. The tails' own share of the budget is DR18.
+     - fixed for mpro_bias, open for startup: the bench bias_tran
+       (benches/bias_tran.sp) powers mpro_bias up with the four extracted
+       stage and tail pairs as load at vctl 0, the ring4 lock vctl and vdd,
+       and the rows bias_vtail_settle and bias_vref_settle of
+       signoff/mpro_stage.toml hold vtail within 2 % and vref within 5 mV
+       from 3 ns after the ramp at the 27 grid points: at most 2.73 and
+       2.72 ns (stage sign-off run of 2026-12-25, "mpro_bias"). The deck's
+       tests (tests/benches/bias_tran_test.py) put each band just inside and
+       just past its edge. The startup bench is not built yet (step 5,
+       mpro4:spec:startup). The tails' own share of the budget is DR18.
    * - DR13
      - Magic clamps cap_mim_m3_1 to 2.00 x 2.00 um, so the 2.35 um trim can
        absorb only 6.6 fF of route a node, not 25.6 fF. 8 fF of route would
@@ -265,12 +272,18 @@ figures of this round are hand estimates.
        the seed (architecture, section 7).
      - tune on extracted mpro4 at the three ff, -40 C points; a seed table with
        a rail entry, which must fail
-     - not built yet: benches/tune_seed.csv, its generator and the tune bench
-       (step 5), listed as veering:tune_seed and mpro4:spec:reach_2g. The
-       extracted ring4 lock points exist (benches/ring4_lock.inc, from the
-       stage sign-off run), and none of the 27 is at a rail (vctl_lock 1.007
-       to 1.188 V, "mpro_stage and mpro_tail: hand sizing and measured
-       figures", section 8).
+     - fixed on the extracted leaf cells: benches/tune_seed.py writes the
+       seeds from the stage sign-off's ring4 runs and refuses a point within
+       5 mV of either rail (tests/benches/tune_seed_test.py, just inside and
+       just past at both rails, 31 cases). The tune bench on mpro4's ring of
+       extracted leaf cells (make tune-extracted, 2026-12-25) locked all 27
+       points, the three ff, -40 C points at 1.9999, 2.0008 and 2.0029 GHz,
+       each at its seed ("mpro4: the ring and its tune bench"). On the
+       schematic the finding holds and is larger than the review's 12 %: the
+       range lies 35 to 40 % higher, all nine ff points start above
+       2.000 GHz at vctl = 0, and seeds more than 100 mV away end 0.6 to 3.3 %
+       off (signoff/pending, veering:tune_far_seed). mpro4's own extracted
+       ring waits for the tiler (step 6).
    * - DR15
      - A vref filter with its corner under 577 kHz has a time constant over
        276 ns and holds vref near 0.13 V at the end of the start-up run, so
@@ -281,8 +294,13 @@ figures of this round are hand estimates.
        5 ns, under 35 nV/rtHz at 1 MHz (architecture, sections 1 and 9)
      - startup on the schematic ring at ss, 85 C, 1.62 V, printing vref and
        stage 0's split at 20 ns against the operating point
-     - not built yet: mpro_bias and the startup bench (step 5), listed as
-       veering:bias_vref and mpro4:spec:startup
+     - fixed for mpro_bias, open for startup: vref comes from a 1.5 kOhm
+       divider with no filter; it is within 5 mV of its final value at most
+       2.72 ns after the ramp and its noise is at most 5.8 nV/rtHz at 1 MHz
+       (rows bias_vref_settle and bias_vref_noise, stage sign-off run of
+       2026-12-25). The startup bench that prints vref and stage 0's split at
+       20 ns is not built yet (step 5, veering:bias_vref and
+       mpro4:spec:startup).
    * - DR16
      - A half_tail patch on a unit shared with mpro_bias's diode halves the
        diode too, so the current per unit and the swing stay (about 939 mVpp
@@ -293,15 +311,21 @@ figures of this round are hand estimates.
        unchanged (architecture, section 12).
      - half_tail on the schematic mpro4, swing near 330 mVpp at ss, 85 C,
        1.62 V; then on extracted mpro4
-     - against the stage: tests/faults/half_tail.patch changes the tail's
-       unit length in designs/mpro4/design.toml (which the layout's sizes come
-       from) and cells/mpro_tail.spice only; the design file keeps the bias's
-       reference devices as entries of their own ([bias]), and ring4's vtail
-       diode (XDB) is the bench's own device (both read). The fault fails
-       ring4_swing at 15 of 27 points, least 349 mVpp at ss, 85 C, 1.62 V, on
-       the sized cells (stage sign-off run of 2026-12-25, "The sizer and the
-       netlister", section The default target). Against mpro4: not built yet (mpro_bias, step 5; mpro4's
-       swing, step 7), listed as veering:fault:half_tail_mpro4.
+     - fixed against the stage, open against mpro4: the patch
+       changes the tail's unit length in designs/mpro4/design.toml and
+       cells/mpro_tail.spice only, mpro_bias's devices are entries of their
+       own ([bias] in the design file), and the fault's build
+       (tests/faults/half_tail_build.sh) fails when the patched design file
+       gives another cells/mpro_bias.spice or another mpro_tail than the
+       patched one; its cases (tests/faults/half_tail_build_test.sh,
+       ``make test-layout``) plant both and pass a clean patch. The fault
+       fails ring4_swing at 10 of 27 points, least 363 mVpp at ss, 85 C,
+       1.62 V, with mpro_bias in the ring (stage sign-off run of
+       2026-12-25). On the schematic mpro4 the fault leaves the least swing
+       at 589 mVpp at the same point, above mpro4's 400 mVpp, so the
+       review's 330 mVpp does not hold there (a fault run of signoff run
+       signoff/mpro4.toml, 2026-12-25). Against extracted mpro4 it waits for
+       the tiler (step 6, veering:fault:half_tail_mpro4).
    * - DR17
      - The admissibility rule keeps roots for alpha = -0.01 (x 0.986), 1.01
        (x 144, A_min 141) and 1.5 (x 5.24), which look like results.
@@ -332,7 +356,9 @@ figures of this round are hand estimates.
        the three schematic points tried (19 ns, the run's length). The
        repaired tail (lvt steered groups, six steering units, 1:1 PMOS W 13.5
        L 0.9, no degeneration, a_hi 14/28) settles in 2.56 to 4.32 ns at the
-       27 points (sign-off run of 2026-12-25). 28 of 28 deck cases pass.
+       27 points (sign-off run of 2026-12-25). With vtail and vref stepped
+       to mpro_bias's levels it settles in 2.43 to 3.88 ns (stage sign-off
+       run of 2026-12-25, after mpro_bias). 28 of 28 deck cases pass.
 
 Second review of the plan
 -------------------------
@@ -380,8 +406,11 @@ the parts that will cover them.
      - A target other than 2.0 GHz gets its own block specification and tune
        bench, with the same relative window and other limits, and the mpro4
        result is never shown as sign-off for it.
-     - nothing yet: the sizer and the tune bench are not built (steps 4 and 5)
-     - not built yet: the rule stands in signoff/pending as
+     - the sizer and ``veering limits`` write a study's design and limits
+       file (signoff/mpro4_1g6.limits.toml for 1.6 GHz); benches/tune.sp
+       searches for 2.000 GHz only
+     - open: the locked corners carry no target parameter, so the study has
+       no tune bench of its own yet; the rule stands in signoff/pending as
        veering:target_spec
    * - 4
      - The phase-noise figure leaves out tail, mirror and vref noise. The noise

@@ -3,9 +3,10 @@
 The plan's budgets (architecture, section 15): 100 CPU-minutes of ngspice for a
 whole `signoff run signoff/mpro4.toml`, faults included; one tune run at most
 5 transients of 10 ns; .ci/run within 60 min on 8 cores and 120 min on 2.
-This table is renewed whenever a bench or the layout changes. Only the stage
-configuration's benches exist yet; tune, startup, spacing, noise and alpha are
-not built (signoff/pending).
+This table is renewed whenever a bench or the layout changes. The stage
+configuration's benches and the tune bench exist; startup, spacing, noise and
+alpha are not built (signoff/pending), and mpro4 has no layout yet, so its
+rows run on the schematic.
 
 ## Runs per bench (signoff/mpro_stage.toml)
 
@@ -14,9 +15,18 @@ not built (signoff/pending).
 | stage_ac | 27 (3 corners x 3 temperatures x 3 supplies) | 1 | 0 | - | 3 AC sweeps, 1 MHz .. 100 GHz |
 | tail_dc | 27, and tt for the mismatch row | 1, and 40 at tt | 0 | - | 1 DC sweep of vctl, 10 mV steps |
 | tail_tran | 27 | 1 | 3 (vctl 0, lock, vdd) | 20, step at most 5 ps | 1 operating point |
-| ring4 | 27 | 1 | at most 5 (4 or 5 in the last run) | 10, step at most 5 ps | 1 DC sweep of vctl |
+| ring4 | 27 | 1 | at most 5 (3 to 5 in the last run) | 10, step at most 5 ps | 1 DC sweep of vctl |
+| bias_tran | 27 | 1 | 3 (vctl 0, lock, vdd) | 20, step at most 5 ps | 1 operating point |
+| bias_noise | 27 | 1 | 0 | - | 1 noise sweep, 1 kHz .. 1 GHz |
 | fault half_tail | 27 (ring4_swing only) | 1 | at most 5 | 10 | as ring4 |
 | fault cut_res | - | - | - | - | Magic and netgen only |
+
+## Runs per bench (signoff/mpro4.toml and signoff/mpro4_cells.toml)
+
+| bench | points | samples | transients a run | ns a transient | other analyses |
+|---|---|---|---|---|---|
+| tune | 27 | 1 | at most 5: the two rails, the seed and two search steps; 2 where 2.000 GHz lies outside the rails | 10, step at most 5 ps | 1 operating point |
+| fault half_tail (mpro4.toml, swing only) | 27 | 1 | at most 5 | 10 | as tune |
 
 ## Outside the benches
 
@@ -31,6 +41,10 @@ not built (signoff/pending).
 
 | what | figure | run |
 |---|---|---|
+| ms per time point, ring of four extracted stage and tail pairs with the extracted mpro_bias | 3.54 ms (21.33 s of transient analysis over 6027 time points, 3 transients) | ngspice with `rusage all` added on signoff's tune deck for tt, 27 C, 1.8 V of `make tune-extracted` (build/signoff/tune_extracted/spec/tune/tt_temp_27_vdd_1.8/run.sp), 2026-12-25, on an idle machine |
+| tune on the ring of extracted leaf cells, 27 points | 81 transients (3 a point), 84 s wall on 8 cores, 9.2 CPU-minutes | `make tune-extracted`, 2026-12-25 |
+| tune on the schematic, 27 points | 102 transients (2 at the ten points whose f_lo is above 2.000 GHz, 5 elsewhere), 52 s wall on 3 cores, 1.8 CPU-minutes | `make tune-schematic`, 2026-12-25 |
+| whole stage sign-off with mpro_bias, faults included | 13 min 5 s wall, 73.5 CPU-minutes (spec 476 s, faults 308 s) | `time signoff run signoff/mpro_stage.toml`, 2026-12-25 (SIGNOFF PASS) |
 | time points of one ring4 run | 10045 (5 transients of 2009) | ngspice on signoff's deck for tt, 27 C, 1.8 V (build/signoff/mpro_stage/spec/ring4/tt_temp_27_vdd_1.8/run.sp), with `rusage all` added, first extracted layout of 2026-12-25 |
 | ngspice analysis time of that run | 35.1 s | same |
 | ms per time point, extracted ring of four stage and tail pairs | 3.5 ms | same: 35.1 s / 10045 |
