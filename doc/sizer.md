@@ -144,6 +144,12 @@ sizer_bench_test.py). On the stage sign-off run of 2026-12-25:
 | ring4 | tt, 27 C, 1.8 V | swing at the lock | 980 mVpp | 1016 mVpp | -3.5 % |
 | extraction | outp and outn | wiring (mean) | 16.4 fF | 16.3 fF | +0.6 % |
 
+Since ring4 runs on mpro_bias instead of the bench's ideal sources, its swing
+at tt, 27 C, 1.8 V is 1095 mVpp and the sizer's 980 mVpp lies 10.5 % under it,
+inside the check's 15 % (`make size-bench-check` on the stage sign-off run of
+2026-12-25 with mpro_bias). The stage_ac and wiring figures do not depend on
+the bias.
+
 Over the whole grid, the predicted rails against ring4 in the same run:
 
 | corner | temp (C) | vdd (V) | f_lo sizer | f_lo ring4 | f_hi sizer | f_hi ring4 | swing sizer (mVpp) | swing ring4 (mVpp) |
@@ -183,8 +189,9 @@ tail gives 616 to 665 uA against its 0.70 mA, while at 1.98 V it gives 663 to
 703 uA (sign-off run of 2026-12-25, ring4's sm_min_v, sm_avg_v and itail_ua).
 The binding rows hold at every point, so the tail's compression at 1.62 V
 costs current but no row. The fix would be a wider tail unit, which the
-settling study traded away; it is listed in signoff/pending and waits for
-mpro_bias, which sets the unit's current.
+settling study traded away; it is listed in signoff/pending. With mpro_bias
+in ring4 the tail gives 611 to 703 uA at 1.62 V (stage sign-off run of
+2026-12-25 with mpro_bias).
 
 ## A second target: 1.6 GHz
 
