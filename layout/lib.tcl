@@ -250,3 +250,20 @@ proc gds_fixed_dates {path} {
     puts -nonewline $fh $data
     close $fh
 }
+
+# Fix the cell's outline at w x h, write it to $path with fixed dates and print the count
+# of Magic's full DRC errors, for the log only, as sign-off runs its own checks. The DRC
+# must come after the GDS is written, because its style switches the CIF output style.
+proc write_cell {cell path w h} {
+    setbox 0 0 $w $h
+    property FIXED_BBOX [box values]
+    select top cell
+    gds datestamp 0
+    gds write $path
+    gds_fixed_dates $path
+    drc on
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "$cell: magic drc(full) errors: [drc list count total]"
+}

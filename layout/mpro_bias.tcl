@@ -545,19 +545,7 @@ pin vtail metal3 [expr {$x_vt - 0.2}] [expr {$cell_h - 0.4}] [expr {$x_vt + 0.2}
 pin vref  metal2 [expr {$cell_w - 0.4}] [expr {$y_vref - 0.18}] $cell_w [expr {$y_vref + 0.18}] 5
 
 # ---------------------------------------------------------------- boundary, check, write
-setbox 0 0 $cell_w $cell_h
-property FIXED_BBOX [box values]
 puts [format "mpro_bias: %.2f x %.2f um = %.1f um2 (XRG %s, XRK %s)" $cell_w $cell_h \
     [expr {$cell_w * $cell_h}] [join $segs_rg +] [join $segs_rk +]]
-select top cell
-gds datestamp 0
-gds write $gds_out
-gds_fixed_dates $gds_out
-# Magic's full DRC for the log only, as sign-off runs its own checks. It must come after
-# the GDS is written, because the DRC style switches the CIF output style.
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "mpro_bias: magic drc(full) errors: [drc list count total]"
+write_cell mpro_bias $gds_out $cell_w $cell_h
 quit -noprompt

@@ -424,18 +424,6 @@ pin sm    metal3 [expr {$xc + $x_sm - 0.2}] [expr {$cell_h - 0.4}] [expr {$xc + 
 pin sf    metal3 [expr {$xc + $x_sf - 0.2}] [expr {$cell_h - 0.4}] [expr {$xc + $x_sf + 0.2}] $cell_h 7
 
 # ---------------------------------------------------------------- boundary, check, write
-setbox 0 0 $cell_w $cell_h
-property FIXED_BBOX [box values]
 puts "mpro_tail: [f $cell_w] x [f $cell_h] um = [f [expr {$cell_w * $cell_h}]] um2 (unit_w $unit_w, pm_l $pm_l)"
-select top cell
-gds datestamp 0
-gds write $gds_out
-gds_fixed_dates $gds_out
-# Magic's full DRC for the log only, as sign-off runs its own checks. It must come after
-# the GDS is written, because the DRC style switches the CIF output style.
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "mpro_tail: magic drc(full) errors: [drc list count total]"
+write_cell mpro_tail $gds_out $cell_w $cell_h
 quit -noprompt
