@@ -39,30 +39,40 @@ const NFET_LVT: &str = "sky130_fd_pr__nfet_01v8_lvt";
 const PFET_LVT: &str = "sky130_fd_pr__pfet_01v8_lvt";
 const RES: &str = "sky130_fd_pr__res_high_po_0p35";
 
-/// Transistors in netlist order: name, drain, gate, source, body, and the label of the group
-/// the device opens.
-const MOS_NETS: [(&str, [&str; 4], &str); 11] = [
-    ("XN1", ["ibias", "ibias", "vss", "vss"], "ibias diode and its 1:4 mirror, cascoded"),
-    ("XN2", ["n2", "ibias", "vss", "vss"], ""),
-    ("XNC", ["pa", "gc", "n2", "vss"], ""),
-    ("XGD", ["gc", "gc", "gx", "vss"], "cascode gate"),
-    ("XGR", ["gx", "gx", "vss", "vss"], ""),
-    ("XP1", ["pa", "pa", "vdd", "vdd"], "PMOS mirror 1:3 into the vtail diode"),
-    ("XP2", ["vtail", "pa", "vdd", "vdd"], ""),
-    ("XND", ["vtail", "vtail", "vss", "vss"], ""),
-    ("XKP", ["gk", "vtail", "vss", "vss"], "start-up clamp, off once vtail is up"),
-    ("XMK", ["vdd", "gk", "vtail", "vss"], ""),
-    ("XKB", ["pa", "gk", "vss", "vss"], ""),
+enum Nets {
+    /// drain, gate, source, body
+    Mos([&'static str; 4]),
+    /// the two ends; the body terminal is vss
+    Res([&'static str; 2]),
+}
+
+/// The cell in netlist order: name, nets, and the label of the group the part opens
+/// ({ratio} is the divider's ratio).
+const PARTS: [(&str, Nets, &str); 15] = [
+    ("XN1", Nets::Mos(["ibias", "ibias", "vss", "vss"]), "ibias diode and its 1:4 mirror, cascoded"),
+    ("XN2", Nets::Mos(["n2", "ibias", "vss", "vss"]), ""),
+    ("XNC", Nets::Mos(["pa", "gc", "n2", "vss"]), ""),
+    ("XGD", Nets::Mos(["gc", "gc", "gx", "vss"]), "cascode gate"),
+    ("XGR", Nets::Mos(["gx", "gx", "vss", "vss"]), ""),
+    ("XRG", Nets::Res(["vdd", "gc"]), ""),
+    ("XP1", Nets::Mos(["pa", "pa", "vdd", "vdd"]), "PMOS mirror 1:3 into the vtail diode"),
+    ("XP2", Nets::Mos(["vtail", "pa", "vdd", "vdd"]), ""),
+    ("XND", Nets::Mos(["vtail", "vtail", "vss", "vss"]), ""),
+    ("XKP", Nets::Mos(["gk", "vtail", "vss", "vss"]), "start-up clamp, off once vtail is up"),
+    ("XMK", Nets::Mos(["vdd", "gk", "vtail", "vss"]), ""),
+    ("XKB", Nets::Mos(["pa", "gk", "vss", "vss"]), ""),
+    ("XRK", Nets::Res(["vdd", "gk"]), ""),
+    ("XR1", Nets::Res(["vdd", "vref"]), "vref divider, {ratio} vdd"),
+    ("XR2", Nets::Res(["vref", "vss"]), ""),
 ];
 
-/// Resistors in netlist order: name, ends, and the label of the group the resistor opens
-/// (a resistor of the cascode gate or the clamp follows its group's transistors).
-const RES_NETS: [(&str, [&str; 2]); 4] = [
-    ("XRG", ["vdd", "gc"]),
-    ("XRK", ["vdd", "gk"]),
-    ("XR1", ["vdd", "vref"]),
-    ("XR2", ["vref", "vss"]),
-];
+fn is_mos(name: &str) -> bool {
+    PARTS.iter().any(|(n, nets, _)| *n == name && matches!(nets, Nets::Mos(_)))
+}
+
+fn is_res(name: &str) -> bool {
+    PARTS.iter().any(|(n, nets, _)| *n == name && matches!(nets, Nets::Res(_)))
+}
 
 const VREF_RATIO: f64 = 0.67;
 /// Thevenin resistance of the divider. The steering pairs' gate charge kicks vref when
@@ -116,20 +126,19 @@ pub fn template() -> BiasSizes {
 
 /// Every device of the cell must have its size, and no other name may be there.
 pub fn check(b: &BiasSizes, source: &str) -> Result<(), String> {
-    for (name, _, _) in MOS_NETS {
-        if !b.mos.contains_key(name) {
-            return Err(format!("{source}: bias.mos has no {name}"));
+    for (name, nets, _) in &PARTS {
+        let (present, table) = match nets {
+            Nets::Mos(_) => (b.mos.contains_key(*name), "mos"),
+            Nets::Res(_) => (b.res_l_um.contains_key(*name), "res_l_um"),
+        };
+        if !present {
+            return Err(format!("{source}: bias.{table} has no {name}"));
         }
     }
-    for (name, _) in RES_NETS {
-        if !b.res_l_um.contains_key(name) {
-            return Err(format!("{source}: bias.res_l_um has no {name}"));
-        }
-    }
-    if let Some(name) = b.mos.keys().find(|k| !MOS_NETS.iter().any(|(n, _, _)| n == k)) {
+    if let Some(name) = b.mos.keys().find(|k| !is_mos(k)) {
         return Err(format!("{source}: bias.mos.{name} is not a device of mpro_bias"));
     }
-    if let Some(name) = b.res_l_um.keys().find(|k| !RES_NETS.iter().any(|(n, _)| n == k)) {
+    if let Some(name) = b.res_l_um.keys().find(|k| !is_res(k)) {
         return Err(format!("{source}: bias.res_l_um.{name} is not a resistor of mpro_bias"));
     }
     Ok(())
@@ -138,31 +147,26 @@ pub fn check(b: &BiasSizes, source: &str) -> Result<(), String> {
 /// The cell's lines between .subckt and .ends; sizes through `number`.
 pub fn body(b: &BiasSizes, number: impl Fn(f64) -> String) -> String {
     let mut out = String::new();
-    let resistor = |out: &mut String, name: &str| {
-        let (_, [a, z]) = RES_NETS.iter().find(|(n, _)| *n == name).expect("known resistor");
-        out.push_str(&format!("{name} {a} {z} vss {RES} l={}\n", number(b.res_l_um[name])));
-    };
-    for (name, [d, g, s, body], label) in MOS_NETS {
+    for (name, nets, label) in &PARTS {
         if !label.is_empty() {
-            out.push_str(&format!("* {label}\n"));
+            out.push_str(&format!("* {}\n", label.replace("{ratio}", &number(b.vref_ratio))));
         }
-        let p = &b.mos[name];
-        out.push_str(&format!(
-            "{name} {d} {g} {s} {body} {} W={} L={} nf={}\n",
-            p.device,
-            number(p.w_um),
-            number(p.l_um),
-            p.fingers
-        ));
-        match name {
-            "XGR" => resistor(&mut out, "XRG"),
-            "XKB" => resistor(&mut out, "XRK"),
-            _ => {}
+        match nets {
+            Nets::Mos([d, g, s, body]) => {
+                let p = &b.mos[*name];
+                out.push_str(&format!(
+                    "{name} {d} {g} {s} {body} {} W={} L={} nf={}\n",
+                    p.device,
+                    number(p.w_um),
+                    number(p.l_um),
+                    p.fingers
+                ));
+            }
+            Nets::Res([a, z]) => {
+                out.push_str(&format!("{name} {a} {z} vss {RES} l={}\n", number(b.res_l_um[*name])));
+            }
         }
     }
-    out.push_str(&format!("* vref divider, {} vdd\n", number(b.vref_ratio)));
-    resistor(&mut out, "XR1");
-    resistor(&mut out, "XR2");
     out
 }
 
@@ -200,10 +204,7 @@ mod tests {
     fn every_device_is_written_once() {
         let b = template();
         let text = body(&b, |v| format!("{v}"));
-        for (name, _, _) in MOS_NETS {
-            assert_eq!(text.lines().filter(|l| l.starts_with(&format!("{name} "))).count(), 1, "{name}");
-        }
-        for (name, _) in RES_NETS {
+        for (name, _, _) in &PARTS {
             assert_eq!(text.lines().filter(|l| l.starts_with(&format!("{name} "))).count(), 1, "{name}");
         }
     }
