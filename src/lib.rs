@@ -5,6 +5,7 @@ pub mod gmid;
 pub mod gmid_run;
 pub mod limits;
 pub mod measure;
+pub mod mode;
 pub mod model;
 pub mod netlist;
 pub mod plot;

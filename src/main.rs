@@ -11,6 +11,7 @@ use veering::netlist;
 use veering::size::{self, Target};
 use veering::gmid::{self, Table, CORNERS, LENGTHS, TEMPERATURES};
 use veering::gmid_run;
+use veering::mode;
 use veering::model::{self, Mode, Solution};
 use veering::plot::{self, Axis, Series};
 use veering::sweep::{self, Sweep};
@@ -44,16 +45,47 @@ enum Command {
     Measure(MeasureArgs),
 }
 
+// A waves file literally named "mode" is taken for the subcommand; give it as ./mode.
 #[derive(Args)]
+#[command(args_conflicts_with_subcommands = true, subcommand_negates_reqs = true)]
+#[command(disable_help_subcommand = true)]
 struct MeasureArgs {
+    #[command(subcommand)]
+    what: Option<MeasureCommand>,
     /// wrdata file with wr_singlescale: time, then p0 .. p7
-    waves: PathBuf,
+    #[arg(required = true)]
+    waves: Option<PathBuf>,
     /// Start of the window, seconds
     #[arg(long, default_value_t = 0.0)]
     from: f64,
     /// Phases in the file
     #[arg(long, default_value_t = 8)]
     phases: usize,
+}
+
+#[derive(Subcommand)]
+enum MeasureCommand {
+    /// Start-up mode before the kick and at the end, from the startup bench's waveforms
+    Mode(ModeArgs),
+}
+
+#[derive(Args)]
+struct ModeArgs {
+    /// startup_*.txt files (time, then p0 .. p7), each labelled by its stem
+    #[arg(required = true)]
+    files: Vec<PathBuf>,
+    /// End of the supply ramp, seconds
+    #[arg(long, default_value = "1e-9")]
+    ramp: f64,
+    /// Start of the common-mode kick, seconds
+    #[arg(long, default_value = "20e-9")]
+    kick: f64,
+    /// Length of the kick, seconds
+    #[arg(long, default_value = "0.3e-9")]
+    kick_width: f64,
+    /// Interval searched for the last four cycles before the kick and before the end, seconds
+    #[arg(long, default_value = "3e-9")]
+    span: f64,
 }
 
 #[derive(Args)]
@@ -571,9 +603,21 @@ fn run_limits(args: &LimitsArgs) -> Result<(String, bool), String> {
 }
 
 fn run_measure(args: &MeasureArgs) -> Result<(String, bool), String> {
-    let waves = veering::measure::load(&args.waves, args.phases).map_err(|e| e.to_string())?;
+    let path = args.waves.as_ref().ok_or("no waves file given")?;
+    let waves = veering::measure::load(path, args.phases).map_err(|e| e.to_string())?;
     let figures = veering::measure::measure(&waves, args.from).map_err(|e| e.to_string())?;
     Ok((veering::measure::report(&figures), true))
+}
+
+fn run_mode(args: &ModeArgs) -> Result<(String, bool), String> {
+    let timing = mode::Timing {
+        ramp: args.ramp,
+        kick: args.kick,
+        kick_width: args.kick_width,
+        span: args.span,
+    };
+    let text = mode::run(&args.files, &timing).map_err(|e| e.to_string())?;
+    Ok((text, true))
 }
 
 fn main() -> ExitCode {
@@ -587,7 +631,10 @@ fn main() -> ExitCode {
         Command::Size(args) => ("size", run_size(args)),
         Command::Netlist(args) => ("netlist", run_netlist(args)),
         Command::Limits(args) => ("limits", run_limits(args)),
-        Command::Measure(args) => ("measure", run_measure(args)),
+        Command::Measure(args) => match &args.what {
+            Some(MeasureCommand::Mode(mode_args)) => ("measure mode", run_mode(mode_args)),
+            None => ("measure", run_measure(args)),
+        },
     };
 
     // Output is printed only once it is whole, so a failure leaves stdout empty.

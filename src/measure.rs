@@ -91,7 +91,7 @@ pub fn load(path: &Path, phases: usize) -> Result<Waves, MeasureError> {
 }
 
 /// Rising crossings of a column through its mid level, linearly interpolated.
-fn rising(time: &[f64], v: &[f64], level: f64) -> Vec<f64> {
+pub(crate) fn rising(time: &[f64], v: &[f64], level: f64) -> Vec<f64> {
     let mut out = Vec::new();
     for i in 1..v.len() {
         let (a, b) = (v[i - 1] - level, v[i] - level);
@@ -102,7 +102,7 @@ fn rising(time: &[f64], v: &[f64], level: f64) -> Vec<f64> {
     out
 }
 
-fn extremes(v: &[f64]) -> (f64, f64) {
+pub(crate) fn extremes(v: &[f64]) -> (f64, f64) {
     v.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(lo, hi), &x| (lo.min(x), hi.max(x)))
 }
 

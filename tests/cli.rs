@@ -132,3 +132,81 @@ fn measure_prints_figures_and_refuses_bad_files() {
     refused(&["measure", "tests/cases/measure/none.txt"], "cannot read the waveforms");
     refused(&["measure", good.to_str().unwrap(), "--from", "5.5e-9"], "at least 11 (10 cycles)");
 }
+
+/// A wanted 2 GHz ring, 920 mVpp differential, sampled every 2.5 ps to 12 ns. With
+/// `common_mode_after_kick` every phase carries the same 300 mVpp sine from 8.3 ns on.
+fn startup_file(path: &std::path::Path, common_mode_after_kick: bool) {
+    let mut text = String::new();
+    for i in 0..=4800 {
+        let t = i as f64 * 2.5e-12;
+        text += &format!("{t:e}");
+        for k in 0..8 {
+            let v = if common_mode_after_kick && t > 8.3e-9 {
+                1.1 + 0.15 * (std::f64::consts::TAU * 2e9 * t).cos()
+            } else {
+                1.1 + 0.23 * (std::f64::consts::TAU * (2e9 * t - k as f64 / 8.0)).sin()
+            };
+            text += &format!(" {v}");
+        }
+        text += "\n";
+    }
+    std::fs::write(path, text).unwrap();
+}
+
+fn figures(out: &Output) -> Vec<(String, f64)> {
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    String::from_utf8_lossy(&out.stdout)
+        .lines()
+        .map(|l| {
+            let (name, value) = l.split_once(" = ").unwrap_or_else(|| panic!("{l}"));
+            (name.to_string(), value.parse().unwrap_or_else(|_| panic!("{l}")))
+        })
+        .collect()
+}
+
+#[test]
+fn measure_mode_over_two_files() {
+    let dir = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("mode_cli");
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = |name: &str| dir.join(name).to_str().unwrap().to_string();
+    startup_file(&dir.join("startup_lock.txt"), false);
+    startup_file(&dir.join("startup_vdd.txt"), false);
+    startup_file(&dir.join("kicked.txt"), true);
+
+    let out = veering(&["measure", "mode", &path("startup_lock.txt"), &path("startup_vdd.txt"), "--kick", "8e-9"]);
+    let got = figures(&out);
+    let mut names = Vec::new();
+    for label in ["lock", "vdd"] {
+        for window in ["pre", "post"] {
+            for figure in ["mode", "diff_mvpp", "cm_mvpp", "cycles", "f_ghz", "spacing_min_deg", "spacing_max_deg", "band_pct"] {
+                names.push(format!("{label}_{window}_{figure}"));
+            }
+        }
+        names.push(format!("{label}_settle_ns"));
+    }
+    names.extend(["settle_ns", "mode", "diff_mode"].map(String::from));
+    assert_eq!(got.iter().map(|(n, _)| n.clone()).collect::<Vec<_>>(), names);
+    let value = |got: &[(String, f64)], name: &str| got.iter().find(|(n, _)| n == name).unwrap().1;
+    assert_eq!(value(&got, "lock_post_mode"), 1.0);
+    assert_eq!(value(&got, "vdd_pre_f_ghz"), 2.0);
+    assert_eq!((value(&got, "mode"), value(&got, "diff_mode")), (1.0, 1.0));
+
+    let out = veering(&["measure", "mode", &path("startup_lock.txt"), &path("kicked.txt"), "--kick", "8e-9"]);
+    let got = figures(&out);
+    assert_eq!((value(&got, "kicked_pre_mode"), value(&got, "kicked_post_mode")), (1.0, 3.0));
+    assert_eq!((value(&got, "mode"), value(&got, "diff_mode")), (3.0, 0.0));
+
+    std::fs::copy(dir.join("startup_lock.txt"), dir.join("lock.txt")).unwrap();
+    refused(&["measure", "mode", &path("startup_lock.txt"), &path("lock.txt")], "have one label, 'lock'");
+    refused(&["measure", "mode", &path("startup_lock.txt"), "--kick", "0.5e-9"], "not after the ramp");
+}
+
+#[test]
+fn measure_mode_refuses_bad_files() {
+    refused(&["measure", "mode"], "required");
+    refused(&["measure", "mode", "tests/cases/mode/none.txt"], "tests/cases/mode/none.txt: cannot read the waveforms");
+    refused(&["measure", "mode", "tests/cases/mode/empty.txt"], "tests/cases/mode/empty.txt: no waveform");
+    refused(&["measure", "mode", "tests/cases/mode/garbled.txt"], "tests/cases/mode/garbled.txt line 2: not numbers");
+    refused(&["measure", "mode", "tests/cases/mode/short.txt"], "tests/cases/mode/short.txt: ends at 20.0000 ns");
+    refused(&["measure", "mode", "tests/cases/mode/late.txt"], "tests/cases/mode/late.txt: starts at 2.0000 ns");
+}
