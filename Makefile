@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := mpro_stage mpro_tail mpro_bias
 
-.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid design design-check bench-design size-bench-check test-benches test-layout ring4-table ring4-lock ring4-lock-check tune-seed tune-seed-check tune-schematic tune-extracted pending clean review-stacked-tail
+.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid design design-check bench-design size-bench-check test-benches test-layout ring4-table ring4-lock ring4-lock-check tune-seed tune-seed-check tune-schematic tune-extracted startup-schematic startup-extracted startup-check review-startup-split pending clean review-stacked-tail
 all: layout
 
 # the design the layouts are drawn from; a study overrides all three
@@ -53,6 +53,7 @@ test: test-model design-check layout test-layout test-benches
 	@$(MAKE) --no-print-directory tune-seed-check
 	@$(MAKE) --no-print-directory size-bench-check
 	signoff run signoff/mpro4.toml
+	@$(MAKE) --no-print-directory startup-check
 	@$(MAKE) --no-print-directory pending
 
 # the default design from its target: design.toml, the cell netlists (committed) and
@@ -116,7 +117,7 @@ bench-model:
 
 # bench measurement code on stand-in cells
 # Every script runs even after one fails, and the target fails at the end if any did.
-BENCH_TESTS := ring4_test tail_dc_test stage_ac_test ring4_table_test tail_tran_test ring4_lock_test tune_seed_test tune_test bias_tran_test bias_noise_test
+BENCH_TESTS := ring4_test tail_dc_test stage_ac_test ring4_table_test tail_tran_test ring4_lock_test tune_seed_test tune_test bias_tran_test bias_noise_test startup_test
 test-benches: veering
 	@test -n "$(strip $(BENCH_TESTS))" || { echo "test-benches: no scripts listed"; exit 1; }
 	@cd tests/benches && failed=""; \
@@ -162,6 +163,26 @@ tune-extracted: veering layout
 	cat benches/tune.sp cells/mpro4.spice > build/tune_cells/tune.sp
 	signoff sim signoff/mpro4_cells.toml tune --out build/signoff/tune_extracted
 
+# startup on mpro4, 40 samples at ss, 1.62 V, -40 and 85 C, outside CI: on the schematic, and on
+# the ring of extracted leaf cells
+startup-schematic: veering
+	signoff sim signoff/mpro4.toml startup --schematic --corner ss --at vdd=1.62 --at temp=-40,85 --out build/signoff/startup_schematic
+
+startup-extracted: veering layout
+	@mkdir -p build/startup_cells
+	cat benches/startup.sp cells/mpro4.spice > build/startup_cells/startup.sp
+	signoff sim signoff/mpro4_cells.toml startup --out build/signoff/startup_extracted
+
+# the classifier's figures against a second measurement, on the first sample of the mpro4
+# sign-off's startup runs at ss, 85 C, 1.62 V
+# The comparison and the tests of its checker both run, and the target fails at the end if either did.
+STARTUP_RUN ?= build/signoff/mpro4/spec/startup/ss_temp_85_vdd_1.62_sample_1
+startup-check: veering
+	@failed=""; \
+	  python3 tests/crosscheck/startup_check.py $(STARTUP_RUN) || failed="$$failed comparison"; \
+	  (cd tests/crosscheck && python3 startup_check_test.py) || failed="$$failed checker-tests"; \
+	  if [ -n "$$failed" ]; then echo "startup-check: failed:$$failed"; exit 1; fi
+
 # ring4 figures as a Markdown table
 ring4-table:
 	@python3 benches/ring4_table.py build/signoff/mpro_stage/spec/ring4
@@ -173,6 +194,25 @@ clean:
 	rm -rf build target
 
 # review decks, plain ngspice outside sign-off
+# stage 0's tail split at 20 ns against its operating point, on the schematic at ss, 1.62 V
+# (the split needs the pair devices by name, which only the schematic keeps)
+COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
+SS_HIGH := continuous/parameters_fet_ss continuous/parameters_res_high continuous/parameters_cap_high \
+  continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+  continuous/models_resistors continuous/models_capacitors corners/ss corners/ss/specialized_cells \
+  rescap/res_high__cap_high rescap/res_high__cap_high__lin
+review-startup-split:
+	@for temp in -40 85; do \
+	  dir=build/review/startup_split_$$temp; mkdir -p $$dir && \
+	  printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset startup_split\n' > $$dir/.spiceinit && \
+	  { echo "* startup split at ss, $$temp C, 1.62 V, resistors and capacitors high"; \
+	    echo '.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1'; \
+	    for f in $(SS_HIGH); do echo ".include $(COMBINED)/$$f.spice"; done; \
+	    echo ".temp $$temp"; echo '.param vdd=1.62'; sed 1d benches/startup.sp | sed 's|benches/tune_seed.inc|../../../benches/tune_seed.inc|'; \
+	    cat cells/mpro_stage.spice cells/mpro_tail.spice cells/mpro_bias.spice cells/mpro4.spice; echo '.end'; } > $$dir/startup.sp && \
+	  (cd $$dir && ngspice -b startup.sp > startup.log 2>&1); \
+	  grep -E '^(lock|vdd)_' $$dir/startup.log | sed "s/^/$$temp C: /"; done
+
 review-stacked-tail:
 	@mkdir -p build/review && cd build/review && printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > .spiceinit && \
 	  { echo '* stacked_tail at ss'; echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss'; sed 1d ../../benches/review/stacked_tail.sp; } > stacked_tail.sp && \
