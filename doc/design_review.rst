@@ -2,7 +2,8 @@ Review table
 ============
 
 The findings come from "veering: design review of the plan" (its first table
-and its section "Review of the changed plan") and from the cases of the issue
+and its sections "Review of the changed plan" and "Review of the tiler, the
+route loop and the start-up bench") and from the cases of the issue
 "Cases from a second review of the plan". Every finding and case has a row below with the failing case,
 its severity, the fix or the reason for none, the test or run that covers it
 and its result now. A figure names the run that made it. "Not built yet"
@@ -112,8 +113,14 @@ it ran something.
      - medium (limits): the classifier's own test fails and the wrong mode is
        reported. diff_mode is 0 either way.
      - mode classifier measures both amplitudes before calling a ring dead
-     - not built yet: the mode classifier (step 5)
-     - not built yet, listed as veering:mode_classifier
+     - ``veering measure mode``'s unit tests (src/mode.rs): differential 0
+       with 300 mVpp of common mode, each threshold just inside and just
+       past; the common-mode fixtures of tests/benches/startup_test.py
+     - met: the DR5 case is common-mode, and so are all 33 common-mode
+       fixture runs (five loop gains and three seeds, with the differential
+       loop under and over its threshold, and a slow common-mode ring at three
+       seeds). The slow ring was called dead at two seeds until the classifier
+       counted its cycles on the common mode (doc/ring.md, section Fixtures)
    * - DR6
      - Magic's generator clamps res_high_po_0p35 to w = 0.35 um, so a patch
        asking for 0.30 um draws the same GDS, cut_res plants nothing and the
@@ -136,8 +143,14 @@ it ran something.
        common-mode loop can take over.
      - common-mode kick pulls the outputs down, 1.5 mA for 300 ps, proven on a
        marginal fixture
-     - not built yet: startup bench (step 5)
-     - not built yet, listed as mpro4:spec:startup
+     - benches/startup.sp draws 1.5 mA out of every phase pin from 20.0 to
+       20.3 ns; the marginal fixture of tests/benches/startup_test.py with
+       the deck's kick, with the kick reversed and with 0.2 mA
+     - met: the marginal ring flips into common mode after the deck's kick at
+       three seeds and stays wanted with the kick reversed or at 0.2 mA. It
+       needs about 0.35 mA to flip (development runs). mpro4 itself comes back
+       after the kick in all 160 runs on the schematic and on the ring of
+       extracted leaf cells (doc/ring.md)
    * - DR8
      - About 200 runs and 9 us of simulated time at 2 to 4 ms a point is 220 to
        420 CPU-minutes, that is 28 to 52 min on 8 cores and 110 to 210 min on
@@ -294,13 +307,19 @@ figures of this round are hand estimates.
        5 ns, under 35 nV/rtHz at 1 MHz (architecture, sections 1 and 9)
      - startup on the schematic ring at ss, 85 C, 1.62 V, printing vref and
        stage 0's split at 20 ns against the operating point
-     - fixed for mpro_bias, open for startup: vref comes from a 1.5 kOhm
-       divider with no filter; it is within 5 mV of its final value at most
-       2.72 ns after the ramp and its noise is at most 5.8 nV/rtHz at 1 MHz
+     - met on the schematic and on the ring of extracted leaf cells: vref
+       comes from a 1.5 kOhm divider with no filter, within 5 mV of its final
+       value at most 2.72 ns after the ramp and at most 5.8 nV/rtHz at 1 MHz
        (rows bias_vref_settle and bias_vref_noise, stage sign-off run of
-       2026-12-25). The startup bench that prints vref and stage 0's split at
-       20 ns is not built yet (step 5, veering:bias_vref and
-       mpro4:spec:startup).
+       2026-12-25). In the startup bench's 160 runs on each netlist, vref over
+       16 to 20 ns is within 0.44 mV of its operating point, and tail 0's
+       steered gates within 0.25 mV except the main group's gate at
+       vctl = vdd, which is off (``make startup-schematic`` and ``make
+       startup-extracted``, 2026-12-25). Stage 0's split at 16 to 20 ns is
+       within 0.003 of its operating point in both runs at -40 and 85 C (``make
+       review-startup-split``, nominal schematic). The split is printed only
+       where the deck's startup_split variable is set, never in the sign-off's
+       runs (veering:startup_split).
    * - DR16
      - A half_tail patch on a unit shared with mpro_bias's diode halves the
        diode too, so the current per unit and the swing stay (about 939 mVpp
@@ -364,8 +383,8 @@ Second review of the plan
 -------------------------
 
 These cases were found by reading the plan and the specification, with no
-simulation. Case 1 was run with a review deck, and cases 2 to 4 wait for
-the parts that will cover them.
+simulation. Case 1 was run with a review deck, case 2 is covered by the
+startup bench, and cases 3 and 4 wait for the parts that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -397,9 +416,15 @@ the parts that will cover them.
        its working setting.
      - startup at the grid point's 2.0 GHz vctl and again at vctl = vdd,
        diff_mode = 1 only if both pass
-     - nothing yet: the startup bench is not built (step 5)
-     - not built yet: the rule stands in signoff/pending as
-       veering:startup_vctl
+     - benches/startup.sp runs both settings in every sample (vctl from
+       benches/tune_seed.inc, then vctl = vdd), and ``veering measure mode``
+       gives diff_mode = 1 only when all four windows are wanted; its CLI test
+       holds a pair of files with one common-mode window to diff_mode 0
+     - met: 40 of 40 samples at -40 and at 85 C in both runs, on the
+       schematic (item startup/schematic of ``signoff run
+       signoff/mpro4.toml``, and ``make startup-schematic``) and on the ring
+       of extracted leaf cells (``make startup-extracted``), 2026-12-25.
+       The vctl = vdd run settles within 3.09 ns, the lock run within 4.88 ns
    * - 3
      - Sign-off tests 2.0 GHz whatever target the user asked for.
      - high: a ring that cannot reach its target would be shown as signed off.
@@ -431,3 +456,87 @@ the parts that will cover them.
        2.3 GHz/V. With the repaired tail's 4 GHz/V at tt, K_v^2 v_n^2 /
        (2 f_m^2) gives about -80 dBc/Hz for 35 nV/rtHz, and about 20 nV/rtHz
        for -85 dBc/Hz (the formula evaluated at these figures, no run).
+
+Review of the tiler, the route loop and the start-up bench
+----------------------------------------------------------
+
+The third round ("veering: design review of the plan", its section "Review of
+the tiler, the route loop and the start-up bench") read the plan after its
+sections on the tiler, the route loop and the start-up bench were rewritten.
+It worked by reading and hand estimates and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 14 18 18 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Result now
+   * - DR19
+     - Once the trim shrinks for the routes, the stage configuration's
+       benches still load each phase node with 10 fF only, so ring4 runs fast:
+       at ff, -40 C, 1.98 V its f_lo of 1.733 GHz rises to about 1.99 GHz and
+       the lock table and seeds refuse the rail point.
+     - high (ordinary): reach_2g fails and the seeds cannot be written.
+     - The stage configuration's benches load every phase node with
+       c_route_ff beside the 10 fF, from an include generated from the design
+       file.
+     - the stage sign-off and ``make size-bench-check`` after the first trim
+       loop, with ring4's rails against extracted mpro4's at tt within 2 %
+     - not built yet: the route loop waits for the tiler (steps 6 and 7)
+   * - DR20
+     - Phase pins in a row in the specification's order drag four of the
+       eight nets across the block, and the 2 % equal-load rule forces every
+       net to the longest, 13 to 27 fF, past the trim's room of about 16.6 fF.
+     - high (limits): ``make design`` stops with no block.
+     - Each pk, p(k+4) leaves at its own stage's outer edge, and the tiler
+       refuses to write past the sizer's room.
+     - the tiler's estimate for the drawn block, a case past the room, and
+       the estimate against the extracted mpro4
+     - not built yet: the tiler (step 6, veering:tiler)
+   * - DR21
+     - The start-up row costs 160 transients of 31 ns, about 59
+       CPU-minutes, and with tune and the faults on all 27 points the mpro4
+       sign-off and CI pass their budgets.
+     - high (budgets): CI would not end inside 120 minutes on 2 cores.
+     - The post-kick interval is 5 ns and the step ceiling 10 ps, and the
+       faults on mpro4 run at their fixed points only.
+     - doc/budget.md, with the startup bench's counts and CPU time and the
+       CPU minutes of each part of CI
+     - met for the start-up row: 160 transients of 25.3 ns, 3.4
+       CPU-minutes on the schematic and 22.6 on the ring of extracted leaf
+       cells (2026-12-25). CI takes 90.8 CPU-minutes in all, 70.6 of them
+       the stage sign-off and 6.6 the mpro4 sign-off on the schematic (each
+       part of ``make test`` timed on a clean clone, doc/budget.md). The
+       mpro4 sign-off on the extracted block waits for the tiler.
+   * - DR22
+     - c_route_ff as a plain sum counts p-n coupling as capacitance to
+       ground, though it loads a node twice, and 45-degree neighbours only
+       0.29 times, so about 8 fF a node is left uncompensated.
+     - high (ordinary, limits): f_hi at ss, 85 C, 1.62 V falls to about
+       2.08 GHz while the loop reports convergence.
+     - Each coupling between phase nets dtheta apart counts (1 - cos dtheta)
+       on each, and the loop also closes on frequency.
+     - a test of the weighting and the rails comparison in the loop's run
+     - not built yet: the route loop (step 7)
+   * - DR23
+     - The start-up bench asked for stage 0's tail split, which needs
+       ammeters between the stage and its tail. The extracted block is flat
+       and renumbered, so the probe is an ngspice error and every extracted
+       start-up run is void.
+     - high (mode change): the binding startup row fails as a check that
+       cannot run.
+     - The split is printed on the schematic only. On extracted netlists the
+       bench prints vref and the steered groups' gate nodes against their
+       operating point.
+     - benches/startup.sp on the ring of extracted leaf cells and on
+       extracted mpro4, with no voided run
+     - met on the ring of extracted leaf cells: 80 samples, 160 runs, none
+       void, with vref and tail 0's dm and df printed in every run (``make
+       startup-extracted``, 2026-12-25). The device probe of the split sits
+       behind the deck's startup_split variable, which only ``make
+       review-startup-split`` sets, on the schematic. Extracted mpro4 waits
+       for the tiler (step 6).

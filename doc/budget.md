@@ -4,8 +4,8 @@ The plan's budgets (architecture, section 15): 100 CPU-minutes of ngspice for a
 whole `signoff run signoff/mpro4.toml`, faults included; one tune run at most
 5 transients of 10 ns; .ci/run within 60 min on 8 cores and 120 min on 2.
 This table is renewed whenever a bench or the layout changes. The stage
-configuration's benches and the tune bench exist; startup, spacing, noise and
-alpha are not built (signoff/pending), and mpro4 has no layout yet, so its
+configuration's benches and the tune and startup benches exist; spacing, noise
+and alpha are not built (signoff/pending), and mpro4 has no layout yet, so its
 rows run on the schematic.
 
 ## Runs per bench (signoff/mpro_stage.toml)
@@ -26,7 +26,7 @@ rows run on the schematic.
 | bench | points | samples | transients a run | ns a transient | other analyses |
 |---|---|---|---|---|---|
 | tune | 27 | 1 | at most 5: the two rails, the seed and two search steps; 2 where 2.000 GHz lies outside the rails | 10, step at most 5 ps | 1 operating point |
-| fault half_tail (mpro4.toml, swing only) | 27 | 1 | at most 5 | 10 | as tune |
+| startup | 2 (ss, 1.62 V, -40 and 85 C) | 40 | 2 (the lock vctl and vdd), each from power-up with the kick at 20 ns | 25.3, step at most 10 ps | 2 operating points |
 
 ## Outside the benches
 
@@ -59,3 +59,43 @@ rows run on the schematic.
 The ms per time point was measured on the layout before the last change of
 the trim (2.0 um MIM; the signed-off one is 2.35 um); the netlist differs in
 one capacitor's value only.
+
+## The startup bench
+
+| netlist | runs | transients | CPU time | run |
+|---|---|---|---|---|
+| schematic | 40 samples x 2 temperatures | 160 of 25.3 ns (2 a sample), about 2560 time points each | 3.4 CPU-minutes, 30 s wall on 8 cores | `make startup-schematic`, 2026-12-25 |
+| ring of extracted leaf cells | 40 samples x 2 temperatures | 160 of 25.3 ns | 22.6 CPU-minutes (8.5 s a transient, about 3.3 ms a time point with the operating points and the post script), 4 min 9 s wall on 8 cores | `make startup-extracted`, 2026-12-25 |
+
+The plan's estimate for the start-up row was 160 transients of 31 ns and about
+59 CPU-minutes on the extracted ring. With the 5 ns after the kick and the
+10 ps step ceiling of design review DR21, the ring of extracted leaf cells
+takes 22.6. Extracted mpro4, with its routes, will take more per time point.
+
+## CI, part by part
+
+Each part of `make test` was timed on its own with `/usr/bin/time`, in the
+order `make test` runs them, on a clean clone with an empty HOME on this
+8-core machine (commit f6775ba, 2026-12-25). CPU time is user plus system of
+the part and its children.
+
+| part | wall (s) | CPU (min) |
+|---|---|---|
+| `make test-model` (cargo build and tests, numpy cross-check, macromodel) | 48 | 2.2 |
+| `make design-check` | 0.6 | 0.0 |
+| `make layout` | 2.7 | 0.0 |
+| `make test-layout` | 79 | 2.0 |
+| `make test-benches` (startup_test among them) | 231 | 9.3 |
+| `signoff run signoff/mpro_stage.toml` | 684 | 70.6 |
+| ring4-lock-check, tune-seed-check, size-bench-check | 0.7 | 0.0 |
+| `signoff run signoff/mpro4.toml` (tune and startup on the schematic, h3_sign) | 87 | 6.6 |
+| `make startup-check` | 3 | 0.1 |
+| total | 1136 | 90.8 |
+
+CI needs about 91 CPU-minutes, under the 180 of the budget. On a 2-core
+machine the parallel parts take at least half their CPU time, about 45
+minutes, and the serial ones (Magic's layout tests, the cargo build) a few
+minutes more, so CI ends well inside its 120 minutes. The start-up row adds
+3.4 CPU-minutes to the mpro4 sign-off on the schematic; on extracted mpro4 it
+will be about 23 CPU-minutes or more, which the next steps must count.
+

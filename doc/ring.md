@@ -1,4 +1,4 @@
-# mpro4: the ring and its tune bench
+# mpro4: the ring and its tune and startup benches
 
 mpro4 is four mpro_stage and four mpro_tail instances and one mpro_bias.
 `veering netlist` writes its schematic, cells/mpro4.spice, from the design
@@ -182,6 +182,154 @@ traced. The tiler's routes will move every
 figure here: the reach margins of 0.026 GHz on the high side and 0.040 GHz on
 the low side are what the routes may use up before the trim must shrink.
 
+
+## The startup bench
+
+benches/startup.sp holds mpro4 under the same bench conditions as tune and
+runs it twice a sample, at the grid point's 2.0 GHz vctl from
+benches/tune_seed.inc and at vctl = vdd, where the loop gain margin is least.
+Each run starts from every node at 0 (uic) and ramps vdd and vctl from 0 in
+1 ns. At 20 ns a current source on every phase pin draws 1.5 mA for 300 ps,
+which pulls all eight outputs to about 0.1 V and puts the tails in triode, and
+the run ends at 25.3 ns. The time step is at most 10 ps. The deck writes
+p0 .. p7 of each run to startup_lock.txt and startup_vdd.txt, and
+`veering measure mode` classifies them as the bench's post script.
+
+The classifier looks at two windows a run: the last four cycles of p0 - p4
+before the kick (searched over the 3 ns before it) and the last four before
+the end (searched after the kick). Over a window it takes the greatest
+peak-to-peak of the four differential outputs pk - p(k+4) and of the four
+common modes (pk + p(k+4))/2, and decides in this order:
+
+| mode | code | rule |
+|---|---|---|
+| common-mode | 3 | common-mode pp above max(50 mV, half the differential pp) |
+| dead | 0 | both below 100 mV (a flat window is a figure, never an error) |
+| other differential | 2 | fewer than four cycles in the window |
+| wanted differential | 1 | every adjacent spacing pk -> p(k+1) within 45 +- 15 degrees, and each stage's per-cycle pp within 10 % over the four cycles |
+| other differential | 2 | anything else (for example 135 degrees a stage) |
+
+Common mode is tested first, so a pure common-mode oscillation with no
+differential signal is never called dead. The common-mode threshold scales
+with the differential amplitude because a wanted ring carries about 90 mVpp
+of common mode from its second harmonic at 920 mVpp differential (the ring of
+extracted leaf cells below, 82 to 118 mVpp). diff_mode is 1 only when all
+four windows of the two runs are wanted differential, and mode gives the code
+of the first window that is not. settle_ns is the time from the end of the
+ramp to the start of the first four-cycle window after which every window up
+to the kick is wanted, the greater of the two runs.
+
+The deck also prints vref and tail 0's steered gate nodes (dm and df),
+averaged over 16 to 20 ns, against the operating point at the run's final
+supply and vctl. These are inner nets of the schematic and of the extracted
+leaves, which keep their labels. Stage 0's tail split needs the pair devices
+by name, which only the schematic has, and a device probe on an extracted
+netlist is an ngspice error that voids the run. The deck therefore prints the
+split only when the ngspice variable startup_split is set, which
+`make review-startup-split` does on the schematic at ss, 1.62 V, -40 and
+85 C. The signoff runs never set it.
+
+### Fixtures
+
+tests/benches/startup_test.py runs the deck unchanged on behavioural stand-ins
+of mpro4 (tests/cases/startup_ring.sp and startup_marginal.sp, test circuits,
+never the design) and classifies what it wrote. Each stand-in stage is a
+tanh-limited summer behind 800 Ohm into its pin, so the 10 fF loads and the
+kick act on real nodes, with a differential path and a separate inverting
+common-mode path. A seed sets a few mV of input offset a stage, because a
+symmetric macromodel never leaves its balanced point.
+
+| fixture | build | hand figure | result (53 cases, `make test-benches`) |
+|---|---|---|---|
+| common-mode rings | a = 0.5, common-mode gain 1.05, 1.2, 1.5, 2 and 3 times its threshold, differential gain 1.5 (threshold 2.83), three seeds | the common-mode loop has no p/n swap, so its mode puts each stage 90 degrees ahead of the one before at f/f0 = (1-a)/a and needs a gain of 1/a, 2.0 at 2.000 GHz | all 15 common-mode in both runs; 1.997 GHz; 0.95 times the threshold is dead |
+| the same with the differential loop oscillating | differential gain 4.0 | both loops grow | all 15 common-mode |
+| slow common-mode ring | 85 mVpp at 0.5 GHz, differential outputs flat, three seeds | under 1.5 cycles in the 3 ns span | all 3 common-mode |
+| 135 degrees a stage | both inputs of every stage crossed, a = 0.6 | p(k+1) lags pk by 135 degrees at f0 (sqrt(2) a/(1-a) - 1) | other differential, 133.6 to 136.5 degrees |
+| dead ring | both gains under their thresholds | no oscillation | dead, no error |
+| wanted ring | a = 0.3, gain 3 against 2.02 | 2.000 GHz | wanted, 2.038 GHz, 44.7 to 45.3 degrees |
+| marginal ring | wanted at its operating point (common-mode gain 1 against 2), common-mode gain 12 and differential gain 0 while a stage's inputs sit 50 mV under vref | | wanted before the kick and common-mode after it, three seeds |
+| marginal ring, kick reversed or 0.2 mA | the kick's lines swapped in a copy of the deck | | wanted in every window, three seeds |
+
+The marginal ring proves the kick's size and direction (design review DR7).
+It needs about 0.35 mA a pin drawn out for 300 ps to flip (development runs,
+not in the test), so the bench's 1.5 mA has a factor of four, and the same
+charge pushed into the pins leaves it wanted. The slow common-mode ring was
+first classified dead at two of its three seeds, because the window was
+taken from the crossings of p0 - p4, which in a pure common-mode ring carries
+only numerical noise, so the window was shorter than one common-mode cycle.
+The classifier now counts cycles on the common mode of the stage that swings
+most whenever it swings more than p0 - p4, and a unit test holds that case.
+
+A weakness of the rule itself stays: a common-mode oscillation smaller than
+half the differential swing is not seen. A probe with 54 mVpp of common mode
+at 2 GHz beside a 335 mVpp wanted ring at 4.84 GHz gave diff_mode 1. This is
+the rule as the plan writes it (section 8), so no case holds it.
+
+### Start-up results
+
+The locked row asks for a mean diff_mode of at least 0.95 over 40 mismatch
+samples at ss, 1.62 V, -40 and 85 C. Every sample of both runs started in the
+wanted mode and came back after the kick.
+
+| netlist | run | temp (C) | diff_mode | settle_ns (greatest) | differential pp before the kick (mVpp) | common-mode pp (mVpp) | f at the lock vctl (GHz) |
+|---|---|---|---|---|---|---|---|
+| schematic | `make startup-schematic` | -40 | 40 of 40 | 4.23 | 843 .. 1017 | 89 .. 107 | 2.48 .. 2.93 |
+| schematic | `make startup-schematic` | 85 | 40 of 40 | 4.09 | 881 .. 1005 | 88 .. 103 | 2.59 .. 2.86 |
+| extracted leaf cells | `make startup-extracted` | -40 | 40 of 40 | 4.88 | 791 .. 1033 | 86 .. 118 | 1.77 .. 2.16 |
+| extracted leaf cells | `make startup-extracted` | 85 | 40 of 40 | 4.43 | 837 .. 1014 | 82 .. 105 | 1.86 .. 2.07 |
+
+Both runs were made on 2026-12-25 with `signoff sim` (schematic:
+`signoff sim signoff/mpro4.toml startup --schematic`, 160 transients, 30 s
+wall on 8 cores, 3.4 CPU-minutes; extracted leaf cells: `signoff sim
+signoff/mpro4_cells.toml startup`, 160 transients, 4 min 9 s wall on 8
+cores, 22.6 CPU-minutes). The least spacing before the kick is 40.6 degrees
+on the schematic and 38.6 degrees on the extracted leaves, both inside the
+classifier's 30 to 60 degrees. The vctl = vdd run settles faster (at most
+2.24 ns on the schematic and 3.09 ns on the extracted leaves) because it
+has the ring's full forward weight from the start.
+
+The budget of the start-up row, from the ramp to the wanted mode at 20 ns,
+held 6 ns for the tails, the ring's growth and the mode to settle. The
+slowest sample settled 4.88 ns after the ramp, so the pre-kick window sees a
+ring that has been in the wanted mode for at least 14 ns.
+
+The schematic runs at 2.5 to 2.9 GHz at the lock vctl because the seed is the
+extracted ring's and the schematic has no wiring (see the tune results
+above). Mismatch moves the extracted ring's frequency at a fixed vctl by
+about -11 to +8 % (1.77 to 2.16 GHz at -40 C), which the tune bench would
+take out by its search. The startup row is judged at the seed's vctl and does
+not depend on it.
+
+vref at 16 to 20 ns is within 0.005 mV of its operating point in the lock run
+and within 0.44 mV in the vdd run. Tail 0's gates dm and df are within
+0.25 mV of theirs in the lock run. In the vdd run the main group's gate dm
+sits 25 to 393 mV below its operating point, because at vctl = vdd its diode
+carries no current and its node only charges through leakage from 0 V. That
+group is off at vctl = vdd in either case, so the split does not move: stage
+0's split at 16 to 20 ns is 0.4823 against 0.4826 at the operating point at
+-40 C, and 0.4900 against 0.4876 at 85 C, with 0.3524 against 0.3520 and
+0.4171 against 0.4175 in the lock runs (`make review-startup-split`,
+nominal schematic, 2026-12-25). The pairs' total current is 1.4 to 2.2 %
+above the operating point's (625 against 614 uA in the lock run at -40 C),
+because the swinging ring moves the pairs' common source.
+
+### Second measurement
+
+`make startup-check` (part of `make test`) holds the classifier to a second
+reading on the first sample at ss, 85 C, 1.62 V of the mpro4 sign-off's
+schematic runs. tests/crosscheck/startup_check.py cuts each waveform at the
+kick and runs `veering measure` on it from 14 ns, and its frequency and least
+and greatest spacing must agree with the classifier's pre-kick window within
+0.2 % and 1 degree. It also reads the settle time with its own numpy code,
+which counts cycles on the zero crossings of p0 - p4 and checks the stages'
+lags on the differential zero crossings, and the two settle times must agree
+within 1.5 cycles. Over all 160 startup runs of the two netlists above, the
+largest differences are 0.15 % in frequency, 0.36 degrees in spacing and
+0.56 ns in settle time, with 472 of 480 settle times on the same window
+(sweep of startup_check.py over `make startup-schematic` and `make
+startup-extracted`, 2026-12-25). The eight that differ by one window are
+vdd runs where a window sits at the 10 % band or where a single-ended spacing
+leaves 30 to 60 degrees while the differential lags stay inside.
 
 ## Supply current
 
