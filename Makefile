@@ -194,8 +194,9 @@ clean:
 	rm -rf build target
 
 # review decks, plain ngspice outside sign-off
-# stage 0's tail split at 20 ns against its operating point, on the schematic at ss, 1.62 V
-# (the split needs the pair devices by name, which only the schematic keeps)
+# stage 0's tail split over 16 to 20 ns against its operating point, on the schematic at ss,
+# 1.62 V (the split needs the pair devices by name, which only the schematic keeps); a run that
+# fails or prints no split fails the target
 COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
 SS_HIGH := continuous/parameters_fet_ss continuous/parameters_res_high continuous/parameters_cap_high \
   continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
@@ -210,7 +211,8 @@ review-startup-split:
 	    for f in $(SS_HIGH); do echo ".include $(COMBINED)/$$f.spice"; done; \
 	    echo ".temp $$temp"; echo '.param vdd=1.62'; sed 1d benches/startup.sp | sed 's|benches/tune_seed.inc|../../../benches/tune_seed.inc|'; \
 	    cat cells/mpro_stage.spice cells/mpro_tail.spice cells/mpro_bias.spice cells/mpro4.spice; echo '.end'; } > $$dir/startup.sp && \
-	  (cd $$dir && ngspice -b startup.sp > startup.log 2>&1); \
+	  (cd $$dir && ngspice -b startup.sp > startup.log 2>&1) || { tail -20 $$dir/startup.log; echo "review-startup-split: ngspice failed at $$temp C"; exit 1; }; \
+	  grep -q '^vdd_split0 = ' $$dir/startup.log || { echo "review-startup-split: no split printed at $$temp C ($$dir/startup.log)"; exit 1; }; \
 	  grep -E '^(lock|vdd)_' $$dir/startup.log | sed "s/^/$$temp C: /"; done
 
 review-stacked-tail:

@@ -258,13 +258,13 @@ fn judge_interval(s: &Signals, from: f64, to: f64) -> Result<Judged, MeasureErro
     // common-mode ring leaves p0 - p4 with only numerical noise, whose crossings would give
     // a window far shorter than one common-mode cycle.
     let d0 = &s.diff[0][samples.clone()];
-    let common = s
+    let (common_pp, common) = s
         .common
         .iter()
-        .map(|c| &c[samples.clone()])
-        .max_by(|a, b| peak_to_peak(a).total_cmp(&peak_to_peak(b)))
+        .map(|c| (peak_to_peak(&c[samples.clone()]), &c[samples.clone()]))
+        .max_by(|a, b| a.0.total_cmp(&b.0))
         .expect("four stages");
-    let reference = if peak_to_peak(common) > peak_to_peak(d0) { common } else { d0 };
+    let reference = if common_pp > peak_to_peak(d0) { common } else { d0 };
     let (lo, hi) = extremes(reference);
     let starts = cycle_starts(&s.time[samples.clone()], reference, 0.5 * (lo + hi), HYSTERESIS * (hi - lo));
 
@@ -287,7 +287,8 @@ fn judge_interval(s: &Signals, from: f64, to: f64) -> Result<Judged, MeasureErro
     Ok(Judged { window, start: from, end: to })
 }
 
-/// The window of the last four whole cycles of d0 between `from` and `to`, seconds.
+/// The window of the last four whole cycles between `from` and `to`, seconds, counted on
+/// p0 - p4 or on the common mode that swings more.
 pub fn classify(waves: &Waves, from: f64, to: f64) -> Result<Window, MeasureError> {
     let s = Signals::new(waves)?;
     Ok(judge_interval(&s, from, to)?.window)
