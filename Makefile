@@ -2,7 +2,8 @@
 SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-LEAVES := mpro_stage mpro_tail mpro_bias
+SMALL_LEAVES := mpro_via1 mpro_via2 mpro_via3 mpro_guard mpro_guardv mpro_dummy
+LEAVES := mpro_stage mpro_tail mpro_bias $(SMALL_LEAVES)
 
 .PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid design design-check bench-design size-bench-check test-benches test-layout ring4-table ring4-lock ring4-lock-check tune-seed tune-seed-check tune-schematic tune-extracted startup-schematic startup-extracted startup-check review-startup-split pending clean review-stacked-tail
 all: layout
@@ -12,7 +13,12 @@ DESIGN_FILE ?= designs/mpro4/design.toml
 PARAMS ?= build/design/params.tcl
 GDS_DIR ?= build/gds
 
-layout: $(foreach c,$(LEAVES),$(GDS_DIR)/$(c).gds)
+layout: $(GDS_DIR)/mpro4.gds
+
+# mpro4 from the leaves (veering tile refuses unequal routes and routes past the trim's room)
+$(GDS_DIR)/mpro4.gds: $(foreach c,$(LEAVES),$(GDS_DIR)/$(c).gds) $(DESIGN_FILE) veering
+	target/release/veering tile $(DESIGN_FILE) --gds $(GDS_DIR) --out $@ > $(GDS_DIR)/mpro4.log 2>&1 || { cat $(GDS_DIR)/mpro4.log; rm -f $@; exit 1; }
+	@grep -E '^tile: (main|forward) routes|estimate|mpro4 ' $(GDS_DIR)/mpro4.log
 
 # the tool (cargo decides what to rebuild)
 veering:
@@ -70,7 +76,7 @@ design-check: veering
 	@failed=""; \
 	  sed 1d designs/mpro4/design.toml > build/design/check/committed.toml; sed 1d build/design/check/design.toml > build/design/check/new.toml; \
 	  cmp -s build/design/check/committed.toml build/design/check/new.toml || failed="$$failed designs/mpro4/design.toml"; \
-	  for c in mpro_stage mpro_tail mpro_bias mpro4; do \
+	  for c in mpro_stage mpro_tail mpro_bias mpro4 $(SMALL_LEAVES); do \
 	    sed 's|build/design/check/design.toml|designs/mpro4/design.toml|' build/design/check/cells/$$c.spice | cmp -s - cells/$$c.spice || failed="$$failed cells/$$c.spice"; done; \
 	  if [ -n "$$failed" ]; then echo "design-check: differs from the sizer's output:$$failed (run make design)"; exit 1; fi; \
 	  echo "design-check: design file and netlists are the sizer's"
@@ -127,6 +133,7 @@ test-benches: veering
 test-layout: veering
 	bash tests/layout/clamp_test.sh
 	bash tests/layout/params_test.sh
+	bash tests/layout/small_leaves_test.sh
 	bash tests/faults/half_tail_build_test.sh
 
 # the sizer's figures against the stage sign-off's stage_ac and ring4 runs

@@ -267,3 +267,93 @@ proc write_cell {cell path w h} {
     drc catchup
     puts "$cell: magic drc(full) errors: [drc list count total]"
 }
+
+# Read the keys in numbers from the array $array, like read_params, for an array that
+# several scripts share (tile_params feeds every small leaf). Other keys in the array are
+# left alone, and only the keys asked for are kept.
+proc read_shared_params {cell array numbers} {
+    global env
+    if {![info exists env(VEERING_PARAMS)] || $env(VEERING_PARAMS) eq ""} {
+        refuse $cell "VEERING_PARAMS is not set, it must name the parameter file from veering netlist"
+    }
+    set path $env(VEERING_PARAMS)
+    if {![file isfile $path]} {
+        refuse $cell "parameter file $path (VEERING_PARAMS) is missing"
+    }
+    if {[catch {
+        set fh [open $path r]
+        set text [read $fh]
+        close $fh
+    } result]} {
+        refuse $cell "cannot read the parameter file $path: $result"
+    }
+
+    set sandbox [interp create -safe]
+    if {[$sandbox eval [list catch $text ::message ::options]]} {
+        set message [$sandbox eval {set ::message}]
+        set line [$sandbox eval {dict get $::options -errorline}]
+        interp delete $sandbox
+        refuse $cell "$path line $line: $message"
+    }
+    set found [$sandbox eval [list array get $array]]
+    interp delete $sandbox
+    if {[llength $found] == 0} {
+        refuse $cell "$path sets no $array"
+    }
+
+    upvar #0 $array values
+    array unset values
+    array set all $found
+    foreach key $numbers {
+        if {![info exists all($key)]} {
+            refuse $cell "$path does not set ${array}($key)"
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $all($key)]} {
+            refuse $cell "${array}($key) = '$all($key)' in $path is not a number"
+        }
+        set values($key) [expr {double($all($key))}]
+    }
+}
+
+# write_cell for an outline given by its corners (x0 y0 x1 y1). We set the property in
+# internal units, because Magic takes FIXED_BBOX in internal units while box values
+# answers in the units of the moment, which doubles the outline under Magic's default
+# units.
+proc write_cell_box {cell path x0 y0 x1 y1} {
+    set saved_units [units]
+    units internal
+    setbox $x0 $y0 $x1 $y1
+    property FIXED_BBOX [box values]
+    units {*}$saved_units
+    select top cell
+    gds datestamp 0
+    gds write $path
+    gds_fixed_dates $path
+    drc on
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "$cell: magic drc(full) errors: [drc list count total]"
+}
+
+# p-tap guard segment over the outline (0, 0)-(w, h), its length along x or y, whichever
+# is longer. Tap, li and metal 1 fill the outline, so that neighbours merge. The contact
+# areas stop 0.1 um short of every edge, more than half of the licon (0.17 um) and mcon
+# (0.19 um) spacing, so cuts of abutting segments stay apart.
+proc guard_segment {w h} {
+    set inset 0.1
+    rect psd 0 0 $w $h
+    rect li 0 0 $w $h
+    rect m1 0 0 $w $h
+    if {$w >= $h} {
+        set y [expr {$h / 2.0}]
+        foreach type {psc mcon} {
+            rect $type $inset [expr {$y - 0.085}] [expr {$w - $inset}] [expr {$y + 0.085}]
+        }
+    } else {
+        set x [expr {$w / 2.0}]
+        foreach type {psc mcon} {
+            rect $type [expr {$x - 0.085}] $inset [expr {$x + 0.085}] [expr {$h - $inset}]
+        }
+    }
+}

@@ -9,7 +9,7 @@ use std::collections::BTreeMap;
 
 use serde::{Deserialize, Serialize};
 
-use crate::size;
+use crate::kit::{self, NFET, NFET_LVT, PFET_LVT};
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -33,11 +33,6 @@ pub struct BiasSizes {
     /// res_high_po_0p35 lengths; every resistor is one 0.35 um wide body
     pub res_l_um: BTreeMap<String, f64>,
 }
-
-const NFET: &str = "sky130_fd_pr__nfet_01v8";
-const NFET_LVT: &str = "sky130_fd_pr__nfet_01v8_lvt";
-const PFET_LVT: &str = "sky130_fd_pr__pfet_01v8_lvt";
-const RES: &str = "sky130_fd_pr__res_high_po_0p35";
 
 enum Nets {
     /// drain, gate, source, body
@@ -88,7 +83,7 @@ fn mos(device: &str, w_um: f64, l_um: f64, fingers: usize) -> Mos {
 /// Resistor length in um for a resistance, by the sizer's model of res_high_po_0p35
 /// (heads plus body), on the 0.01 um grid.
 fn length_for(ohm: f64) -> f64 {
-    ((ohm - size::RES_HEADS_OHM) / size::RES_BODY_OHM_PER_UM * 100.0).round() / 100.0
+    ((ohm - kit::RES_HEADS_OHM) / kit::RES_BODY_OHM_PER_UM * 100.0).round() / 100.0
 }
 
 /// The template with the divider sized for its ratio and source resistance.
@@ -116,7 +111,7 @@ pub fn template() -> BiasSizes {
     r.insert("XR2".to_string(), length_for(VREF_SOURCE_OHM / (1.0 - VREF_RATIO)));
     BiasSizes {
         ibias_ua: IBIAS_UA,
-        unit_current_ua: size::UNIT_CURRENT_UA,
+        unit_current_ua: kit::UNIT_CURRENT_UA,
         vref_ratio: VREF_RATIO,
         vref_source_ohm: VREF_SOURCE_OHM,
         mos: m,
@@ -163,7 +158,8 @@ pub fn body(b: &BiasSizes, number: impl Fn(f64) -> String) -> String {
                 ));
             }
             Nets::Res([a, z]) => {
-                out.push_str(&format!("{name} {a} {z} vss {RES} l={}\n", number(b.res_l_um[*name])));
+                let l = number(b.res_l_um[*name]);
+                out.push_str(&format!("{name} {a} {z} vss {} l={l}\n", kit::RES_HIGH_PO));
             }
         }
     }
@@ -177,7 +173,7 @@ mod tests {
     #[test]
     fn divider_gives_its_ratio_and_source_resistance() {
         let b = template();
-        let r = |l: f64| size::RES_HEADS_OHM + size::RES_BODY_OHM_PER_UM * l;
+        let r = |l: f64| kit::RES_HEADS_OHM + kit::RES_BODY_OHM_PER_UM * l;
         let (r1, r2) = (r(b.res_l_um["XR1"]), r(b.res_l_um["XR2"]));
         assert!((r2 / (r1 + r2) - VREF_RATIO).abs() < 0.002, "{}", r2 / (r1 + r2));
         assert!((r1 * r2 / (r1 + r2) - VREF_SOURCE_OHM).abs() < 10.0);

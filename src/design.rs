@@ -6,6 +6,7 @@ use std::path::Path;
 use serde::{Deserialize, Serialize};
 
 use crate::bias::{self, BiasSizes};
+use crate::kit;
 use crate::size::{self, PointFigures, SizeError, Sized, Target};
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -152,29 +153,29 @@ pub fn from_sized(target: &Target, sized: &Sized) -> Design {
             pair_w_um: round5(s.pair_w()),
             pair_l_um: size::PAIR_L_UM,
             load_units: size::LOAD_UNITS,
-            load_w_um: 0.35,
+            load_w_um: kit::RES_WIDTH_UM,
             load_l_um: round5(s.load_l),
             trim_w_um: round5(s.trim_side),
             trim_l_um: round5(s.trim_side),
         },
         tail: TailSizes {
             units: s.tail_units,
-            unit_current_ua: size::UNIT_CURRENT_UA,
+            unit_current_ua: kit::UNIT_CURRENT_UA,
             fixed_units: s.tail_units / 2,
             steered_units: s.tail_units / 2,
             diode_units: 6,
             steering_units: 6,
             unit_w_um: size::TAIL_UNIT_W_UM,
             unit_l_um: size::TAIL_UNIT_L_UM,
-            unit_device: "sky130_fd_pr__nfet_01v8".into(),
-            steered_device: "sky130_fd_pr__nfet_01v8_lvt".into(),
+            unit_device: kit::NFET.into(),
+            steered_device: kit::NFET_LVT.into(),
             steering_pair_w_um: 24.0,
             steering_pair_fingers: 2,
             steering_pair_l_um: 0.15,
             mirror_w_um: 13.5,
             mirror_fingers: 2,
             mirror_l_um: 0.9,
-            mirror_device: "sky130_fd_pr__pfet_01v8_lvt".into(),
+            mirror_device: kit::PFET_LVT.into(),
             a_lo: 0.0,
             a_hi: s.a_hi(),
         },
@@ -190,10 +191,10 @@ pub fn from_sized(target: &Target, sized: &Sized) -> Design {
             cgdo_ff_per_um: round5(size::CGDO_F_PER_UM * 1e9),
             ring_lo_per_share: size::RING_LO_PER_SHARE,
             ring_hi_per_share: size::RING_HI_PER_SHARE,
-            res_heads_ohm: size::RES_HEADS_OHM,
-            res_body_ohm_per_um: size::RES_BODY_OHM_PER_UM,
-            mim_ff_per_um2: size::MIM_FF_PER_UM2,
-            mim_ff_per_um: size::MIM_FF_PER_UM,
+            res_heads_ohm: kit::RES_HEADS_OHM,
+            res_body_ohm_per_um: kit::RES_BODY_OHM_PER_UM,
+            mim_ff_per_um2: kit::MIM_FF_PER_UM2,
+            mim_ff_per_um: kit::MIM_FF_PER_UM,
             trim_slow_down: round5(sized.trim_slow_down),
             pair_gm_id: round5(sized.gm_id_at_width.0),
             pair_gm_id_narrower: round5(sized.gm_id_at_width.1),

@@ -10,7 +10,10 @@ use std::collections::BTreeMap;
 use std::fmt;
 use std::path::Path;
 
-pub const DEVICE: &str = "sky130_fd_pr__nfet_01v8";
+use crate::fmt::number;
+use crate::kit;
+
+pub const DEVICE: &str = kit::NFET;
 pub const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
 pub const TEMPERATURES: [i32; 3] = [-40, 27, 85];
 pub const LENGTHS: [f64; 5] = [0.15, 0.18, 0.25, 0.5, 1.0];
@@ -237,8 +240,7 @@ pub fn table_text(header: &str, rows: &[Row]) -> String {
     text += "\n";
     for row in rows {
         let v = row.values();
-        let grid = crate::netlist::number;
-        text += &format!("{},{},{},{}", grid(v[0]), grid(v[1]), grid(v[2]), grid(v[3]));
+        text += &format!("{},{},{},{}", number(v[0]), number(v[1]), number(v[2]), number(v[3]));
         for value in &v[4..] {
             text += &format!(",{value:.5e}");
         }

@@ -1,8 +1,10 @@
 pub mod bias;
 pub mod design;
+pub mod fmt;
 pub mod gamma;
 pub mod gmid;
 pub mod gmid_run;
+pub mod kit;
 pub mod limits;
 pub mod measure;
 pub mod mode;
@@ -11,3 +13,4 @@ pub mod netlist;
 pub mod plot;
 pub mod size;
 pub mod sweep;
+pub mod tile;

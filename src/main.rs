@@ -6,6 +6,7 @@ use serde::Serialize;
 use std::path::{Path, PathBuf};
 
 use veering::design;
+use veering::fmt;
 use veering::gamma;
 use veering::netlist;
 use veering::size::{self, Target};
@@ -15,6 +16,7 @@ use veering::mode;
 use veering::model::{self, Mode, Solution};
 use veering::plot::{self, Axis, Series};
 use veering::sweep::{self, Sweep};
+use veering::tile;
 
 #[derive(Parser)]
 #[command(name = "veering", version, about = "CML multipath ring oscillators on SKY130")]
@@ -43,6 +45,21 @@ enum Command {
     Limits(LimitsArgs),
     /// Frequency, phase spacings and swing from a deck's eight-phase waveforms
     Measure(MeasureArgs),
+    /// Draw mpro4 from its leaf layouts: build/gds/mpro4.gds
+    Tile(TileArgs),
+}
+
+#[derive(Args)]
+struct TileArgs {
+    /// Design file whose trim sets the routes' room
+    #[arg(default_value = "designs/mpro4/design.toml")]
+    design: PathBuf,
+    /// Folder of the leaf GDS (Magic's)
+    #[arg(long, default_value = "build/gds")]
+    gds: PathBuf,
+    /// GDS to write
+    #[arg(long, default_value = "build/gds/mpro4.gds")]
+    out: PathBuf,
 }
 
 // A waves file literally named "mode" is taken for the subcommand; give it as ./mode.
@@ -499,6 +516,7 @@ fn run_size(args: &SizeArgs) -> Result<(String, bool), String> {
     let tables = size::Tables::load(&args.tables, &target.corners, &target.temperatures)
         .map_err(|e| e.to_string())?;
     let sized = size::size(&target, &tables).map_err(|e| e.to_string())?;
+    let room = size::trim_room_ff(sized.stage.trim_side).map_err(|e| e.to_string())?;
     let design = design::from_sized(&target, &sized);
     let text = design::to_text(&design, &source).map_err(|e| e.to_string())?;
     let out = args
@@ -513,15 +531,15 @@ fn run_size(args: &SizeArgs) -> Result<(String, bool), String> {
         "size: {} at {} GHz: pair W {} um ({} x {}) L {} um, loads {} x l {} um, trim {} um, tail {} units of {} uA\n",
         target.name,
         target.f_target_ghz,
-        netlist::number(st.pair_w_um),
+        fmt::number(st.pair_w_um),
         st.pair_units,
-        netlist::number(st.pair_finger_w_um),
-        netlist::number(st.pair_l_um),
+        fmt::number(st.pair_finger_w_um),
+        fmt::number(st.pair_l_um),
         st.load_units,
-        netlist::number(st.load_l_um),
-        netlist::number(st.trim_w_um),
+        fmt::number(st.load_l_um),
+        fmt::number(st.trim_w_um),
         design.tail.units,
-        netlist::number(design.tail.unit_current_ua),
+        fmt::number(design.tail.unit_current_ua),
     );
     report += &format!(
         "size: predicted range {:.3} .. {:.3} GHz over the grid; the trim puts its middle {:.3} times lower than a 2.0 um trim would\n",
@@ -530,7 +548,7 @@ fn run_size(args: &SizeArgs) -> Result<(String, bool), String> {
     report += &format!(
         "size: pair gm/ID at a_hi (tt, 27 C) {:.2} at finger {} um, {:.2} one step narrower (at least {})\n",
         f.pair_gm_id,
-        netlist::number(st.pair_finger_w_um),
+        fmt::number(st.pair_finger_w_um),
         f.pair_gm_id_narrower,
         f.gm_id_min
     );
@@ -539,6 +557,7 @@ fn run_size(args: &SizeArgs) -> Result<(String, bool), String> {
         "size: pair fT at a_hi at least {least_ft:.1} GHz over the grid, {:.1} times the target\n",
         least_ft / target.f_target_ghz
     );
+    report += &format!("size: trim room for routes {room:.2} fF a node\n");
     if let Some(last) = f.rejected.last() {
         report += &format!("size: the candidate before it: {last}\n");
     }
@@ -570,13 +589,16 @@ fn run_netlist(args: &NetlistArgs) -> Result<(String, bool), String> {
             PathBuf::from(format!("build/{}/params.tcl", d.target.name))
         }
     });
-    let files = [
+    let mut files = vec![
         (cells.join("mpro_stage.spice"), netlist::stage_spice(&d, &source)),
         (cells.join("mpro_tail.spice"), netlist::tail_spice(&d, &source)),
         (cells.join("mpro_bias.spice"), netlist::bias_spice(&d, &source)),
         (cells.join("mpro4.spice"), netlist::ring_spice(&d, &source)),
         (params.clone(), netlist::params_tcl(&d, &source)),
     ];
+    for (cell, ports, what) in netlist::SMALL_LEAVES {
+        files.push((cells.join(format!("{cell}.spice")), netlist::small_leaf_spice(cell, ports, what, &source)));
+    }
     let mut report = String::new();
     for (path, text) in &files {
         write_file(path, text)?;
@@ -620,6 +642,14 @@ fn run_mode(args: &ModeArgs) -> Result<(String, bool), String> {
     Ok((text, true))
 }
 
+fn run_tile(args: &TileArgs) -> Result<(String, bool), String> {
+    let d = design::load(&args.design).map_err(|e| e.to_string())?;
+    let room_ff = size::trim_room_ff(d.stage.trim_w_um.min(d.stage.trim_l_um)).map_err(|e| e.to_string())?;
+    let options = tile::Options { gds_dir: args.gds.clone(), out: args.out.clone(), room_ff };
+    let report = tile::tile(&options).map_err(|e| e.to_string())?;
+    Ok((report.text() + &format!("tile: wrote {}\n", args.out.display()), true))
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let (name, result) = match &cli.command {
@@ -635,6 +665,7 @@ fn main() -> ExitCode {
             Some(MeasureCommand::Mode(mode_args)) => ("measure mode", run_mode(mode_args)),
             None => ("measure", run_measure(args)),
         },
+        Command::Tile(args) => ("tile", run_tile(args)),
     };
 
     // Output is printed only once it is whole, so a failure leaves stdout empty.

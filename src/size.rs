@@ -13,7 +13,12 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
+use crate::fmt::number;
 use crate::gmid::{self, Table};
+use crate::kit::{
+    MIM_FF_PER_UM, MIM_FF_PER_UM2, MIM_MIN_UM, MIM_SPREAD, RES_BODY_HIGH, RES_BODY_LOW, RES_BODY_OHM_PER_UM,
+    RES_BODY_TC_PER_K, RES_HEADS_HIGH, RES_HEADS_LOW, RES_HEADS_OHM, RES_HEADS_TC_PER_K, UNIT_CURRENT_UA,
+};
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct SizeError(pub String);
@@ -108,28 +113,6 @@ impl Target {
     }
 }
 
-// ---------------------------------------------------------------- kit figures
-
-/// res_high_po_0p35 unit: two heads and a body of 995 Ohm/um at tt, 27 C (963 + 995 l Ohm).
-/// Corners and temperature from ngspice op runs of the kit's model at l = 2 and 10 um: the
-/// high corner moves the body by +10.1 % and the heads by +10.0 %, the low corner by -11.8
-/// and -10.8 %; the body's temperature coefficient is 0.50e-3/K and the heads' 0.12e-3/K.
-pub const RES_HEADS_OHM: f64 = 963.0;
-pub const RES_BODY_OHM_PER_UM: f64 = 995.0;
-pub const RES_BODY_HIGH: f64 = 0.101;
-pub const RES_BODY_LOW: f64 = -0.118;
-pub const RES_HEADS_HIGH: f64 = 0.100;
-pub const RES_HEADS_LOW: f64 = -0.108;
-pub const RES_BODY_TC_PER_K: f64 = 0.50e-3;
-pub const RES_HEADS_TC_PER_K: f64 = 0.12e-3;
-
-/// cap_mim_m3_1: 2.0 fF/um2 and 0.19 fF/um of perimeter, +-11.5 % at the corners.
-/// Magic's generator draws no side under 2.0 um.
-pub const MIM_FF_PER_UM2: f64 = 2.0;
-pub const MIM_FF_PER_UM: f64 = 0.19;
-pub const MIM_SPREAD: f64 = 0.115;
-pub const MIM_MIN_UM: f64 = 2.0;
-
 // ---------------------------------------------------------------- template figures
 
 /// The stage's layout template: four pair units a device, four load units a side.
@@ -174,7 +157,7 @@ pub fn ring_over_model_hi(s: &AtAlpha) -> f64 {
 /// pair, its tail, the diodes and the PMOS mirrors are the settling design of the
 /// signed-off tail ("mpro_stage and mpro_tail: hand sizing and measured figures",
 /// section 9) and are carried over as they are.
-pub const UNIT_CURRENT_UA: f64 = 25.0;
+///
 /// The tail's layout template draws 28 units (14 fixed, 14 steered), so the tail current
 /// is not searched yet.
 pub const TAIL_UNITS: [usize; 1] = [28];
@@ -252,6 +235,19 @@ pub fn mim_ff(side_um: f64, spread: Spread) -> f64 {
 pub fn mim_side_for(c_ff: f64) -> f64 {
     let p = MIM_FF_PER_UM * 4.0;
     (-p + (p * p + 4.0 * MIM_FF_PER_UM2 * c_ff).sqrt()) / (2.0 * MIM_FF_PER_UM2)
+}
+
+/// Route capacitance a phase node can take before the trim reaches Magic's least side, fF
+/// at typical spread. The trim sits between outp and outn, so in the ring's differential
+/// mode it loads each node with twice its value.
+pub fn trim_room_ff(trim_side_um: f64) -> Result<f64, SizeError> {
+    if !trim_side_um.is_finite() {
+        return fail(format!("trim side {trim_side_um} um is not a size"));
+    }
+    if trim_side_um < MIM_MIN_UM {
+        return fail(format!("trim side {trim_side_um} um is under the {MIM_MIN_UM} um Magic's generator draws"));
+    }
+    Ok(2.0 * (mim_ff(trim_side_um, Spread::Typical) - mim_ff(MIM_MIN_UM, Spread::Typical)))
 }
 
 // ---------------------------------------------------------------- the model
@@ -741,7 +737,7 @@ pub fn size(target: &Target, tables: &Tables) -> Result<Sized, SizeError> {
             let (stage, figures, slow) = sized(draft, target, tables)?;
             let label = format!(
                 "{tail_units} units, finger {finger_w} um, load l {load_l} um, trim {} um",
-                crate::netlist::number(stage.trim_side)
+                number(stage.trim_side)
             );
             if let Some(why) = first_miss(&figures, target.f_target_ghz, false) {
                 rejected.push(format!("{label}: {why}"));
@@ -834,6 +830,20 @@ mod tests {
         assert!((mim_side_for(mim_ff(2.65, Spread::Typical)) - 2.65).abs() < 1e-9);
         assert!((x_of(0.5) - (1.0 + SQRT_2)).abs() < 1e-12);
         assert!((a_min_of(0.5) - 2.0 * SQRT_2).abs() < 1e-12);
+    }
+
+    #[test]
+    fn trim_room_against_hand_figures() {
+        // 2.8 um: 7.84 um2 x 2.0 + 11.2 um x 0.19 = 17.808 fF; 2.0 um: 8.0 + 1.52 = 9.52 fF;
+        // 2 x (17.808 - 9.52) = 16.576 fF a node
+        assert!((trim_room_ff(2.8).unwrap() - 16.576).abs() < 1e-9);
+        assert_eq!(trim_room_ff(MIM_MIN_UM).unwrap(), 0.0);
+        // one trim step up: 2.05 um gives 8.405 + 1.558 = 9.963 fF, 2 x 0.443 = 0.886 fF
+        assert!((trim_room_ff(2.05).unwrap() - 0.886).abs() < 1e-9);
+        let e = trim_room_ff(1.999).unwrap_err();
+        assert!(e.0.contains("trim side 1.999 um is under the 2 um"), "{e}");
+        assert!(trim_room_ff(f64::NAN).unwrap_err().0.contains("is not a size"));
+        assert!(trim_room_ff(f64::INFINITY).unwrap_err().0.contains("is not a size"));
     }
 
     fn point(gain_lo: f64, gain_hi: f64, f_lo: f64, f_hi: f64, swing: f64, headroom: f64) -> PointFigures {

@@ -11,3 +11,14 @@ set tail_params(sw_w) 12.0
 set tail_params(sw_l) 0.15
 set tail_params(pm_w) 6.75
 set tail_params(pm_l) 0.9
+set tile_params(guard_w) 0.5
+set tile_params(guard_len) 5
+set tile_params(dummy_h) 1.6
+set tile_params(dummy_len) 5
+set tile_params(dummy_pitch) 1
+set tile_params(dummy_poly_w) 0.15
+set tile_params(via_m1) 0.32
+set tile_params(via_m2) 0.4
+set tile_params(via_m3) 0.5
+set tile_params(via_m4) 0.5
+set tile_params(via2_m2_h) 0.28
