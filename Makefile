@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SMALL_LEAVES := mpro_via1 mpro_via2 mpro_via3 mpro_guard mpro_guardv mpro_dummy
 LEAVES := mpro_stage mpro_tail mpro_bias $(SMALL_LEAVES)
 
-.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid design design-check bench-design size-bench-check test-benches test-layout ring4-table ring4-lock ring4-lock-check tune-seed tune-seed-check tune-schematic tune-extracted startup-schematic startup-extracted startup-check review-startup-split pending clean review-stacked-tail
+.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid design design-check bench-design size-bench-check test-benches test-layout ring4-table ring4-lock ring4-lock-check tune-seed tune-seed-check tune-schematic tune-extracted startup-schematic startup-extracted startup-check review-startup-split pending clean review-stacked-tail route-check layout-png
 all: layout
 
 # the design the layouts are drawn from; a study overrides all three
@@ -54,12 +54,14 @@ signoff: signoff-stage signoff-mpro4
 # A signoff run fails the target on SIGNOFF FAIL or ERROR (exit 1 or 2). SIGNOFF
 # OPEN exits 0, with every failure listed on signoff/pending.
 test: test-model design-check layout test-layout test-benches
+	@$(MAKE) --no-print-directory route-check
 	signoff run signoff/mpro_stage.toml
 	@$(MAKE) --no-print-directory ring4-lock-check
 	@$(MAKE) --no-print-directory tune-seed-check
 	@$(MAKE) --no-print-directory size-bench-check
 	signoff run signoff/mpro4.toml
 	@$(MAKE) --no-print-directory startup-check
+	@$(MAKE) --no-print-directory route-cap
 	@$(MAKE) --no-print-directory pending
 
 # the default design from its target: design.toml, the cell netlists (committed) and
@@ -189,6 +191,32 @@ startup-check: veering
 	  python3 tests/crosscheck/startup_check.py $(STARTUP_RUN) || failed="$$failed comparison"; \
 	  (cd tests/crosscheck && python3 startup_check_test.py) || failed="$$failed checker-tests"; \
 	  if [ -n "$$failed" ]; then echo "startup-check: failed:$$failed"; exit 1; fi
+
+# the routes' load on each phase node, extracted mpro4 against the ring of extracted leaves,
+# with the tiler's estimate beside it; the tests and the comparison both run, and the target
+# fails at the end if either did
+.PHONY: route-cap
+ROUTE_CAP_NETLISTS ?= build/signoff/mpro4/netlists
+route-cap:
+	@failed=""; \
+	  (cd tests/crosscheck && python3 route_cap_test.py) || failed="$$failed checker-tests"; \
+	  python3 tests/crosscheck/route_cap.py $(ROUTE_CAP_NETLISTS)/mpro4.spice $(ROUTE_CAP_NETLISTS)/mpro_stage.spice cells/mpro4.spice $(GDS_DIR)/mpro4.log || failed="$$failed comparison"; \
+	  if [ -n "$$failed" ]; then echo "route-cap: failed:$$failed"; exit 1; fi
+
+# veering tile's printed route lengths against a second measurement on mpro4's GDS, through
+# KLayout's Python in PYTHON_EXE
+# The comparison and the tests of its checker both run, and the target fails at the end if either did.
+route-check:
+	@test -n "$$PYTHON_EXE" || { echo "route-check: PYTHON_EXE is not set (a Python with the klayout module)"; exit 1; }
+	@failed=""; \
+	  $$PYTHON_EXE tests/crosscheck/route_lengths.py $(GDS_DIR)/mpro4.gds $(GDS_DIR)/mpro4.log || failed="$$failed comparison"; \
+	  (cd tests/crosscheck && $$PYTHON_EXE route_lengths_test.py $(abspath $(GDS_DIR))/mpro4.gds $(abspath $(GDS_DIR))/mpro4.log) || failed="$$failed checker-tests"; \
+	  if [ -n "$$failed" ]; then echo "route-check: failed:$$failed"; exit 1; fi
+
+# pictures of mpro4 for the documents (generated; commit the result)
+layout-png:
+	@test -n "$$PYTHON_EXE" || { echo "layout-png: PYTHON_EXE is not set (a Python with the klayout module)"; exit 1; }
+	$$PYTHON_EXE layout/mpro4_png.py $(GDS_DIR)/mpro4.gds --out doc/img
 
 # ring4 figures as a Markdown table
 ring4-table:

@@ -171,8 +171,9 @@ it ran something.
      - cells/mpro_tail.spice and layout/mpro_tail.tcl pass lvs in
        signoff/mpro_stage.toml. The tiler slot and mpro4's lvs are not built
        yet (step 6).
-     - mpro_tail: lvs passes (14 devices, 7 ports). The tiler slot and mpro4's
-       lvs are not built yet.
+     - mpro_tail: lvs passes (14 devices, 7 ports). The tiler places four
+       tails (XT0 to XT3) beside their stages, and mpro4's lvs passes on the
+       drawn block (``signoff run signoff/mpro4.toml``, 2026-12-25; doc/tiler.md).
    * - DR10
      - With alpha moving over 0.2 V of vctl the slope is 10 to 20 GHz/V, so the
        1 % window is about 1 mV either side and four bisections still reach
@@ -486,7 +487,11 @@ It worked by reading and hand estimates and ran no simulation.
        file.
      - the stage sign-off and ``make size-bench-check`` after the first trim
        loop, with ring4's rails against extracted mpro4's at tt within 2 %
-     - not built yet: the route loop waits for the tiler (steps 6 and 7)
+     - not built yet: the route loop (step 7). The tiler reads the room
+       (16.58 fF for the 2.8 um trim, size::trim_room_ff) and refuses to write
+       past it; tune on extracted mpro4 meets reach_2g at all 27 points (1.997
+       to 2.0033 GHz) but f_hi falls to 2.125 GHz at ss, 85 C, 1.62 V, from
+       2.226 GHz without routes (``signoff run signoff/mpro4.toml``, 2026-12-25)
    * - DR20
      - Phase pins in a row in the specification's order drag four of the
        eight nets across the block, and the 2 % equal-load rule forces every
@@ -496,7 +501,12 @@ It worked by reading and hand estimates and ran no simulation.
        refuses to write past the sizer's room.
      - the tiler's estimate for the drawn block, a case past the room, and
        the estimate against the extracted mpro4
-     - not built yet: the tiler (step 6, veering:tiler)
+     - met for the drawn block: every pin pad sits on its own net's exit over
+       its stage, the estimate is 5.38 to 9.99 fF a net against the 16.58 fF
+       room (``make layout``), the Rust test
+       tile::tests::routes_just_past_the_room_are_refused holds a case 0.01 fF
+       past it, and the estimate lies within 0.92 fF of the extracted routes'
+       share on every net (``make route-cap``, doc/tiler.md, 2026-12-25)
    * - DR21
      - The start-up row costs 160 transients of 31 ns, about 59
        CPU-minutes, and with tune and the faults on all 27 points the mpro4
@@ -538,5 +548,8 @@ It worked by reading and hand estimates and ran no simulation.
        void, with vref and tail 0's dm and df printed in every run (``make
        startup-extracted``, 2026-12-25). The device probe of the split sits
        behind the deck's startup_split variable, which only ``make
-       review-startup-split`` sets, on the schematic. Extracted mpro4 waits
-       for the tiler (step 6).
+       review-startup-split`` sets, on the schematic. Met on extracted mpro4
+       as well: 80 samples, 160 runs, none void, 40 of 40 wanted at -40 and
+       at 85 C (``signoff run signoff/mpro4.toml``, 2026-12-25). The tiler
+       names its instances after the schematic (GDS property 61), so the
+       probes of xdut.xt0.dm and xdut.xt0.df find their nets.

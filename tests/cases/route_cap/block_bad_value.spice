@@ -1,0 +1,5 @@
+* flat mpro4 with a capacitor value that is not a number
+.subckt mpro4 vdd vss ibias vctl p0 p1 p2 p3 p4 p5 p6 p7
+Cw0 p0 vss 1f
+Cw1 p1 vss 2q
+.ends mpro4

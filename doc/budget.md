@@ -5,8 +5,8 @@ whole `signoff run signoff/mpro4.toml`, faults included; one tune run at most
 5 transients of 10 ns; .ci/run within 60 min on 8 cores and 120 min on 2.
 This table is renewed whenever a bench or the layout changes. The stage
 configuration's benches and the tune and startup benches exist; spacing, noise
-and alpha are not built (signoff/pending), and mpro4 has no layout yet, so its
-rows run on the schematic.
+and alpha are not built (signoff/pending). Since the tiler, mpro4's rows run on
+the extracted block.
 
 ## Runs per bench (signoff/mpro_stage.toml)
 
@@ -27,6 +27,8 @@ rows run on the schematic.
 |---|---|---|---|---|---|
 | tune | 27 | 1 | at most 5: the two rails, the seed and two search steps; 2 where 2.000 GHz lies outside the rails | 10, step at most 5 ps | 1 operating point |
 | startup | 2 (ss, 1.62 V, -40 and 85 C) | 40 | 2 (the lock vctl and vdd), each from power-up with the kick at 20 ns | 25.3, step at most 10 ps | 2 operating points |
+| fault forward_open | - | - | - | - | Magic and netgen only, after `make layout` in signoff's copy |
+| fault forward_open_reach | 27 (signoff runs reach_2g over the grid) | 1 | at most 5 | 10 | as tune |
 
 ## Outside the benches
 
@@ -44,6 +46,8 @@ rows run on the schematic.
 | ms per time point, ring of four extracted stage and tail pairs with the extracted mpro_bias | 3.54 ms (21.33 s of transient analysis over 6027 time points, 3 transients) | ngspice with `rusage all` added on signoff's tune deck for tt, 27 C, 1.8 V of `make tune-extracted` (build/signoff/tune_extracted/spec/tune/tt_temp_27_vdd_1.8/run.sp), 2026-12-25, on an idle machine |
 | tune on the ring of extracted leaf cells, 27 points | 81 transients (3 a point), 84 s wall on 8 cores, 9.2 CPU-minutes | `make tune-extracted`, 2026-12-25 |
 | tune on the schematic, 27 points | 102 transients (2 at the ten points whose f_lo is above 2.000 GHz, 5 elsewhere), 52 s wall on 3 cores, 1.8 CPU-minutes | `make tune-schematic`, 2026-12-25 |
+| whole mpro4 sign-off on the extracted block, faults included | 7 min 36 s wall on 8 cores, 44.3 CPU-minutes (spec 299 s, faults 156 s) | `time signoff run signoff/mpro4.toml`, 2026-12-25 (SIGNOFF OPEN: the small leaves' lvs and forward_open_reach on signoff/pending) |
+| `make layout` from no GDS (nine Magic leaves and `veering tile`) | 13.7 s wall, 9.4 s CPU | `time make layout GDS_DIR=build/bench_layout`, 2026-12-25 |
 | whole stage sign-off with mpro_bias, faults included | 13 min 5 s wall, 73.5 CPU-minutes (spec 476 s, faults 308 s) | `time signoff run signoff/mpro_stage.toml`, 2026-12-25 (SIGNOFF PASS) |
 | time points of one ring4 run | 10045 (5 transients of 2009) | ngspice on signoff's deck for tt, 27 C, 1.8 V (build/signoff/mpro_stage/spec/ring4/tt_temp_27_vdd_1.8/run.sp), with `rusage all` added, first extracted layout of 2026-12-25 |
 | ngspice analysis time of that run | 35.1 s | same |

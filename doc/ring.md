@@ -339,3 +339,12 @@ steering pair and mirrors another 0.30 mA, so the four tails draw about
 4.0 mA before the bias. mpro_bias adds 0.63 mA (doc/bias.md), and the tune runs give 4.74 mA at tt, 27 C, 1.8 V on the extracted leaf cells. A lower tail
 current needs the tail's template to take fewer units (signoff/pending,
 veering:sizer_tail_units) and a bias with less divider current.
+
+## Extracted mpro4
+
+Since the tiler draws mpro4 (doc/tiler.md), the tune and startup rows run on the
+extracted block in `signoff run signoff/mpro4.toml`. On 2026-12-25 every binding row
+passed there: reach_2g 1.997 to 2.0033 GHz over the 27 points, idd 4.739 mA, least
+swing 837.85 mVpp, spacings 42.07 to 47.72 degrees at tt, and start-up 40 of 40 at
+both temperatures with no voided run. The routes cost the high side 0.1 GHz: f_hi at
+ss, 85 C, 1.62 V is 2.125 GHz, against 2.226 GHz on the ring of extracted leaf cells.

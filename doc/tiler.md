@@ -1,0 +1,193 @@
+# The tiler and the layout of mpro4
+
+`veering tile` draws mpro4 from the Magic leaves: the four stage and tail pairs,
+mpro_bias, and the small leaves that carry every via, tap and poly shape the block
+needs beyond its cells. The tiler itself writes only metal rectangles, labels and
+instances, through gds21, into build/gds/mpro4.gds. `make layout` builds the leaves
+and then runs it.
+
+![mpro4](img/mpro4.png)
+
+The picture is written by layout/mpro4_png.py (`make layout-png`) from the GDS of
+`make layout`.
+
+## Floorplan
+
+The four stages form a cluster at the centre, mirrored about both axes: S0 top left
+as drawn, S1 mirrored about the vertical axis, S2 about both, S3 about the
+horizontal one. Every stage has outn on its inner side, facing the 20 um channel
+between the two stage columns, where the eight phase buses run. The two rows keep
+0.4 um between their vss edges, because the stages' substrate taps need 0.27 um
+(difftap.3); the tiler fills the gap with metal 1 and 2, so the vss straps of a
+column are one piece.
+
+Each tail sits outside its stage on the same row, 5 um away, upside down in the top
+row, so that sm and sf leave every tail towards the centre line. mpro_bias sits on
+the vertical centre line below the cluster. Dummy strips of poly lines tied to vss
+run along the top and bottom of the cluster, 1 um from the loads. A p-tap guard ring
+of 5 um segments, tied to vss, closes the block.
+
+| cell | placed at (lower left, um) | mirrored |
+|---|---|---|
+| X0 (S0) | (45.02, 44.89) | no |
+| X1 (S1) | (75.00, 44.89) | about the vertical axis |
+| X2 (S2) | (75.00, 24.29) | about both axes |
+| X3 (S3) | (45.02, 24.29) | about the horizontal axis |
+| XT0 | (6.15, 46.49) | about the horizontal axis |
+| XT1 | (89.98, 46.49) | about both axes |
+| XT2 | (89.98, 17.64) | about the vertical axis |
+| XT3 | (6.15, 17.64) | no |
+| XB | (54.13, 4.37) | no |
+
+The instances carry the schematic's names (GDS property 61, which Magic reads), so
+the extracted block keeps X0 .. X3, XT0 .. XT3 and XB and the benches' probes of
+inner nets (xdut.xt0.dm) find them.
+
+The block is 130.00 x 76.00 um (9880 um2 inside the ring). signoff's area figure is
+9931.6 um2, because it measures the shapes, and the guard ring's p implant reaches
+0.125 um past the ring.
+
+## Phase routes
+
+Both outputs of a stage reach its inner side on metal 4 over the stage itself. outp
+enters metal 4 through a via on its own metal 3 stub 0.75 um from the outer side,
+drops to 2.6 um above the vss edge, below the MIM, and crosses the stage. outn
+climbs its own side to 8.4 um, above the MIM, through a hairpin of 1.14 um. The
+hairpin is sized so that each exit's length plus its height is the same (14.53 um),
+and from there on a route only moves away from its exit, so the p and n exits of a
+stage leave every route with the same length.
+
+In the channel, each net has one vertical metal 3 bus, 2.4 um from the next. The
+order, left to right, is p6 p7 p2 p3 p1 p0 p5 p4, so no bus runs beside its
+complement and p1, p3, whose main segment is short, sit next to the centre. Stubs
+from the stages' sides reach the buses on metal 2. Where two stubs at one height
+would meet, the right one runs on metal 4 instead (four heights). A bus ends at the
+forward tap.
+
+The route kinds are the main route (net pk from its stage to stage k+1's main pair)
+and the forward route (to stage k+2's forward pair). Each route is measured along its
+centreline from the via on the output stub to the input track. The routes of a kind
+differ in their bus positions and destination tracks, so the tiler adds U-shaped
+bumps (0.6 to 1.1 um deep, 2 x depth each) on a bus, and jogs up to 0.6 um at a tap,
+until every route of a kind is as long as the longest. It refuses to write when two
+routes of one kind differ by more than 1 %.
+
+| kind | routes | length (um) | spread |
+|---|---|---|---|
+| main | main_p0 .. main_p7 | 33.750 each | 0.00 % |
+| forward | forward_p0 .. forward_p7 | 54.330 to 54.350 | 0.04 % |
+
+The pins of the eight phases are 1.2 um metal 4 pads on each net's own exit over its
+stage (p0 over X0's crossing, p4 over X0's outn riser), so every pin has the same
+short stub, none at all. The specification's pin order is the logical order of the
+netlist; the pads lie where the nets are.
+
+## Route budget
+
+The tiler estimates each phase net's route capacitance from its drawn lengths and
+neighbours before any extraction: 0.078 fF/um to the substrate, and the coupling
+between parallel wires of two phase nets on one layer from the plan's metal 2
+figures (11.4 to 2.2 fF a 100 um at 0.14 to 2 um), counted (1 - cos dtheta) times.
+It refuses to write when a net exceeds the room the sizer reports for the trim
+(2 x (C_mim(2.8 um) - C_mim(2.0 um)) = 16.58 fF).
+
+| net | drawn (um) | estimate (fF) |
+|---|---|---|
+| p0 | 60.9 | 7.02 |
+| p1 | 63.1 | 8.65 |
+| p2 | 61.0 | 6.79 |
+| p3 | 63.3 | 9.21 |
+| p4 | 55.9 | 6.61 |
+| p5 | 58.3 | 9.16 |
+| p6 | 56.0 | 5.38 |
+| p7 | 58.3 | 9.99 |
+
+The figures are from `make layout` of 2026-12-25. The estimates differ by up to
+4.6 fF between nets, mostly in coupling: p7 and p5 run their long main segments
+beside p2 and p0, 90 and 135 degrees away. The eight nets' loads in the extracted
+block must lie within 2 % of their mean, a check not built yet (signoff/pending).
+
+The estimate is held against the extracted block by tests/crosscheck/route_cap.py
+(`make route-cap`, in `make test`). It weights every capacitor of a phase net in
+signoff's flat extraction of mpro4 as above (once to any other net, 1 - cos dtheta to
+another phase net) and subtracts the same sum for the ring of extracted leaves, whose
+nets it joins as cells/mpro4.spice does. The difference, c_route, is the routes'
+load on the node in the wanted mode.
+
+| net | leaf ring (fF) | extracted mpro4 (fF) | c_route (fF) | estimate (fF) | estimate - c_route (fF) |
+|---|---|---|---|---|---|
+| p0 | 29.742 | 37.569 | 7.828 | 7.02 | -0.81 |
+| p1 | 29.742 | 38.197 | 8.455 | 8.65 | +0.20 |
+| p2 | 29.732 | 36.597 | 6.865 | 6.79 | -0.08 |
+| p3 | 29.881 | 38.517 | 8.636 | 9.21 | +0.57 |
+| p4 | 30.891 | 37.247 | 6.357 | 6.61 | +0.25 |
+| p5 | 30.891 | 40.070 | 9.180 | 9.16 | -0.02 |
+| p6 | 30.900 | 36.926 | 6.026 | 5.38 | -0.65 |
+| p7 | 30.752 | 39.826 | 9.075 | 9.99 | +0.92 |
+
+The extraction is that of `signoff run signoff/mpro4.toml` on 2026-12-25 (the
+netlists folder of its run). The estimate is within 0.92 fF of c_route on every net
+and 0.05 fF high on the mean (7.85 against 7.80 fF). The agreement is partly luck:
+split by hand, the extraction has 1.6 to 2.4 fF of c_route to non-phase nets against
+the estimate's 4.4 to 4.9 fF to ground, and 4.0 to 7.6 fF of weighted coupling
+against the estimate's 1.0 to 5.4 fF, so the estimate's ground figure is too high
+and its coupling too low by about 2 to 3 fF each. c_route also holds what the routes
+take away from the leaves' own capacitance by shielding it.
+
+## DC nets and supplies
+
+sm and sf leave each tail at the centre-line side, run along the 3.6 um gap between
+the tail rows on metal 2 and climb a metal 3 column beside the stage to its tracks.
+vtail runs in a metal 3 column beside each stage column, joined under the cluster
+and fed from the bias's top. vref and vctl use metal 3 columns outside the tails,
+joined above the top tails; vref reaches them from the bias's side through a column
+beside the right stage column. vdd has metal 2 straps above and below, joined by
+columns outside vctl; every stage reaches them from its outer end, every tail and
+the bias by metal 1 and a via. vss is the guard ring, reached by metal 1 from the
+stage rows' centre line, each tail's corner and the bias.
+
+| pin | metal | where |
+|---|---|---|
+| vdd | metal 2 | the top strap at the block's left side |
+| vss | metal 1 | the guard ring at the left side, on the centre line |
+| ibias | metal 3 | bottom side, below the bias's ibias pin |
+| vctl | metal 3 | top side, above the left vctl column |
+| p0 .. p7 | metal 4 | pads over the stages |
+
+## Checks and results
+
+`veering tile` checks the route lengths and the route budget (its own tests in
+src/tile/). tests/crosscheck/route_lengths.py measures the routes again on the written
+GDS with KLayout (`make route-check`, in `make test`). `signoff run
+signoff/mpro4.toml` judges the layout.
+
+On 2026-12-25 `signoff run signoff/mpro4.toml` passed drc (Magic and the KLayout
+deck) and lvs (netgen) on mpro4, and every binding row on the extracted block:
+
+| row | figure | where |
+|---|---|---|
+| reach_2g | 1.997 to 2.0033 GHz over the 27 grid points | worst at ff, -40 C, 1.98 V |
+| idd | 4.739 mA | tt, 27 C, 1.8 V |
+| swing | least 837.85 mVpp | ss, -40 C, 1.62 V |
+| spacing_lo, spacing_hi | 42.07 and 47.72 degrees | tt, 27 C, 1.8 V |
+| startup | 40 of 40 samples wanted at -40 and at 85 C | ss, 1.62 V |
+| area | 9931.6 um2 | |
+
+The stretch row tune_margin_hi is missed: f_hi falls to 2.125 GHz at ss, 85 C,
+1.62 V against 2.2 GHz, from 2.226 GHz on the ring of extracted leaves, because the
+routes add 6.0 to 9.2 fF to every phase node and the trim is still sized for none
+(c_route_ff = 0 in the design file). tune_margin_lo is met (at most 1.642 GHz).
+
+The fault forward_open, the tiler patched to draw no forward route, is caught by
+mpro4's lvs. Its second entry, against reach_2g at tt, 27 C, 1.8 V, is not caught:
+the faulty ring runs at 1.49 GHz there (the deck's f_lock_ghz), far out of the row,
+but at that frequency the tune bench's post script finds only 9 cycles of p0 in its
+6 ns window where veering measure needs 10, so signoff voids 22 of the 27 runs
+instead of failing the row (signoff/pending).
+
+## Time
+
+`make layout` from no GDS, the nine leaves in Magic and `veering tile`, took 13.7 s
+wall (9.4 s CPU) on this machine, and `veering size` with `veering netlist` 0.85 s,
+so size, netlist and tile stay well inside the plan's minute (2026-12-25). The tiler
+alone takes about 10 ms.
