@@ -8,8 +8,10 @@
 use std::fmt;
 use std::path::Path;
 
-/// Fewest whole cycles of p0 a window must hold.
-pub const MIN_CYCLES: usize = 10;
+/// Fewest whole cycles of p0 a window must hold. The tune bench's window is 6 ns, and a
+/// ring far below its target (a broken forward path runs near 1 GHz) must still give its
+/// figures, so that its rows fail rather than void the run.
+pub const MIN_CYCLES: usize = 5;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct MeasureError(pub String);
@@ -338,13 +340,13 @@ mod tests {
 
     #[test]
     fn cycle_count_edge() {
-        // 10.5 cycles give 11 rising crossings of p0 (10 cycles); 9.5 give 10
+        // 5.5 cycles give 6 rising crossings of p0 (5 cycles); 4.5 give 5
         assert!(measure(&eight(EVEN), 0.0).is_ok());
-        let ten = triangles(&EVEN, &[0.25; 8], 10.5);
-        assert_eq!(measure(&ten, 0.0).unwrap().cycles, 10);
-        let nine = triangles(&EVEN, &[0.25; 8], 9.5);
-        let e = measure(&nine, 0.0).unwrap_err();
-        assert!(e.0.contains("at least 11 (10 cycles)"), "{e}");
+        let five = triangles(&EVEN, &[0.25; 8], 5.5);
+        assert_eq!(measure(&five, 0.0).unwrap().cycles, 5);
+        let four = triangles(&EVEN, &[0.25; 8], 4.5);
+        let e = measure(&four, 0.0).unwrap_err();
+        assert!(e.0.contains("at least 6 (5 cycles)"), "{e}");
     }
 
     #[test]

@@ -130,7 +130,7 @@ fn measure_prints_figures_and_refuses_bad_files() {
     std::fs::write(&empty, "").unwrap();
     refused(&["measure", empty.to_str().unwrap()], "no waveform");
     refused(&["measure", "tests/cases/measure/none.txt"], "cannot read the waveforms");
-    refused(&["measure", good.to_str().unwrap(), "--from", "5.5e-9"], "at least 11 (10 cycles)");
+    refused(&["measure", good.to_str().unwrap(), "--from", "5.5e-9"], "at least 6 (5 cycles)");
 }
 
 /// A wanted 2 GHz ring, 920 mVpp differential, sampled every 2.5 ps to 12 ns. With

@@ -109,11 +109,51 @@ pub fn estimate(nets: &[Vec<Wire>; 8]) -> [Estimate; 8] {
     out
 }
 
+/// Length over which net k and its complement k + 4 run side by side on one layer
+/// closer than `reach_um`, um, for k = 0 .. 3.
+pub fn side_by_side(nets: &[Vec<Wire>; 8], reach_um: f64) -> [f64; 4] {
+    let segs: Vec<Vec<Segment>> = nets.iter().map(|w| w.iter().flat_map(segments).collect()).collect();
+    let mut out = [0.0; 4];
+    for (k, total) in out.iter_mut().enumerate() {
+        for a in &segs[k] {
+            for b in &segs[k + 4] {
+                if a.layer != b.layer || a.vertical != b.vertical {
+                    continue;
+                }
+                let overlap = a.to.min(b.to) - a.from.max(b.from);
+                let spacing = um((a.at - b.at).abs() - (a.width + b.width) / 2);
+                if overlap > 0 && spacing > 0.0 && spacing < reach_um {
+                    *total += um(overlap);
+                }
+            }
+        }
+    }
+    out
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::kit::MET2;
     use crate::tile::geom::pt;
+
+    #[test]
+    fn complements_side_by_side() {
+        let a = Wire::new(MET2, 260, vec![pt(0, 0), pt(10_000, 0)]);
+        let b = Wire::new(MET2, 260, vec![pt(4_000, 420), pt(20_000, 420)]);
+        let far = Wire::new(MET2, 260, vec![pt(0, 3_000), pt(10_000, 3_000)]);
+        let mut nets: [Vec<Wire>; 8] = Default::default();
+        nets[1] = vec![a.clone()];
+        nets[5] = vec![b.clone(), far];
+        let s = side_by_side(&nets, 1.0);
+        assert!((s[1] - 6.0).abs() < 1e-9, "{s:?}");
+        assert_eq!(s[0], 0.0);
+        // a 45 degree neighbour is not a complement
+        let mut nets: [Vec<Wire>; 8] = Default::default();
+        nets[1] = vec![a];
+        nets[2] = vec![b];
+        assert_eq!(side_by_side(&nets, 1.0), [0.0; 4]);
+    }
 
     #[test]
     fn weights_of_the_wanted_mode() {

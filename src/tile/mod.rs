@@ -85,6 +85,8 @@ pub struct RouteLength {
 pub struct Report {
     pub routes: Vec<RouteLength>,
     pub estimates: [cap::Estimate; 8],
+    /// p beside n within 1 um on one layer, um, for the pairs p0/p4 .. p3/p7
+    pub side_by_side: [f64; 4],
     pub room_ff: f64,
     pub outline: Rect,
     pub m4_levels: usize,
@@ -121,6 +123,9 @@ impl Report {
                 e.coupling_ff,
                 self.room_ff
             );
+        }
+        for (k, length) in self.side_by_side.iter().enumerate() {
+            out += &format!("tile: p{k} beside p{} within 1 um for {length:.2} um\n", k + 4);
         }
         out += &format!(
             "tile: mpro4 {:.2} x {:.2} um, {:.0} um2\n",
@@ -243,6 +248,7 @@ fn draw(leaves: &BTreeMap<&str, Leaf>, room_ff: f64) -> Result<(Top, Report), Ti
     let report_routes = check_routes(&phase)?;
     let estimates = estimate(&phase);
     check_room(&estimates, room_ff)?;
+    let side_by_side = cap::side_by_side(&net_wires(&phase), 1.0);
     for r in &phase.routes {
         for w in &r.wires {
             top.wire(w);
@@ -483,6 +489,7 @@ fn draw(leaves: &BTreeMap<&str, Leaf>, room_ff: f64) -> Result<(Top, Report), Ti
     let report = Report {
         routes: report_routes,
         estimates,
+        side_by_side,
         room_ff,
         outline: ring,
         m4_levels: phase.m4_levels.len(),
@@ -538,7 +545,7 @@ pub fn check_room(estimates: &[cap::Estimate; 8], room_ff: f64) -> Result<(), Ti
     Ok(())
 }
 
-fn estimate(phase: &PhaseLayout) -> [cap::Estimate; 8] {
+fn net_wires(phase: &PhaseLayout) -> [Vec<Wire>; 8] {
     let mut nets: [Vec<Wire>; 8] = Default::default();
     for r in &phase.routes {
         for w in &r.wires {
@@ -547,7 +554,11 @@ fn estimate(phase: &PhaseLayout) -> [cap::Estimate; 8] {
             }
         }
     }
-    cap::estimate(&nets)
+    nets
+}
+
+fn estimate(phase: &PhaseLayout) -> [cap::Estimate; 8] {
+    cap::estimate(&net_wires(phase))
 }
 
 // ---------------------------------------------------------------- GDS
@@ -723,7 +734,9 @@ mod tests {
             levels: StageLevels { width: 9_980, out: 5_300, inp: 1_220, inn: 800, fp: 9_800, fn_: 9_380 },
             order: [6, 7, 2, 3, 1, 0, 5, 4],
         };
-        let estimates = estimate(&channel.equalize().unwrap());
+        let phase = channel.equalize().unwrap();
+        assert_eq!(cap::side_by_side(&net_wires(&phase), 1.0), [0.0; 4], "p beside n");
+        let estimates = estimate(&phase);
         let (net, most) = estimates
             .iter()
             .enumerate()

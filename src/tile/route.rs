@@ -252,6 +252,14 @@ impl Channel {
             let f = self.frames[c.to];
             ends.push((f.side, f.top, level_of(&self.levels, c.pin), bus[c.net]));
         }
+        let edge = self.frames[0].half_channel;
+        let span = |side: Side, x: Nm| if side == Side::Left { (-edge, x) } else { (x, edge) };
+        let overlap = |a: (Nm, Nm), b: (Nm, Nm)| a.1.min(b.1) - a.0.max(b.0);
+        let find = |side: Side, top: bool, level: Nm| {
+            ends.iter().find(|e| e.0 == side && e.1 == top && e.2 == level).map(|e| span(side, e.3))
+        };
+
+        // a left and a right stub that would meet at one height: the right one
         let mut m4 = Vec::new();
         for (side, top, level, x_left) in &ends {
             if *side != Side::Left {
@@ -260,6 +268,37 @@ impl Channel {
             for (side_r, top_r, level_r, x_right) in &ends {
                 if *side_r == Side::Right && top == top_r && level == level_r && *x_right < *x_left + 1400 {
                     m4.push((Side::Right, *top, *level));
+                }
+            }
+        }
+
+        // A stage's two inputs of one pair sit on tracks 0.42 um apart, so their stubs
+        // would run side by side, p beside n, for as long as they overlap. The longer one
+        // goes up to metal 4 where no metal 4 stub runs within 0.8 um of its height.
+        let fits = |m4: &Vec<(Side, bool, Nm)>, side: Side, top: bool, level: Nm| {
+            let mine = find(side, top, level).expect("a stub at every input height");
+            m4.iter().all(|(s, t, l)| {
+                *t != top || (*l - level).abs() >= 800 || find(*s, *t, *l).is_none_or(|other| overlap(mine, other) <= 0)
+            })
+        };
+        for f in self.frames {
+            for (a, b) in [(self.levels.inp, self.levels.inn), (self.levels.fp, self.levels.fn_)] {
+                if m4.contains(&(f.side, f.top, a)) || m4.contains(&(f.side, f.top, b)) {
+                    continue;
+                }
+                let (sa, sb) = match (find(f.side, f.top, a), find(f.side, f.top, b)) {
+                    (Some(sa), Some(sb)) => (sa, sb),
+                    _ => continue,
+                };
+                if overlap(sa, sb) <= 1000 {
+                    continue;
+                }
+                let (first, second) = if sa.1 - sa.0 >= sb.1 - sb.0 { (a, b) } else { (b, a) };
+                for level in [first, second] {
+                    if fits(&m4, f.side, f.top, level) {
+                        m4.push((f.side, f.top, level));
+                        break;
+                    }
                 }
             }
         }

@@ -53,7 +53,9 @@ supply current over whole cycles of that window, the 20 uA included. The kept
 run's waveforms go to tune_waves.txt, and `veering measure` reads them as the
 bench's post script. It gives the least differential swing of the four phase
 pairs and the eight spacings from the rising mid-level crossings of adjacent
-phases (p8 = p0), averaged over the 10 to 14 cycles from 4 ns.
+phases (p8 = p0), averaged over the 10 to 14 cycles from 4 ns. It needs at least
+five cycles of p0 there, so a ring far off its target (near 1 GHz) still gives its
+figures and fails its rows instead of voiding the run.
 
 The specification's corners carry no grid index, so the deck reads the corner
 from the kit's oxide thickness parameter (sw_tox_lv_corner: thicker at ss,

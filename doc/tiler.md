@@ -61,8 +61,19 @@ In the channel, each net has one vertical metal 3 bus, 2.4 um from the next. The
 order, left to right, is p6 p7 p2 p3 p1 p0 p5 p4, so no bus runs beside its
 complement and p1, p3, whose main segment is short, sit next to the centre. Stubs
 from the stages' sides reach the buses on metal 2. Where two stubs at one height
-would meet, the right one runs on metal 4 instead (four heights). A bus ends at the
-forward tap.
+would meet, the right one runs on metal 4 instead. A stage's two inputs of one pair
+(inp and inn, fp and fn) sit on tracks 0.42 um apart, so their stubs would run p
+beside n for as long as they overlap; the longer of the two goes up to metal 4,
+where no other metal 4 stub runs within 0.8 um of its height, and comes down
+through a via stack 0.58 um inside the stage. A bus ends at the forward tap.
+`veering tile` prints how long each pair runs side by side within 1 um on one layer
+(none, on the drawn block).
+
+The p/n swap of the inversions (S3 into S0's main pair, S2 into S0's and S3 into
+S1's forward pairs) needs no crossing of wires. Every input track runs across its
+whole stage, so the swap is only which of the two adjacent tracks each bus's stub
+meets, and both nets of a swapped pair take the same kind of stub as an unswapped
+pair; the 0.42 um between the two tracks is made up with the rest of the length.
 
 The route kinds are the main route (net pk from its stage to stage k+1's main pair)
 and the forward route (to stage k+2's forward pair). Each route is measured along its
