@@ -80,11 +80,9 @@ proc refuse {cell message} {
     exit 1
 }
 
-# Read the array $array from the file that VEERING_PARAMS names (veering netlist writes
-# it) into a global array of the same name. It must hold exactly the keys in numbers,
-# each a plain decimal number, and in words, each a single word. We evaluate the file
-# in a safe interpreter, so it cannot change anything in Magic.
-proc read_params {cell array numbers {words {}}} {
+# The parameter file that VEERING_PARAMS names, evaluated in a safe interpreter so that
+# it cannot change anything in Magic. Returns the path and the array's keys and values.
+proc params_file {cell array} {
     global env
     if {![info exists env(VEERING_PARAMS)] || $env(VEERING_PARAMS) eq ""} {
         refuse $cell "VEERING_PARAMS is not set, it must name the parameter file from veering netlist"
@@ -115,6 +113,14 @@ proc read_params {cell array numbers {words {}}} {
         refuse $cell "$path sets no $array"
     }
 
+    return [list $path $found]
+}
+
+# Read the array $array from the file that VEERING_PARAMS names (veering netlist writes
+# it) into a global array of the same name. It must hold exactly the keys in numbers,
+# each a plain decimal number, and in words, each a single word.
+proc read_params {cell array numbers {words {}}} {
+    lassign [params_file $cell $array] path found
     upvar #0 $array values
     array unset values
     array set values $found
@@ -272,35 +278,7 @@ proc write_cell {cell path w h} {
 # several scripts share (tile_params feeds every small leaf). Other keys in the array are
 # left alone, and only the keys asked for are kept.
 proc read_shared_params {cell array numbers} {
-    global env
-    if {![info exists env(VEERING_PARAMS)] || $env(VEERING_PARAMS) eq ""} {
-        refuse $cell "VEERING_PARAMS is not set, it must name the parameter file from veering netlist"
-    }
-    set path $env(VEERING_PARAMS)
-    if {![file isfile $path]} {
-        refuse $cell "parameter file $path (VEERING_PARAMS) is missing"
-    }
-    if {[catch {
-        set fh [open $path r]
-        set text [read $fh]
-        close $fh
-    } result]} {
-        refuse $cell "cannot read the parameter file $path: $result"
-    }
-
-    set sandbox [interp create -safe]
-    if {[$sandbox eval [list catch $text ::message ::options]]} {
-        set message [$sandbox eval {set ::message}]
-        set line [$sandbox eval {dict get $::options -errorline}]
-        interp delete $sandbox
-        refuse $cell "$path line $line: $message"
-    }
-    set found [$sandbox eval [list array get $array]]
-    interp delete $sandbox
-    if {[llength $found] == 0} {
-        refuse $cell "$path sets no $array"
-    }
-
+    lassign [params_file $cell $array] path found
     upvar #0 $array values
     array unset values
     array set all $found
@@ -356,4 +334,29 @@ proc guard_segment {w h} {
             rect $type [expr {$x - 0.085}] $inset [expr {$x + 0.085}] [expr {$h - $inset}]
         }
     }
+}
+
+# A guard-ring segment cell, horizontal (length along x) or vertical, from tile_params
+proc guard_cell {cell vertical} {
+    global tile_params
+    set gds_out $cell.gds
+    file delete -force $gds_out
+    read_shared_params $cell tile_params {guard_w guard_len}
+    set guard_w     $tile_params(guard_w)
+    set guard_len   $tile_params(guard_len)
+
+    on_grid $cell tile_params {guard_w guard_len}
+    # licon.7 asks 0.12 um of tap beside the 0.17 um contact, and the contacts stop 0.1 um
+    # short of both ends.
+    limit $cell tile_params guard_w >= 0.41 "licon.7, 0.12 um of tap on both sides of the contact row"
+    limit $cell tile_params guard_len >= [expr {0.17 + 2 * 0.1}] "one contact 0.1 um inside both ends"
+    if {$guard_len < $guard_w} {
+        refuse $cell "tile_params(guard_len) = $guard_len um is shorter than guard_w = $guard_w um"
+    }
+
+    if {$vertical} { lassign [list $guard_w $guard_len] w h } else { lassign [list $guard_len $guard_w] w h }
+    load $cell
+    guard_segment $w $h
+    pin vss metal1 0 0 $w $h 1
+    write_cell_box $cell $gds_out 0 0 $w $h
 }

@@ -48,14 +48,20 @@ def value_of(text):
     return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
-def logical_lines(path):
-    """(line number, text) of every statement, continuation lines joined and comments dropped."""
+def read_text(path):
+    """The text of a file that must exist and hold something."""
     path = Path(path)
     if not path.is_file():
         raise RouteCapError(f"{path}: no such file")
     text = path.read_text()
     if not text.strip():
         raise RouteCapError(f"{path}: empty file")
+    return path, text
+
+
+def logical_lines(path):
+    """(line number, text) of every statement, continuation lines joined and comments dropped."""
+    path, text = read_text(path)
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = INLINE_COMMENT.sub("", raw).strip()
@@ -186,12 +192,7 @@ def ring_capacitors(stage, ring):
 
 def read_estimates(path):
     """The tiler's route estimate per phase net, in fF."""
-    path = Path(path)
-    if not path.is_file():
-        raise RouteCapError(f"{path}: no such file")
-    text = path.read_text()
-    if not text.strip():
-        raise RouteCapError(f"{path}: empty file")
+    path, text = read_text(path)
     estimates = {}
     for number, line in enumerate(text.splitlines(), 1):
         if "route estimate" not in line:

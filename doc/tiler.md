@@ -85,8 +85,8 @@ routes of one kind differ by more than 1 %.
 
 | kind | routes | length (um) | spread |
 |---|---|---|---|
-| main | main_p0 .. main_p7 | 33.750 each | 0.00 % |
-| forward | forward_p0 .. forward_p7 | 54.330 to 54.350 | 0.04 % |
+| main | main_p0 .. main_p7 | 34.330 to 34.350 | 0.06 % |
+| forward | forward_p0 .. forward_p7 | 54.950 to 54.960 | 0.02 % |
 
 The pins of the eight phases are 1.2 um metal 4 pads on each net's own exit over its
 stage (p0 over X0's crossing, p4 over X0's outn riser), so every pin has the same
@@ -104,18 +104,19 @@ It refuses to write when a net exceeds the room the sizer reports for the trim
 
 | net | drawn (um) | estimate (fF) |
 |---|---|---|
-| p0 | 60.9 | 7.02 |
-| p1 | 63.1 | 8.65 |
-| p2 | 61.0 | 6.79 |
-| p3 | 63.3 | 9.21 |
-| p4 | 55.9 | 6.61 |
-| p5 | 58.3 | 9.16 |
-| p6 | 56.0 | 5.38 |
-| p7 | 58.3 | 9.99 |
+| p0 | 62.2 | 5.70 |
+| p1 | 64.3 | 6.01 |
+| p2 | 62.2 | 5.34 |
+| p3 | 64.5 | 5.60 |
+| p4 | 56.9 | 5.49 |
+| p5 | 59.0 | 5.54 |
+| p6 | 56.9 | 5.57 |
+| p7 | 58.9 | 6.12 |
 
-The figures are from `make layout` of 2026-12-25. The estimates differ by up to
-4.6 fF between nets, mostly in coupling: p7 and p5 run their long main segments
-beside p2 and p0, 90 and 135 degrees away. The eight nets' loads in the extracted
+The figures are from `make layout` of 2026-12-25. Before the paired input stubs
+went to metal 4, p1 and p5 ran side by side for 15.9 um and p3 and p7 for 15.7 um at
+0.16 um, and the estimates spread from 5.38 to 9.99 fF; now no pair runs side by
+side, and they spread from 5.34 to 6.12 fF. The eight nets' loads in the extracted
 block must lie within 2 % of their mean, a check not built yet (signoff/pending).
 
 The estimate is held against the extracted block by tests/crosscheck/route_cap.py
