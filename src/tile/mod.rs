@@ -124,6 +124,7 @@ impl Report {
                 self.room_ff
             );
         }
+        out += &format!("tile: {} stubs on metal 4\n", self.m4_levels);
         for (k, length) in self.side_by_side.iter().enumerate() {
             out += &format!("tile: p{k} beside p{} within 1 um for {length:.2} um\n", k + 4);
         }

@@ -66,8 +66,8 @@ would meet, the right one runs on metal 4 instead. A stage's two inputs of one p
 beside n for as long as they overlap; the longer of the two goes up to metal 4,
 where no other metal 4 stub runs within 0.8 um of its height, and comes down
 through a via stack 0.58 um inside the stage. A bus ends at the forward tap.
-`veering tile` prints how long each pair runs side by side within 1 um on one layer
-(none, on the drawn block).
+`veering tile` prints how many stubs run on metal 4 (12 of the 24 on the drawn
+block) and how long each pair runs side by side within 1 um on one layer (none).
 
 The p/n swap of the inversions (S3 into S0's main pair, S2 into S0's and S3 into
 S1's forward pairs) needs no crossing of wires. Every input track runs across its
