@@ -489,9 +489,10 @@ It worked by reading and hand estimates and ran no simulation.
        loop, with ring4's rails against extracted mpro4's at tt within 2 %
      - not built yet: the route loop (step 7). The tiler reads the room
        (16.58 fF for the 2.8 um trim, size::trim_room_ff) and refuses to write
-       past it; tune on extracted mpro4 meets reach_2g at all 27 points (1.997
-       to 2.0033 GHz) but f_hi falls to 2.125 GHz at ss, 85 C, 1.62 V, from
-       2.226 GHz without routes (``signoff run signoff/mpro4.toml``, 2026-12-25)
+       past it; tune on extracted mpro4 meets reach_2g at all 27 points (1.9972
+       to 2.0024 GHz) but f_hi falls to 2.145 GHz at ss, 85 C, 1.62 V, from
+       2.226 GHz without routes (``signoff run signoff/mpro4.toml`` in the
+       part-by-part CI run of 2026-12-25, doc/budget.md)
    * - DR20
      - Phase pins in a row in the specification's order drag four of the
        eight nets across the block, and the 2 % equal-load rule forces every
@@ -502,11 +503,12 @@ It worked by reading and hand estimates and ran no simulation.
      - the tiler's estimate for the drawn block, a case past the room, and
        the estimate against the extracted mpro4
      - met for the drawn block: every pin pad sits on its own net's exit over
-       its stage, the estimate is 5.38 to 9.99 fF a net against the 16.58 fF
+       its stage, the estimate is 5.34 to 6.12 fF a net against the 16.58 fF
        room (``make layout``), the Rust test
        tile::tests::routes_just_past_the_room_are_refused holds a case 0.01 fF
-       past it, and the estimate lies within 0.92 fF of the extracted routes'
-       share on every net (``make route-cap``, doc/tiler.md, 2026-12-25)
+       past it, and the extracted routes' share is 6.33 to 7.22 fF, 0.44 to
+       1.52 fF above the estimate on every net (``make route-cap``,
+       doc/tiler.md, 2026-12-25)
    * - DR21
      - The start-up row costs 160 transients of 31 ns, about 59
        CPU-minutes, and with tune and the faults on all 27 points the mpro4
@@ -520,8 +522,11 @@ It worked by reading and hand estimates and ran no simulation.
        CPU-minutes on the schematic and 22.6 on the ring of extracted leaf
        cells (2026-12-25). CI takes 90.8 CPU-minutes in all, 70.6 of them
        the stage sign-off and 6.6 the mpro4 sign-off on the schematic (each
-       part of ``make test`` timed on a clean clone, doc/budget.md). The
-       mpro4 sign-off on the extracted block waits for the tiler.
+       part of ``make test`` timed on a clean clone, doc/budget.md). On the
+       extracted block the mpro4 sign-off takes 40.4 CPU-minutes with its
+       faults and CI 120.6 in all (commit acb04a7, doc/budget.md).
+       forward_open's reach entry runs over the whole grid, because
+       signoff's spec items are rows, not points.
    * - DR22
      - c_route_ff as a plain sum counts p-n coupling as capacitance to
        ground, though it loads a node twice, and 45-degree neighbours only

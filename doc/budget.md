@@ -46,7 +46,7 @@ the extracted block.
 | ms per time point, ring of four extracted stage and tail pairs with the extracted mpro_bias | 3.54 ms (21.33 s of transient analysis over 6027 time points, 3 transients) | ngspice with `rusage all` added on signoff's tune deck for tt, 27 C, 1.8 V of `make tune-extracted` (build/signoff/tune_extracted/spec/tune/tt_temp_27_vdd_1.8/run.sp), 2026-12-25, on an idle machine |
 | tune on the ring of extracted leaf cells, 27 points | 81 transients (3 a point), 84 s wall on 8 cores, 9.2 CPU-minutes | `make tune-extracted`, 2026-12-25 |
 | tune on the schematic, 27 points | 102 transients (2 at the ten points whose f_lo is above 2.000 GHz, 5 elsewhere), 52 s wall on 3 cores, 1.8 CPU-minutes | `make tune-schematic`, 2026-12-25 |
-| whole mpro4 sign-off on the extracted block, faults included | 7 min 36 s wall on 8 cores, 44.3 CPU-minutes (spec 299 s, faults 156 s) | `time signoff run signoff/mpro4.toml`, 2026-12-25 (SIGNOFF OPEN: the small leaves' lvs and forward_open_reach on signoff/pending) |
+| whole mpro4 sign-off on the extracted block, faults included | 7 min 13 s wall on 8 cores, 40.4 CPU-minutes (spec 254 s, faults 178 s) | the part-by-part run below, 2026-12-25 (SIGNOFF OPEN: only the small leaves' lvs on signoff/pending) |
 | `make layout` from no GDS (nine Magic leaves and `veering tile`) | 13.7 s wall, 9.4 s CPU | `time make layout GDS_DIR=build/bench_layout`, 2026-12-25 |
 | whole stage sign-off with mpro_bias, faults included | 13 min 5 s wall, 73.5 CPU-minutes (spec 476 s, faults 308 s) | `time signoff run signoff/mpro_stage.toml`, 2026-12-25 (SIGNOFF PASS) |
 | time points of one ring4 run | 10045 (5 transients of 2009) | ngspice on signoff's deck for tt, 27 C, 1.8 V (build/signoff/mpro_stage/spec/ring4/tt_temp_27_vdd_1.8/run.sp), with `rusage all` added, first extracted layout of 2026-12-25 |
@@ -80,26 +80,28 @@ takes 22.6. Extracted mpro4, with its routes, will take more per time point.
 
 Each part of `make test` was timed on its own with `/usr/bin/time`, in the
 order `make test` runs them, on a clean clone with an empty HOME on this
-8-core machine (commit f6775ba, 2026-12-25). CPU time is user plus system of
+8-core machine (commit acb04a7, 2026-12-25). CPU time is user plus system of
 the part and its children.
 
 | part | wall (s) | CPU (min) |
 |---|---|---|
-| `make test-model` (cargo build and tests, numpy cross-check, macromodel) | 48 | 2.2 |
-| `make design-check` | 0.6 | 0.0 |
-| `make layout` | 2.7 | 0.0 |
-| `make test-layout` | 79 | 2.0 |
-| `make test-benches` (startup_test among them) | 231 | 9.3 |
-| `signoff run signoff/mpro_stage.toml` | 684 | 70.6 |
-| ring4-lock-check, tune-seed-check, size-bench-check | 0.7 | 0.0 |
-| `signoff run signoff/mpro4.toml` (tune and startup on the schematic, h3_sign) | 87 | 6.6 |
-| `make startup-check` | 3 | 0.1 |
-| total | 1136 | 90.8 |
+| `make test-model` (cargo build and tests, numpy cross-check, macromodel) | 56 | 3.0 |
+| `make design-check` | 0.7 | 0.0 |
+| `make layout` (nine Magic leaves and `veering tile`) | 7.5 | 0.1 |
+| `make test-layout` | 107 | 2.6 |
+| `make test-benches` (startup_test among them) | 232 | 9.3 |
+| `make route-check` | 0.6 | 0.0 |
+| `signoff run signoff/mpro_stage.toml` | 633 | 65.2 |
+| ring4-lock-check, tune-seed-check, size-bench-check | 0.5 | 0.0 |
+| `signoff run signoff/mpro4.toml` (tune and startup on extracted mpro4, h3_sign, forward_open, forward_open_reach) | 433 | 40.4 |
+| `make startup-check` and `make route-cap` | 3.6 | 0.1 |
+| total | 1474 | 120.6 |
 
-CI needs about 91 CPU-minutes, under the 180 of the budget. On a 2-core
-machine the parallel parts take at least half their CPU time, about 45
+CI needs about 121 CPU-minutes, under the 180 of the budget. On a 2-core
+machine the parallel parts take at least half their CPU time, about 60
 minutes, and the serial ones (Magic's layout tests, the cargo build) a few
-minutes more, so CI ends well inside its 120 minutes. The start-up row adds
-3.4 CPU-minutes to the mpro4 sign-off on the schematic; on extracted mpro4 it
-will be about 23 CPU-minutes or more, which the next steps must count.
+minutes more, so CI ends inside its 120 minutes. The mpro4 sign-off grew from
+6.6 to 40.4 CPU-minutes when its rows moved to the extracted block: its spec
+check took 254 s wall and its faults 178 s, most of that the tune bench over the
+grid on the block without forward routes (forward_open_reach).
 

@@ -345,8 +345,9 @@ veering:sizer_tail_units) and a bias with less divider current.
 ## Extracted mpro4
 
 Since the tiler draws mpro4 (doc/tiler.md), the tune and startup rows run on the
-extracted block in `signoff run signoff/mpro4.toml`. On 2026-12-25 every binding row
-passed there: reach_2g 1.997 to 2.0033 GHz over the 27 points, idd 4.739 mA, least
-swing 837.85 mVpp, spacings 42.07 to 47.72 degrees at tt, and start-up 40 of 40 at
-both temperatures with no voided run. The routes cost the high side 0.1 GHz: f_hi at
-ss, 85 C, 1.62 V is 2.125 GHz, against 2.226 GHz on the ring of extracted leaf cells.
+extracted block in `signoff run signoff/mpro4.toml`. In the part-by-part CI run of
+2026-12-25 (doc/budget.md) every binding row passed there: reach_2g 1.9972 to
+2.0024 GHz over the 27 points, idd 4.739 mA, least swing 848.43 mVpp, spacings
+43.38 to 46.40 degrees at tt, and start-up 40 of 40 at both temperatures with no
+voided run. The routes cost the high side 0.08 GHz: f_hi at ss, 85 C, 1.62 V is
+2.145 GHz, against 2.226 GHz on the ring of extracted leaf cells.

@@ -126,25 +126,29 @@ another phase net) and subtracts the same sum for the ring of extracted leaves, 
 nets it joins as cells/mpro4.spice does. The difference, c_route, is the routes'
 load on the node in the wanted mode.
 
-| net | leaf ring (fF) | extracted mpro4 (fF) | c_route (fF) | estimate (fF) | estimate - c_route (fF) |
+| net | leaf ring (fF) | extracted mpro4 (fF) | c_route (fF) | estimate (fF) | estimate / c_route |
 |---|---|---|---|---|---|
-| p0 | 29.742 | 37.569 | 7.828 | 7.02 | -0.81 |
-| p1 | 29.742 | 38.197 | 8.455 | 8.65 | +0.20 |
-| p2 | 29.732 | 36.597 | 6.865 | 6.79 | -0.08 |
-| p3 | 29.881 | 38.517 | 8.636 | 9.21 | +0.57 |
-| p4 | 30.891 | 37.247 | 6.357 | 6.61 | +0.25 |
-| p5 | 30.891 | 40.070 | 9.180 | 9.16 | -0.02 |
-| p6 | 30.900 | 36.926 | 6.026 | 5.38 | -0.65 |
-| p7 | 30.752 | 39.826 | 9.075 | 9.99 | +0.92 |
+| p0 | 29.742 | 36.960 | 7.218 | 5.70 | 0.790 |
+| p1 | 29.742 | 36.195 | 6.453 | 6.01 | 0.931 |
+| p2 | 29.732 | 36.063 | 6.331 | 5.34 | 0.843 |
+| p3 | 29.881 | 36.788 | 6.908 | 5.60 | 0.811 |
+| p4 | 30.891 | 37.325 | 6.435 | 5.49 | 0.853 |
+| p5 | 30.891 | 37.281 | 6.390 | 5.54 | 0.867 |
+| p6 | 30.900 | 37.475 | 6.574 | 5.57 | 0.847 |
+| p7 | 30.752 | 37.452 | 6.701 | 6.12 | 0.913 |
 
-The extraction is that of `signoff run signoff/mpro4.toml` on 2026-12-25 (the
-netlists folder of its run). The estimate is within 0.92 fF of c_route on every net
-and 0.05 fF high on the mean (7.85 against 7.80 fF). The agreement is partly luck:
-split by hand, the extraction has 1.6 to 2.4 fF of c_route to non-phase nets against
-the estimate's 4.4 to 4.9 fF to ground, and 4.0 to 7.6 fF of weighted coupling
-against the estimate's 1.0 to 5.4 fF, so the estimate's ground figure is too high
-and its coupling too low by about 2 to 3 fF each. c_route also holds what the routes
-take away from the leaves' own capacitance by shielding it.
+The extraction is that of `signoff run signoff/mpro4.toml` in the part-by-part CI
+run of 2026-12-25 (doc/budget.md). c_route lies between 6.33 fF (p2) and 7.22 fF
+(p0), 6.63 fF on the mean. The estimate is low on every net, by 0.44 to 1.52 fF
+(0.79 to 0.93 of c_route): it counts no coupling between wires on different layers
+(a metal 4 stub over a metal 3 bus or a metal 2 track), and c_route also holds what
+the routes take from the leaves' own capacitance by shielding it. The room is
+16.58 fF, so the 1.5 fF the estimate misses is well inside it; the next step sizes
+the trim from c_route itself.
+
+Before the paired input stubs went to metal 4, c_route spread from 6.03 to
+9.18 fF, and the estimate was within 0.92 fF of it on every net (`signoff run
+signoff/mpro4.toml` on that first layout, 2026-12-25).
 
 ## DC nets and supplies
 
@@ -173,29 +177,29 @@ src/tile/). tests/crosscheck/route_lengths.py measures the routes again on the w
 GDS with KLayout (`make route-check`, in `make test`). `signoff run
 signoff/mpro4.toml` judges the layout.
 
-On 2026-12-25 `signoff run signoff/mpro4.toml` passed drc (Magic and the KLayout
-deck) and lvs (netgen) on mpro4, and every binding row on the extracted block:
+In the part-by-part CI run of 2026-12-25 (commit acb04a7, doc/budget.md)
+`signoff run signoff/mpro4.toml` passed drc (Magic and the KLayout deck) and lvs
+(netgen) on mpro4, and every binding row on the extracted block:
 
 | row | figure | where |
 |---|---|---|
-| reach_2g | 1.997 to 2.0033 GHz over the 27 grid points | worst at ff, -40 C, 1.98 V |
+| reach_2g | 1.9972 to 2.0024 GHz over the 27 grid points | least at ss, 85 C, 1.8 V |
 | idd | 4.739 mA | tt, 27 C, 1.8 V |
-| swing | least 837.85 mVpp | ss, -40 C, 1.62 V |
-| spacing_lo, spacing_hi | 42.07 and 47.72 degrees | tt, 27 C, 1.8 V |
+| swing | least 848.43 mVpp | ss, -40 C, 1.62 V |
+| spacing_lo, spacing_hi | 43.38 and 46.40 degrees | tt, 27 C, 1.8 V |
 | startup | 40 of 40 samples wanted at -40 and at 85 C | ss, 1.62 V |
 | area | 9931.6 um2 | |
 
-The stretch row tune_margin_hi is missed: f_hi falls to 2.125 GHz at ss, 85 C,
+The stretch row tune_margin_hi is missed: f_hi falls to 2.145 GHz at ss, 85 C,
 1.62 V against 2.2 GHz, from 2.226 GHz on the ring of extracted leaves, because the
-routes add 6.0 to 9.2 fF to every phase node and the trim is still sized for none
-(c_route_ff = 0 in the design file). tune_margin_lo is met (at most 1.642 GHz).
+routes add 6.3 to 7.2 fF to every phase node and the trim is still sized for none
+(c_route_ff = 0 in the design file). tune_margin_lo is met (at most 1.659 GHz).
 
 The fault forward_open, the tiler patched to draw no forward route, is caught by
-mpro4's lvs. Its second entry, against reach_2g at tt, 27 C, 1.8 V, is not caught:
-the faulty ring runs at 1.49 GHz there (the deck's f_lock_ghz), far out of the row,
-but at that frequency the tune bench's post script finds only 9 cycles of p0 in its
-6 ns window where veering measure needs 10, so signoff voids 22 of the 27 runs
-instead of failing the row (signoff/pending).
+both entries: mpro4's lvs (the forward pairs' gates are on no net), and reach_2g,
+whose 27 values lie between 1.16 and 1.93 GHz. The tune bench's post script needs
+five cycles of p0 in its 6 ns window; with ten, as it first did, the faulty ring's
+9 cycles at tt, 27 C, 1.8 V voided the runs and the row could not fail.
 
 ## Time
 
