@@ -378,14 +378,11 @@ fn draw(leaves: &BTreeMap<&str, Leaf>, room_ff: f64) -> Result<(Top, Report), Ti
     let ring_width = columns * guard_len;
     let rows = ((ring_inner_top - ring_inner_bottom) as f64 / guard_len as f64).ceil() as Nm;
     let ring_height = rows * guard_len + 2 * guard_w;
-    let ring = Rect::new(
-        -ring_width / 2,
-        ring_inner_bottom - guard_w - (rows * guard_len - (ring_inner_top - ring_inner_bottom)) / 2,
-        ring_width / 2,
-        0,
-    );
-    let ring = Rect { y1: ring.y0 + ring_height, ..ring };
-    let ring = Rect { y0: ring.y0 - ring.y0.rem_euclid(5), y1: ring.y1 - ring.y0.rem_euclid(5), ..ring };
+    // the spare length of the whole segments split above and below
+    let spare = rows * guard_len - (ring_inner_top - ring_inner_bottom);
+    let ring_y0 = ring_inner_bottom - guard_w - spare / 2;
+    let ring_y0 = ring_y0 - ring_y0.rem_euclid(5);
+    let ring = Rect::new(-ring_width / 2, ring_y0, ring_width / 2, ring_y0 + ring_height);
 
     for y in [top_strap, bottom_strap] {
         top.line(MET2, STRAP_WIDTH, &[pt(ring.x0 + guard_w + 200, y), pt(ring.x1 - guard_w - 200, y)]);

@@ -197,8 +197,6 @@ pub struct PhaseLayout {
     pub routes: Vec<Route>,
     pub vias: Vec<Via>,
     pub pads: Vec<(usize, Rect)>,
-    pub shapes: [Shape; 8],
-    pub bus_x: [Nm; 8],
     pub m4_levels: Vec<(Side, bool, Nm)>,
 }
 
@@ -378,7 +376,6 @@ impl Channel {
                     targets.push(c);
                 }
                 let shape = shapes[net];
-                let mut bus_wires: Vec<Vec<Wire>> = Vec::new();
                 let mut x = bus[net];
                 let mut y = y_exit;
                 let mut so_far: Vec<Wire> = Vec::new();
@@ -417,7 +414,6 @@ impl Channel {
                     x += jog;
                     y = y_tap;
                     so_far.push(Wire::new(MET3, BUS_WIDTH, points));
-                    bus_wires.push(so_far.clone());
 
                     // destination stub
                     let stub_m4 = on_m4(to.side, to.top, level);
@@ -441,7 +437,7 @@ impl Channel {
                 }
             }
         }
-        Ok(PhaseLayout { routes, vias, pads, shapes: *shapes, bus_x: bus, m4_levels: m4 })
+        Ok(PhaseLayout { routes, vias, pads, m4_levels: m4 })
     }
 
     /// Bumps and jogs that bring every route up to the longest of its kind: mains first,
