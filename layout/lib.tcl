@@ -258,20 +258,9 @@ proc gds_fixed_dates {path} {
 }
 
 # Fix the cell's outline at w x h, write it to $path with fixed dates and print the count
-# of Magic's full DRC errors, for the log only, as sign-off runs its own checks. The DRC
-# must come after the GDS is written, because its style switches the CIF output style.
+# of Magic's full DRC errors, for the log only, as sign-off runs its own checks.
 proc write_cell {cell path w h} {
-    setbox 0 0 $w $h
-    property FIXED_BBOX [box values]
-    select top cell
-    gds datestamp 0
-    gds write $path
-    gds_fixed_dates $path
-    drc on
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "$cell: magic drc(full) errors: [drc list count total]"
+    write_cell_box $cell $path 0 0 $w $h
 }
 
 # Read the keys in numbers from the array $array, like read_params, for an array that
@@ -296,7 +285,8 @@ proc read_shared_params {cell array numbers} {
 # write_cell for an outline given by its corners (x0 y0 x1 y1). We set the property in
 # internal units, because Magic takes FIXED_BBOX in internal units while box values
 # answers in the units of the moment, which doubles the outline under Magic's default
-# units.
+# units. The DRC must come after the GDS is written, because its style switches the CIF
+# output style.
 proc write_cell_box {cell path x0 y0 x1 y1} {
     set saved_units [units]
     units internal
