@@ -22,7 +22,7 @@ use gds21::{
 
 use self::geom::{pt, um, Nm, Placement, Point, Rect, Wire};
 use self::leaf::Leaf;
-use self::route::{Channel, Kind, PhaseLayout, Side, StageFrame, StageLevels};
+use self::route::{Channel, Kind, PhaseLayout, Side, StageFrame, StageLevels, STUB_WIDTH};
 use crate::kit::{self, Layer, MET1, MET2, MET3};
 
 #[derive(Debug, Clone, PartialEq)]
@@ -294,11 +294,11 @@ fn draw(leaves: &BTreeMap<&str, Leaf>, room_ff: f64) -> Result<(Top, Report), Ti
             let from = pt(pin.centre().x, if v > 0 { pin.y0 } else { pin.y1 });
             top.line(MET3, DC_WIDTH, &[from, pt(from.x, run_y)]);
             top.stack(2, 3, pt(from.x, run_y));
-            top.line(MET2, STUB_WIDTH_DC, &[pt(from.x, run_y), pt(column_x, run_y)]);
+            top.line(MET2, STUB_WIDTH, &[pt(from.x, run_y), pt(column_x, run_y)]);
             top.stack(2, 3, pt(column_x, run_y));
             top.line(MET3, DC_WIDTH, &[pt(column_x, run_y), pt(column_x, track_y)]);
             top.stack(2, 3, pt(column_x, track_y));
-            top.line(MET2, STUB_WIDTH_DC, &[pt(column_x, track_y), pt(s * edge_x, track_y)]);
+            top.line(MET2, STUB_WIDTH, &[pt(column_x, track_y), pt(s * edge_x, track_y)]);
         }
     }
 
@@ -322,7 +322,7 @@ fn draw(leaves: &BTreeMap<&str, Leaf>, room_ff: f64) -> Result<(Top, Report), Ti
         let pin = tail_pin(k, "vtail")?;
         let y = pin.centre().y;
         let x_edge = if s > 0 { pin.x0 } else { pin.x1 };
-        top.line(MET2, STUB_WIDTH_DC, &[pt(x_edge, y), pt(s * vtail_column, y)]);
+        top.line(MET2, STUB_WIDTH, &[pt(x_edge, y), pt(s * vtail_column, y)]);
         top.stack(2, 3, pt(s * vtail_column, y));
     }
     let vtail_top = tail_pin(0, "vtail")?.centre().y;
@@ -347,7 +347,7 @@ fn draw(leaves: &BTreeMap<&str, Leaf>, room_ff: f64) -> Result<(Top, Report), Ti
         let vctl = tail_pin(k, "vctl")?;
         let x_edge = if s > 0 { vref.x1 } else { vref.x0 };
         top.line(MET3, DC_WIDTH, &[pt(x_edge, vref.centre().y), pt(s * vref_column, vref.centre().y)]);
-        top.line(MET2, STUB_WIDTH_DC, &[pt(x_edge, vctl.centre().y), pt(s * vctl_column, vctl.centre().y)]);
+        top.line(MET2, STUB_WIDTH, &[pt(x_edge, vctl.centre().y), pt(s * vctl_column, vctl.centre().y)]);
         top.stack(2, 3, pt(s * vctl_column, vctl.centre().y));
     }
     let low = tail_pin(3, "vref")?.centre().y;
@@ -360,7 +360,7 @@ fn draw(leaves: &BTreeMap<&str, Leaf>, room_ff: f64) -> Result<(Top, Report), Ti
     let b = bias_pin("vref")?;
     let bias_vref_column = edge_x + 4_000;
     let via_at = pt(b.x1 + 400, b.centre().y);
-    top.line(MET2, STUB_WIDTH_DC, &[pt(b.centre().x, b.centre().y), via_at]);
+    top.line(MET2, STUB_WIDTH, &[pt(b.centre().x, b.centre().y), via_at]);
     top.stack(2, 3, via_at);
     top.line(MET3, DC_WIDTH, &[via_at, pt(bias_vref_column, via_at.y), pt(bias_vref_column, vref_run)]);
 
@@ -477,7 +477,7 @@ fn draw(leaves: &BTreeMap<&str, Leaf>, room_ff: f64) -> Result<(Top, Report), Ti
     top.pin("vss", 1, Rect::new(ring.x0, -300, ring.x0 + guard_w, 300));
     let b = bias_pin("ibias")?;
     let ibias_via = pt(b.x0 - 500, b.centre().y);
-    top.line(MET2, STUB_WIDTH_DC, &[pt(b.centre().x, b.centre().y), ibias_via]);
+    top.line(MET2, STUB_WIDTH, &[pt(b.centre().x, b.centre().y), ibias_via]);
     top.stack(2, 3, ibias_via);
     top.line(MET3, DC_WIDTH, &[ibias_via, pt(ibias_via.x, ring.y0 + 500)]);
     top.pin("ibias", 3, Rect::new(ibias_via.x - 200, ring.y0, ibias_via.x + 200, ring.y0 + 600));
@@ -508,7 +508,6 @@ fn draw(leaves: &BTreeMap<&str, Leaf>, room_ff: f64) -> Result<(Top, Report), Ti
     Ok((top, report))
 }
 
-const STUB_WIDTH_DC: Nm = 260;
 
 fn route_name(net: usize, kind: Kind) -> String {
     format!("{}_p{net}", kind.name())

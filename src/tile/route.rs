@@ -318,29 +318,19 @@ impl Channel {
                 let positive = net < 4;
                 let exit_on_m4 = on_m4(f.side, f.top, exit_level(net));
 
-                // local exit over the stage, to its inner edge
-                let mut exit: Vec<Wire> = Vec::new();
-                if positive {
+                // local exit over the stage on metal 4, to a point 0.75 um or so inside
+                // its inner edge, then on metal 4 or down a stack to metal 2
+                let (start, stack, local) = if positive {
                     let start = f.at(w - EXITS.via_from_edge, self.levels.out);
                     let corner = f.at(w - EXITS.via_from_edge, EXITS.p_level);
                     let stack = f.at(EXITS.stack_inward, EXITS.p_level);
-                    let edge = f.at(0, EXITS.p_level);
-                    vias.push(Via { cell: "mpro_via3", at: start });
-                    if exit_on_m4 {
-                        exit.push(Wire::new(MET4, M4_WIDTH, vec![start, corner, stack, edge]));
-                    } else {
-                        exit.push(Wire::new(MET4, M4_WIDTH, vec![start, corner, stack]));
-                        vias.push(Via { cell: "mpro_via3", at: stack });
-                        vias.push(Via { cell: "mpro_via2", at: stack });
-                        exit.push(Wire::new(MET2, STUB_WIDTH, vec![stack, edge]));
-                    }
                     pads.push((net, Rect::centred(f.at(w / 2, EXITS.p_level), PAD_SIDE, PAD_SIDE)));
+                    (start, stack, vec![start, corner, stack])
                 } else {
                     let inward = EXITS.via_from_edge;
                     let depth = hairpin_depth(&self.levels);
                     let start = f.at(inward, self.levels.out);
                     let stack = f.at(inward, EXITS.n_level);
-                    let edge = f.at(0, EXITS.n_level);
                     let hairpin = vec![
                         start,
                         f.at(inward, EXITS.hairpin_low),
@@ -349,24 +339,25 @@ impl Channel {
                         f.at(inward, EXITS.hairpin_high),
                         stack,
                     ];
-                    vias.push(Via { cell: "mpro_via3", at: start });
-                    exit.push(Wire::new(MET4, M4_WIDTH, hairpin));
-                    if exit_on_m4 {
-                        exit.push(Wire::new(MET4, M4_WIDTH, vec![stack, edge]));
-                    } else {
-                        vias.push(Via { cell: "mpro_via3", at: stack });
-                        vias.push(Via { cell: "mpro_via2", at: stack });
-                        exit.push(Wire::new(MET2, STUB_WIDTH, vec![stack, edge]));
-                    }
                     let pad_centre = f.at(inward, self.levels.out + 800);
                     pads.push((net, Rect::centred(pad_centre, PAD_SIDE, PAD_SIDE)));
+                    (start, stack, hairpin)
+                };
+                let edge = f.at(0, exit_level(net));
+                vias.push(Via { cell: "mpro_via3", at: start });
+                let mut exit = vec![Wire::new(MET4, M4_WIDTH, local)];
+                if exit_on_m4 {
+                    exit.push(Wire::new(MET4, M4_WIDTH, vec![stack, edge]));
+                } else {
+                    push_stack(&mut vias, stack);
+                    exit.push(Wire::new(MET2, STUB_WIDTH, vec![stack, edge]));
                 }
 
                 // exit stub to the bus
-                let y_exit = f.at(0, exit_level(net)).y;
+                let y_exit = edge.y;
                 let tap0 = pt(bus[net], y_exit);
                 let (layer, width, cell) = stub_metal(exit_on_m4);
-                exit.push(Wire::new(layer, width, vec![f.at(0, exit_level(net)), tap0]));
+                exit.push(Wire::new(layer, width, vec![edge, tap0]));
                 vias.push(Via { cell, at: tap0 });
 
                 // the bus, from the exit tap past the main tap to the forward tap
@@ -424,8 +415,7 @@ impl Channel {
                     wires.extend(so_far.iter().cloned());
                     let end = if stub_m4 {
                         let stack = to.at(EXITS.input_stack_inward, level);
-                        vias.push(Via { cell: "mpro_via3", at: stack });
-                        vias.push(Via { cell: "mpro_via2", at: stack });
+                        push_stack(&mut vias, stack);
                         wires.push(Wire::new(layer, width, vec![tap, stack]));
                         stack
                     } else {
@@ -463,6 +453,12 @@ impl Channel {
         }
         self.draw(&shapes)
     }
+}
+
+/// vias from metal 4 down to metal 2 at one point
+fn push_stack(vias: &mut Vec<Via>, at: Point) {
+    vias.push(Via { cell: "mpro_via3", at });
+    vias.push(Via { cell: "mpro_via2", at });
 }
 
 fn stub_metal(on_m4: bool) -> (Layer, Nm, &'static str) {
