@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SMALL_LEAVES := mpro_via1 mpro_via2 mpro_via3 mpro_guard mpro_guardv mpro_dummy
 LEAVES := mpro_stage mpro_tail mpro_bias $(SMALL_LEAVES)
 
-.PHONY: all veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid design design-check bench-design size-bench-check test-benches test-layout ring4-table ring4-lock ring4-lock-check tune-seed tune-seed-check tune-schematic tune-extracted startup-schematic startup-extracted startup-check review-startup-split pending clean review-stacked-tail route-check layout-png
+.PHONY: all ring rails-match crossings veering stage layout signoff signoff-stage signoff-mpro4 test test-model test-macromodel bench-model gmid design design-check bench-design size-bench-check test-benches test-layout ring4-table ring4-lock ring4-lock-check tune-seed tune-seed-check tune-schematic tune-extracted startup-schematic startup-extracted startup-check review-startup-split pending clean review-stacked-tail route-check layout-png
 all: layout
 
 # the design the layouts are drawn from; a study overrides all three
@@ -60,26 +60,35 @@ test: test-model design-check layout test-layout test-benches
 	@$(MAKE) --no-print-directory tune-seed-check
 	@$(MAKE) --no-print-directory size-bench-check
 	signoff run signoff/mpro4.toml
+	@$(MAKE) --no-print-directory rails-match
 	@$(MAKE) --no-print-directory startup-check
 	@$(MAKE) --no-print-directory route-cap
+	@$(MAKE) --no-print-directory phase-loads
+	@$(MAKE) --no-print-directory route-closure
 	@$(MAKE) --no-print-directory pending
 
-# the default design from its target: design.toml, the cell netlists (committed) and
-# the layout parameters
+# the default design from its target, closed on the drawn routes: size, netlist, leaves, tile,
+# extract and route load until the sizes stop changing (at most three rounds), then extracted
+# mpro4's rails against ring4's at tt, 27 C, 1.8 V; writes design.toml, route.toml and cells/
 design: veering
-	target/release/veering size
-	target/release/veering netlist
+	bash layout/design_loop.sh
 
-# The committed design file and netlists must be what the sizer and netlister write now.
+# the README's first command: the default target to mpro4's sign-off on the drawn block
+ring: design
+	signoff run signoff/mpro4.toml
+
+# The committed design file and netlists must be what the sizer and netlister write now, from
+# the target and the committed route load.
+ROUTE_FILE := designs/mpro4/route.toml
 design-check: veering
 	@mkdir -p build/design/check
-	target/release/veering size --out build/design/check/design.toml
+	target/release/veering size $(if $(wildcard $(ROUTE_FILE)),--route $(ROUTE_FILE)) --out build/design/check/design.toml
 	target/release/veering netlist build/design/check/design.toml --cells build/design/check/cells --params build/design/check/params.tcl
 	@failed=""; \
 	  sed 1d designs/mpro4/design.toml > build/design/check/committed.toml; sed 1d build/design/check/design.toml > build/design/check/new.toml; \
 	  cmp -s build/design/check/committed.toml build/design/check/new.toml || failed="$$failed designs/mpro4/design.toml"; \
-	  for c in mpro_stage mpro_tail mpro_bias mpro4 $(SMALL_LEAVES); do \
-	    sed 's|build/design/check/design.toml|designs/mpro4/design.toml|' build/design/check/cells/$$c.spice | cmp -s - cells/$$c.spice || failed="$$failed cells/$$c.spice"; done; \
+	  for c in mpro_stage.spice mpro_tail.spice mpro_bias.spice mpro4.spice $(SMALL_LEAVES:=.spice) route_load.inc; do \
+	    sed 's|build/design/check/design.toml|designs/mpro4/design.toml|' build/design/check/cells/$$c | cmp -s - cells/$$c || failed="$$failed cells/$$c"; done; \
 	  if [ -n "$$failed" ]; then echo "design-check: differs from the sizer's output:$$failed (run make design)"; exit 1; fi; \
 	  echo "design-check: design file and netlists are the sizer's"
 
@@ -125,7 +134,7 @@ bench-model:
 
 # bench measurement code on stand-in cells
 # Every script runs even after one fails, and the target fails at the end if any did.
-BENCH_TESTS := ring4_test tail_dc_test stage_ac_test ring4_table_test tail_tran_test ring4_lock_test tune_seed_test tune_test bias_tran_test bias_noise_test startup_test
+BENCH_TESTS := ring4_test tail_dc_test stage_ac_test ring4_table_test tail_tran_test ring4_lock_test tune_seed_test tune_test bias_tran_test bias_noise_test startup_test rails_match_test
 test-benches: veering
 	@test -n "$(strip $(BENCH_TESTS))" || { echo "test-benches: no scripts listed"; exit 1; }
 	@cd tests/benches && failed=""; \
@@ -195,13 +204,32 @@ startup-check: veering
 # the routes' load on each phase node, extracted mpro4 against the ring of extracted leaves,
 # with the tiler's estimate beside it; the tests and the comparison both run, and the target
 # fails at the end if either did
-.PHONY: route-cap
+.PHONY: route-cap phase-loads route-closure
 ROUTE_CAP_NETLISTS ?= build/signoff/mpro4/netlists
 route-cap:
 	@failed=""; \
-	  (cd tests/crosscheck && python3 route_cap_test.py) || failed="$$failed checker-tests"; \
-	  python3 tests/crosscheck/route_cap.py $(ROUTE_CAP_NETLISTS)/mpro4.spice $(ROUTE_CAP_NETLISTS)/mpro_stage.spice cells/mpro4.spice $(GDS_DIR)/mpro4.log || failed="$$failed comparison"; \
+	  python3 tests/layout/route_load_test.py > build/route_load_test.log 2>&1 || { cat build/route_load_test.log; failed="$$failed checker-tests"; }; \
+	  tail -1 build/route_load_test.log; \
+	  python3 layout/route_load.py $(ROUTE_CAP_NETLISTS)/mpro4.spice $(ROUTE_CAP_NETLISTS)/mpro_stage.spice cells/mpro4.spice $(GDS_DIR)/mpro4.log || failed="$$failed comparison"; \
 	  if [ -n "$$failed" ]; then echo "route-cap: failed:$$failed"; exit 1; fi
+
+# the eight phase nets' weighted loads in extracted mpro4 within 2 % of their mean; while the
+# check fails it must be listed on signoff/pending (veering:phase_loads), where CI prints it
+phase-loads:
+	@python3 layout/route_load.py --loads $(ROUTE_CAP_NETLISTS)/mpro4.spice || { \
+	  grep -q '^veering:phase_loads ' signoff/pending || { echo "phase-loads: failed, and not listed on signoff/pending"; exit 1; }; \
+	  echo "phase-loads: failed; listed on signoff/pending as veering:phase_loads"; }
+
+# The committed sizes must be those the sizer gives for the route load of the block just
+# extracted: the loop of make design is closed on the committed layout.
+route-closure: veering
+	@mkdir -p build/design/closure
+	python3 layout/route_load.py $(ROUTE_CAP_NETLISTS)/mpro4.spice $(ROUTE_CAP_NETLISTS)/mpro_stage.spice cells/mpro4.spice --write build/design/closure/route.toml
+	target/release/veering size --route build/design/closure/route.toml --out build/design/closure/design.toml > /dev/null
+	@echo "route-closure: c_route_ff committed $$(sed -n 's/^c_route_ff = //p' $(ROUTE_FILE)) fF, extracted $$(sed -n 's/^c_route_ff = //p' build/design/closure/route.toml) fF"
+	@cmp -s <(sed -n '/^\[stage\]/,/^\[figures\]/p' $(DESIGN_FILE)) <(sed -n '/^\[stage\]/,/^\[figures\]/p' build/design/closure/design.toml) \
+	  || { echo "route-closure: the extracted block's route load gives other sizes than $(DESIGN_FILE) (run make design)"; exit 1; }
+	@echo "route-closure: the committed sizes are the sizer's for the drawn routes"
 
 # veering tile's printed route lengths against a second measurement on mpro4's GDS, through
 # KLayout's Python in PYTHON_EXE
@@ -217,6 +245,15 @@ route-check:
 layout-png:
 	@test -n "$$PYTHON_EXE" || { echo "layout-png: PYTHON_EXE is not set (a Python with the klayout module)"; exit 1; }
 	$$PYTHON_EXE layout/mpro4_png.py $(GDS_DIR)/mpro4.gds --out doc/img
+
+# extracted mpro4's rails against ring4's at tt, 27 C, 1.8 V, from the two sign-off runs: ring4
+# stands for the block in the stage configuration only while they agree within 2 %
+rails-match:
+	python3 benches/rails_match.py build/signoff/mpro4/spec/tune/tt_temp_27_vdd_1.8 build/signoff/mpro_stage/spec/ring4/tt_temp_27_vdd_1.8
+
+# mpro4's crossings of the passives against the transistors, outside CI
+crossings: layout veering
+	signoff run signoff/mpro4_crossings.toml
 
 # ring4 figures as a Markdown table
 ring4-table:

@@ -29,6 +29,15 @@ C4 p4 0 10f
 C5 p5 0 10f
 C6 p6 0 10f
 C7 p7 0 10f
+* the drawn routes' load, c_route from the design file (cells/route_load.inc)
+Cr0 p0 0 {c_route}
+Cr1 p1 0 {c_route}
+Cr2 p2 0 {c_route}
+Cr3 p3 0 {c_route}
+Cr4 p4 0 {c_route}
+Cr5 p5 0 {c_route}
+Cr6 p6 0 {c_route}
+Cr7 p7 0 {c_route}
 * one tail unit on vtail with its drain held at 0.4 V
 Vunit dunit 0 0.4
 XU dunit vtail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1

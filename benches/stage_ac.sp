@@ -25,6 +25,9 @@ If2 sf2 0 {alpha*itail}
 * the ring's phase load
 Cp outp 0 10f
 Cn outn 0 10f
+* the drawn routes' load, c_route from the design file (cells/route_load.inc)
+Crp outp 0 {c_route}
+Crn outn 0 {c_route}
 .control
 set num_threads=1
 * alpha = 0, 0.2 and a_hi

@@ -114,6 +114,10 @@ struct SizeArgs {
     /// Design file to write (default: designs/NAME/design.toml)
     #[arg(long)]
     out: Option<PathBuf>,
+    /// Routes' load measured on the extracted block (layout/route_load.py --write); its
+    /// c_route_ff replaces the target's
+    #[arg(long)]
+    route: Option<PathBuf>,
 }
 
 #[derive(Args)]
@@ -506,13 +510,17 @@ fn write_file(path: &Path, text: &str) -> Result<(), String> {
 }
 
 fn run_size(args: &SizeArgs) -> Result<(String, bool), String> {
-    let (target, source) = match &args.target {
+    let (mut target, mut source) = match &args.target {
         Some(path) => (Target::load(path).map_err(|e| e.to_string())?, path.display().to_string()),
         None => (
             Target::parse(size::DEFAULT_TARGET, "designs/mpro4/target.toml").map_err(|e| e.to_string())?,
             "designs/mpro4/target.toml".to_string(),
         ),
     };
+    if let Some(path) = &args.route {
+        target.c_route_ff = size::route_load_ff(path).map_err(|e| e.to_string())?;
+        source += &format!(" and {}", path.display());
+    }
     let tables = size::Tables::load(&args.tables, &target.corners, &target.temperatures)
         .map_err(|e| e.to_string())?;
     let sized = size::size(&target, &tables).map_err(|e| e.to_string())?;
@@ -594,6 +602,7 @@ fn run_netlist(args: &NetlistArgs) -> Result<(String, bool), String> {
         (cells.join("mpro_tail.spice"), netlist::tail_spice(&d, &source)),
         (cells.join("mpro_bias.spice"), netlist::bias_spice(&d, &source)),
         (cells.join("mpro4.spice"), netlist::ring_spice(&d, &source)),
+        (cells.join("route_load.inc"), netlist::route_load_inc(&d, &source)),
         (params.clone(), netlist::params_tcl(&d, &source)),
     ];
     for (cell, ports, what) in netlist::SMALL_LEAVES {

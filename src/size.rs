@@ -237,6 +237,29 @@ pub fn mim_side_for(c_ff: f64) -> f64 {
     (-p + (p * p + 4.0 * MIM_FF_PER_UM2 * c_ff).sqrt()) / (2.0 * MIM_FF_PER_UM2)
 }
 
+/// c_route_ff of a route-load file (layout/route_load.py --write), the mean load of the
+/// drawn routes on a phase node, fF.
+pub fn route_load_ff(path: &Path) -> Result<f64, SizeError> {
+    let source = path.display().to_string();
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| SizeError(format!("{source}: cannot read the route load ({e})")))?;
+    route_load_from(&text, &source)
+}
+
+fn route_load_from(text: &str, source: &str) -> Result<f64, SizeError> {
+    let table: toml::Table = text.parse().map_err(|e: toml::de::Error| SizeError(format!("{source}: {}", e.message())))?;
+    let value = match table.get("c_route_ff") {
+        Some(toml::Value::Float(v)) => *v,
+        Some(toml::Value::Integer(v)) => *v as f64,
+        Some(other) => return fail(format!("{source}: c_route_ff = {other} is not a number")),
+        None => return fail(format!("{source}: no c_route_ff")),
+    };
+    if !(value.is_finite() && value >= 0.0) {
+        return fail(format!("{source}: c_route_ff {value} is not a capacitance"));
+    }
+    Ok(value)
+}
+
 /// Route capacitance a phase node can take before the trim reaches Magic's least side, fF
 /// at typical spread. The trim sits between outp and outn, so in the ring's differential
 /// mode it loads each node with twice its value.
@@ -830,6 +853,20 @@ mod tests {
         assert!((mim_side_for(mim_ff(2.65, Spread::Typical)) - 2.65).abs() < 1e-9);
         assert!((x_of(0.5) - (1.0 + SQRT_2)).abs() < 1e-12);
         assert!((a_min_of(0.5) - 2.0 * SQRT_2).abs() < 1e-12);
+    }
+
+    #[test]
+    fn route_load_file() {
+        let read = |text: &str| route_load_from(text, "route.toml");
+        assert_eq!(read("c_route_ff = 6.626\n[per_net]\np0 = 7.218\n").unwrap(), 6.626);
+        assert_eq!(read("c_route_ff = 0\n").unwrap(), 0.0);
+        assert!(read("c_route = 6.6\n").unwrap_err().0.contains("route.toml: no c_route_ff"));
+        assert!(read("c_route_ff = \"6.6\"\n").unwrap_err().0.contains("is not a number"));
+        assert!(read("c_route_ff = -0.001\n").unwrap_err().0.contains("is not a capacitance"));
+        assert!(read("c_route_ff = nan\n").unwrap_err().0.contains("is not a capacitance"));
+        assert!(read("c_route_ff = 6,6\n").unwrap_err().0.starts_with("route.toml: "));
+        let e = route_load_ff(Path::new("tests/cases/size/no_such_route.toml")).unwrap_err();
+        assert!(e.0.contains("no_such_route.toml: cannot read the route load"), "{e}");
     }
 
     #[test]

@@ -28,6 +28,15 @@ C4 p4 0 10f
 C5 p5 0 10f
 C6 p6 0 10f
 C7 p7 0 10f
+* the drawn routes' load, c_route from the design file (cells/route_load.inc)
+Cr0 p0 0 {c_route}
+Cr1 p1 0 {c_route}
+Cr2 p2 0 {c_route}
+Cr3 p3 0 {c_route}
+Cr4 p4 0 {c_route}
+Cr5 p5 0 {c_route}
+Cr6 p6 0 {c_route}
+Cr7 p7 0 {c_route}
 * full-swing differential start in the wanted mode, as in ring4
 .ic v(p0)={vdd} v(p4)={vdd-0.6} v(p1)={vdd-0.04} v(p5)={vdd-0.56} v(p2)={vdd-0.3} v(p6)={vdd-0.3} v(p3)={vdd-0.56} v(p7)={vdd-0.04}
 .control

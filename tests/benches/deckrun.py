@@ -2,7 +2,8 @@
 
 Shared by the deck tests in this folder. The deck gets the tt models, a
 temperature and supply (27 C and 1.8 V unless the case gives others), the
-2.0 GHz target (.param ftarget, which ring4 reads) and the
+2.0 GHz target (.param ftarget, which ring4 reads), no route load (.param
+c_route=0) and the
 case's extra header lines, such as .param grid_corner=0 (the header signoff
 would write), the subcircuits of a stand-in file of tests/cases/ in place of
 the cells, one run folder per case under
@@ -43,8 +44,9 @@ def run_deck(deck, case, cells, params=None, swap=None, with_cells=True, header=
     if not pdk:
         raise AssertionError("PDK_ROOT is not set")
     lines = "".join(f"{line}\n" for line in header)
+    # no route load on the stand-ins: signoff supplies c_route from cells/route_load.inc
     text = (f"* {deck} test {case}\n.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-            f".temp {temp}\n.param vdd={vdd}\n.param ftarget=2.0\n{lines}{body}\n{netlist}\n.end\n")
+            f".temp {temp}\n.param vdd={vdd}\n.param ftarget=2.0\n.param c_route=0\n{lines}{body}\n{netlist}\n.end\n")
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
