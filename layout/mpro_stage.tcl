@@ -13,9 +13,10 @@ source [file join [file dirname [info script]] lib.tcl]
 #   vdd strap
 # Each transistor is four units around the cell's axis (common centroid) and the halves
 # of a row mirror each other, so every transistor has two units with the drain on each
-# side. Loads, metal 3 trunks, output tracks and output pins mirror outp onto outn, and
-# the inner output tracks (outp over row A, outn over row B) are the same distance from
-# the middle ptap strip. The trim is the one part that cannot be mirrored (see below).
+# side. The loads, the output pins and the metal 3 trunks above the rows mirror outp onto
+# outn. The trim cannot be mirrored (see below), so the rows give outp and outn equal
+# loads in the wanted mode instead, by the unit orientations, the row A tracks and the
+# inn track (see "balance").
 
 # ---------------------------------------------------------------- parameters (um)
 set cell        mpro_stage
@@ -114,9 +115,8 @@ set cell_w [ceil01 [expr {2.0 * max($trunk_dx + $trunk_w / 2.0 + $edge_gap, \
 set xc [expr {$cell_w / 2.0}]
 limit $cell stage_params cap_l <= [expr {2.0 * min($y_midtap, $cell_h - $y_midtap) - 0.4}] \
     "the MIM's bottom plate within the cell's height"
-# Half length of the rows' output tracks, to the trunks' far side or over the outermost
-# drain via (0.22 um inside the unit, 0.16 um pad), whichever is longer.
-set track_dx [expr {max($trunk_dx + $trunk_w / 2.0, 3.5 * $fet_pitch - 0.22 + 0.16)}]
+set xp [expr {$xc - $trunk_dx}]
+set xn [expr {$xc + $trunk_dx}]
 
 # Row patterns. Units 0 and 9 are dummies with gate, source and drain on vss, and the
 # load row's dummies have both ends on vss, so LVS drops them.
@@ -127,6 +127,31 @@ array set dev {
     M1 {inp outn sm}  M2 {inn outp sm}
     M3 {fp outn sf}   M4 {fn outp sf}
 }
+
+# ---------------------------------------------------------------- balance
+# In the wanted mode a capacitor from a phase net to a supply, sm or sf loads it once, one
+# between outp and outn twice on both, inp to outn and inn to outp 1.71 times, inp to outp
+# and inn to outn 0.29 times, and the forward inputs once. outn carries the MIM's bottom
+# plate and its outer track in row A runs beside the inp track, so the rows move load from
+# outn to outp as below. The two lengths were set from the extracted ring of leaves.
+#
+# Unit orientation, outermost unit first: 1 puts the drain on the side toward the row's
+# end. A drain beside a strip of another net in the next unit adds about 0.4 fF to its
+# output. Row A leaves outn two of these (sm) and outp none, row B gives outp four (sf)
+# and outn none. Every other pair of neighbouring strips is of one net, apart from the
+# dummies beside a source.
+array set drains_out {a {0 0 1 0} b {0 0 1 1}}
+# The inner outp track of row A reaches this far below the bottom plate's lower edge, so
+# that outp gains beside sm what the plate adds to outn as the trim grows.
+set p_track_reach 0.25
+# outn's outer track of row A moves this far toward sm, away from the inp track.
+set outer_n_lift 0.12
+# The inn track runs 0.19 um above the vss strap and carries about 1 fF more to vss than
+# inp. It is drawn at the minimum width of 0.14 um, from its upper edge, between the pin
+# and the tiler's via stack near the inner side.
+set inn_narrow_w 0.14
+set inn_narrow_x0 0.6
+set inn_narrow_x1 [expr {$cell_w - 1.2}]
 
 # ---------------------------------------------------------------- setup
 drc off
@@ -164,25 +189,33 @@ foreach xd [list [expr {$xc - 4.5 * $fet_pitch}] [expr {$xc + 4.5 * $fet_pitch}]
 
 # ---------------------------------------------------------------- device rows
 proc row {rowname pattern y0 flip tracks gnear gfar} {
-    global xc fet_pitch dev track_dx g_pad g_near g_far t_off via1_row via1_pad
+    global xc xp xn trunk_w cell_w fet_pitch dev g_pad g_near g_far t_off via1_row via1_pad
+    global drains_out y_midtap mim_hh p_track_reach outer_n_lift inn_narrow_w inn_narrow_x0 inn_narrow_x1
     set sgn [expr {$flip ? -1 : 1}]
     set ydc [expr {$y0 + $sgn * 0.155}]          ;# diffusion centre
     # track offsets in units of t_off
     array set ty {}
     foreach {name off} $tracks { set ty($name) [expr {$ydc + $sgn * $off * $t_off}] }
+    # The two tracks of the balance move toward sm only and stop 0.42 um from it, where a
+    # trunk's via 2 pad (0.28 um tall) keeps 0.15 um.
+    if {$rowname eq "a"} {
+        set y [expr {$y_midtap - $mim_hh + 0.13 - $p_track_reach}]
+        set ty(outp) [expr {min($ty(outp), max($ydc + 0.42, $y))}]
+        set ty(outn) [expr {$ty(outn) + max(0.0, min($outer_n_lift, $t_off - 0.42))}]
+    }
     set yn [expr {$y0 - $sgn * $g_near}]          ;# near gate track
     set yf [expr {$y0 - $sgn * $g_far}]           ;# far gate track
-    set xl [expr {$xc - $track_dx}]
-    set xr [expr {$xc + $track_dx}]
-    foreach {name off} $tracks {
-        if {$name in {sm sf}} {
-            rect m2 0 [expr {$ty($name) - 0.13}] [expr {2 * $xc}] [expr {$ty($name) + 0.13}]
-        } else {
-            rect m2 $xl [expr {$ty($name) - 0.13}] $xr [expr {$ty($name) + 0.13}]
-        }
+    rect m2 0 [expr {$yn - 0.13}] $cell_w [expr {$yn + 0.13}]
+    if {$gfar eq "inn"} {
+        rect m2 0 [expr {$yf - 0.13}] $inn_narrow_x0 [expr {$yf + 0.13}]
+        rect m2 $inn_narrow_x0 [expr {$yf + 0.13 - $inn_narrow_w}] $inn_narrow_x1 [expr {$yf + 0.13}]
+        rect m2 $inn_narrow_x1 [expr {$yf - 0.13}] $cell_w [expr {$yf + 0.13}]
+    } else {
+        rect m2 0 [expr {$yf - 0.13}] $cell_w [expr {$yf + 0.13}]
     }
-    rect m2 0 [expr {$yn - 0.13}] [expr {2 * $xc}] [expr {$yn + 0.13}]
-    rect m2 0 [expr {$yf - 0.13}] [expr {2 * $xc}] [expr {$yf + 0.13}]
+    # output tracks from their trunk to the far drain via (0.16 um pad)
+    set ends(outp) [list [expr {$xp - $trunk_w / 2.0}]]
+    set ends(outn) [list [expr {$xn + $trunk_w / 2.0}]]
     set i 0
     foreach d $pattern {
         set x [expr {$xc + ($i - 4.5) * $fet_pitch}]
@@ -193,11 +226,18 @@ proc row {rowname pattern y0 flip tracks gnear gfar} {
         }
         if {$d ne "D"} {
             lassign $dev($d) g dn sn
-            # left half source on the left strip, right half mirrored
-            if {$i < 5} { set xs [expr {$x - 0.22}]; set xd [expr {$x + 0.22}] } \
-            else        { set xs [expr {$x + 0.22}]; set xd [expr {$x - 0.22}] }
+            # position 1 (outermost) to 4 in each half, the right half mirrored
+            set outward [expr {$i < 5 ? -1 : 1}]
+            set pos [expr {$i < 5 ? $i : 9 - $i}]
+            if {[lindex $drains_out($rowname) [expr {$pos - 1}]]} {
+                set xd [expr {$x + $outward * 0.22}]
+            } else {
+                set xd [expr {$x - $outward * 0.22}]
+            }
+            set xs [expr {2.0 * $x - $xd}]
             via1 $xs $ty($sn) $via1_row
             via1 $xd $ty($dn) $via1_row
+            lappend ends($dn) [expr {$xd - 0.16}] [expr {$xd + 0.16}]
             # M1 and M4 gates on the near track, M2 and M3 on the far one
             set ypad [expr {$y0 - $sgn * $g_pad}]
             if {$g eq $gnear} {
@@ -209,14 +249,20 @@ proc row {rowname pattern y0 flip tracks gnear gfar} {
         }
         incr i
     }
+    foreach {name off} $tracks {
+        if {$name in {sm sf}} {
+            rect m2 0 [expr {$ty($name) - 0.13}] $cell_w [expr {$ty($name) + 0.13}]
+        } else {
+            set span [lsort -real $ends($name)]
+            rect m2 [lindex $span 0] [expr {$ty($name) - 0.13}] [lindex $span end] [expr {$ty($name) + 0.13}]
+        }
+    }
     return [list $ty(outp) $ty(outn)]
 }
 lassign [row a $row_a $ya 0 {outp 1 sm 0 outn -1} inp inn] ya_outp ya_outn
 lassign [row b $row_b $yb 1 {outn 1 sf 0 outp -1} fn fp] yb_outp yb_outn
 
 # ---------------------------------------------------------------- loads
-set xp [expr {$xc - $trunk_dx}]
-set xn [expr {$xc + $trunk_dx}]
 set names {dl rp0 rp1 rp2 rp3 rn3 rn2 rn1 rn0 dr}
 for {set j 0} {$j < 10} {incr j} {
     set x [expr {$xc + ($j - 4.5) * $res_pitch}]
@@ -241,19 +287,18 @@ rect m1 [expr {$xres(1) - 0.125}] [expr {$yr + $res_l / 2.0 + 1.55}] [expr {$xre
 rect m2 0 [expr {$cell_h - 0.48}] $cell_w $cell_h
 
 # ---------------------------------------------------------------- outputs and trim
-# output trunks
-set yt0 [expr {min($ya_outp, $ya_outn) - 0.17}]
+# output trunks, each from its lowest track
 set yt1 [expr {$y_bus + 0.17}]
-rect m3 [expr {$xp - $trunk_w/2}] $yt0 [expr {$xp + $trunk_w/2}] $yt1
-rect m3 [expr {$xn - $trunk_w/2}] $yt0 [expr {$xn + $trunk_w/2}] $yt1
+rect m3 [expr {$xp - $trunk_w/2}] [expr {min($ya_outp, $yb_outp) - 0.17}] [expr {$xp + $trunk_w/2}] $yt1
+rect m3 [expr {$xn - $trunk_w/2}] [expr {min($ya_outn, $yb_outn) - 0.17}] [expr {$xn + $trunk_w/2}] $yt1
 foreach y [list $ya_outp $yb_outp $y_bus] { via2 $xp $y $via2_trunk }
 foreach y [list $ya_outn $yb_outn $y_bus] { via2 $xn $y $via2_trunk }
-# The MIM (XC1) has its capacitor centred on the axis and on the middle ptap strip, so its bottom
-# plate covers the two inner output tracks alike. The bottom plate (metal 3) runs on to
-# the right into the generator's bottom-plate contact, and the outn trunk passes through
-# that, so plate and trunk are one piece of metal 3. The top plate (metal 4) reaches the
-# outp trunk by a metal 4 strap and via 3. One capacitor cannot mirror outn onto outp,
-# because outn carries the bottom plate and outp the top plate with its strap.
+# The MIM (XC1) has its capacitor centred on the axis and on the middle ptap strip, over
+# the two inner output tracks. The bottom plate (metal 3) runs on to the right into the
+# generator's bottom-plate contact, and the outn trunk passes through that, so plate and
+# trunk are one piece of metal 3. The top plate (metal 4) reaches the outp trunk by a
+# metal 4 strap and via 3. One capacitor cannot mirror outn onto outp, because outn
+# carries the bottom plate and outp the top plate with its strap.
 place mpro_stage_mim [expr {$xc + $mim_off}] $y_midtap "" xc1
 # top plate strap, to 0.1 um inside the plate
 set xtp [expr {$xc - ($cap_w / 2.0 - 0.295)}]
