@@ -57,9 +57,9 @@ test: test-model design-check layout test-layout test-benches
 	@$(MAKE) --no-print-directory route-check
 	signoff run signoff/mpro_stage.toml
 	@$(MAKE) --no-print-directory ring4-lock-check
-	@$(MAKE) --no-print-directory tune-seed-check
 	@$(MAKE) --no-print-directory size-bench-check
 	signoff run signoff/mpro4.toml
+	@$(MAKE) --no-print-directory tune-seed-check
 	@$(MAKE) --no-print-directory rails-match
 	@$(MAKE) --no-print-directory startup-check
 	@$(MAKE) --no-print-directory route-cap
@@ -164,12 +164,15 @@ ring4-lock:
 ring4-lock-check:
 	python3 benches/ring4_lock.py --check build/signoff/mpro_stage/spec/ring4
 
-# tune's seeds, from the same ring4 runs
+# tune's seeds, from mpro4's own tune runs in its last sign-off (the extracted block); after a
+# change of the leaves or the routes, seed from the stage sign-off's ring4 runs first
+# (make tune-seed TUNE_RUNS=build/signoff/mpro_stage/spec/ring4), sign mpro4 off, then seed again
+TUNE_RUNS ?= build/signoff/mpro4/spec/tune
 tune-seed:
-	python3 benches/tune_seed.py build/signoff/mpro_stage/spec/ring4
+	python3 benches/tune_seed.py $(TUNE_RUNS)
 
 tune-seed-check:
-	python3 benches/tune_seed.py --check build/signoff/mpro_stage/spec/ring4
+	python3 benches/tune_seed.py --check build/signoff/mpro4/spec/tune
 
 # tune on mpro4 at the 27 grid points, outside CI: on the schematic, and on the schematic
 # ring of extracted stage, tail and bias cells (no routes until the tiler draws mpro4)

@@ -16,7 +16,7 @@ C7 p7 0 10f
 * The specification's corners carry no grid index, so the corner is read from the kit's
 * oxide thickness: thicker at ss, thinner at ff. sf and fs would read as tt; they are not grid corners.
 .param grid_corner = {sw_tox_lv_corner > 4.22e-9 ? 1 : (sw_tox_lv_corner < 4.07e-9 ? 2 : 0)}
-* the grid point's seed vctl (node vseed; node seedok is 1 on a table point)
+* the seed vctl, bilinear between the grid points (node vseed; node seedok is 0 outside the grid's span)
 .include benches/tune_seed.inc
 * full-swing differential start in the wanted mode (stage k at -k x 45 degrees)
 .ic v(p0)={vdd} v(p4)={vdd-0.6} v(p1)={vdd-0.04} v(p5)={vdd-0.56} v(p2)={vdd-0.3} v(p6)={vdd-0.3} v(p3)={vdd-0.56} v(p7)={vdd-0.04}
@@ -73,21 +73,25 @@ else
       let z1 = $s_zl
       let slope = 15
       if n > 3
+        * A run within 1 % of the span from a rail (|z| above 4.59) sits on the flat foot
+        * or top of the S-curve, where the extracted ring's f dips or creeps, so the
+        * secant is not drawn through it and the first step's slope is kept.
         let v0 = $s_vl2
         let z0 = $s_zl2
-        if abs(v1 - v0) > 1e-6
+        if (abs(z0) < 4.59) & (abs(v1 - v0) > 1e-6)
           if (z1 - z0) / (v1 - v0) > 0.1
             let slope = (z1 - z0) / (v1 - v0)
           end
         end
       end
       let step = (zt - z1) / slope
-      * at most 100 mV a step, to stay on the near-linear part
-      if step > 0.1
-        let step = 0.1
+      * at most 300 mV a step, so that a seed up to 300 mV from the lock point is
+      * reached by the first step and a seed on a tail does not throw it to a rail
+      if step > 0.3
+        let step = 0.3
       end
-      if step < -0.1
-        let step = -0.1
+      if step < -0.3
+        let step = -0.3
       end
       let vc = v1 + step
       * never past the bracket: halfway to its end instead

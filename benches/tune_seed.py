@@ -1,20 +1,24 @@
 #!/usr/bin/env python3
-"""tune_seed: the tune bench's seed vctl of every grid point, from the extracted ring's lock points.
+"""tune_seed: the tune bench's seed vctl of every grid point, from extracted lock points.
 
 Usage: python3 benches/tune_seed.py SPEC_DIR [CSV INC]          write CSV and INC (default benches/tune_seed.csv, .inc)
        python3 benches/tune_seed.py --check SPEC_DIR [CSV INC]  CSV and INC must agree with each other and hold
                                                                SPEC_DIR's lock points within 5 mV
 
-SPEC_DIR is the ring4 folder of a stage sign-off run (build/signoff/mpro_stage/spec/ring4), whose
-cells are extracted. Every grid point must be there once, locked and away from both rails; anything
-else is an error (exit 1) and nothing is written.
+SPEC_DIR is named after its bench: the ring4 folder of a stage sign-off run
+(build/signoff/mpro_stage/spec/ring4, extracted cells) or the tune folder of an mpro4 sign-off run
+(build/signoff/mpro4/spec/tune, extracted mpro4). Every grid point must be there once, locked and
+away from both rails, and no other point; anything else is an error (exit 1) and nothing is written.
+The include interpolates between the grid points (bilinear in temperature and supply).
 """
+import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ring4_lock import GRID, TOLERANCE_V, Names, committed, include, lock_points  # noqa: E402
+from ring4_table import FIGURES  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 DEFAULT_CSV = HERE / "tune_seed.csv"
@@ -24,10 +28,28 @@ COLUMNS = "corner,temp_c,vdd_v,vctl_v"
 ROW = re.compile(r"^(tt|ss|ff),(-?[0-9]+(?:\.[0-9]+)?),([0-9]+(?:\.[0-9]+)?),([0-9]+\.[0-9]+)$")
 SEED = Names("* tune seeds: the vctl at which the extracted ring4 locked 2.000 GHz, by grid point",
              GENERATOR, "seed", "s", "Bseedok", "seedok", "Bseed", "vseed")
+# what each source folder's run.log must print, and how the generated files name it
+SOURCES = {
+    "ring4": (FIGURES, SEED.title, "the ring4 runs in {} (signoff run signoff/mpro_stage.toml, extracted cells)"),
+    "tune": (("f_lock_ghz", "vctl_lock"), "* tune seeds: the vctl at which extracted mpro4 locked 2.000 GHz, by grid point",
+             "the tune runs in {} (signoff run signoff/mpro4.toml, extracted mpro4)"),
+}
+
+
+def bench_of(spec_dir):
+    bench = Path(os.path.abspath(spec_dir)).name
+    if bench not in SOURCES:
+        raise ValueError(f"{spec_dir}: not a ring4 or tune folder of a sign-off run (the folder's name tells them apart)")
+    return bench
+
+
+def source_points(spec_dir):
+    bench = bench_of(spec_dir)
+    return lock_points(spec_dir, bench, SOURCES[bench][0])
 
 
 def source_name(spec_dir):
-    return f"the ring4 runs in {spec_dir} (signoff run signoff/mpro_stage.toml, extracted cells)"
+    return SOURCES[bench_of(spec_dir)][2].format(spec_dir)
 
 
 def csv_text(points, source):
@@ -59,7 +81,7 @@ def read_csv(path):
 
 def check(points, csv_path, inc_path):
     table = read_csv(csv_path)
-    held = committed(inc_path, SEED)
+    held = committed(inc_path, SEED, interpolate=True)
     apart = [f"{c} {t:g} C {v:g} V" for c, t, v in GRID if abs(table[(c, t, v)] - held[(c, t, v)]) > 1e-9]
     if apart:
         raise ValueError(f"{Path(csv_path).name} and {Path(inc_path).name} differ at " + ", ".join(apart))
@@ -76,14 +98,15 @@ def main(argv):
         raise SystemExit(__doc__)
     spec_dir = args[0]
     csv_path, inc_path = (Path(args[1]), Path(args[2])) if len(args) == 3 else (DEFAULT_CSV, DEFAULT_INC)
-    points = lock_points(spec_dir)
+    points = source_points(spec_dir)
     if checking:
         check(points, csv_path, inc_path)
         print(f"tune_seed: {csv_path.name} and {inc_path.name} agree and hold the run's 27 lock points "
               f"within {TOLERANCE_V * 1000:g} mV")
         return
     source = source_name(spec_dir)
-    table, seeds = csv_text(points, source), include(points, source, SEED)
+    names = SEED._replace(title=SOURCES[bench_of(spec_dir)][1])
+    table, seeds = csv_text(points, source), include(points, source, names, interpolate=True)
     csv_path.write_text(table)
     inc_path.write_text(seeds)
     print(f"tune_seed: wrote {csv_path} and {inc_path}")

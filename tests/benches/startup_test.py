@@ -245,15 +245,15 @@ def main():
         return out + swept_vctl(f)
     t.check(DECK, case, RING, references, params={"sx_cref": "12.5p", "sx_cdm": f"{10e-9 / 24e3:.6e}"}, **POINT)
 
-    # A grid point without a seed and missing cells: an error line, no figures and no waveforms to classify.
+    # A point outside the seed table's span and missing cells: an error line, no figures and no waveforms to classify.
     def voided(case):
         def expect(f):
             out = [f"{name} printed" for name in ("lock_vctl_v", "lock_vref_v") if name in f]
             figures, _ = classify(case)
             return out + ([] if figures is None else ["veering measure mode gave figures without waveform files"])
         return expect
-    case = fresh("no_seed_30c")
-    t.check(DECK, case, RING, voided(case), error=r"no seed for this corner", **{**POINT, "temp": 30})
+    case = fresh("no_seed_86c")
+    t.check(DECK, case, RING, voided(case), error=r"no seed for this corner", **{**POINT, "temp": 86})
     case = fresh("missing_cells")
     t.check(DECK, case, RING, voided(case), error=r".", with_cells=False, **POINT)
     return t.close()
