@@ -26,7 +26,7 @@ Ik6 p6 0 pulse(0 1.5m 20n 10p 10p 290p 1)
 Ik7 p7 0 pulse(0 1.5m 20n 10p 10p 290p 1)
 * The corner is read from the kit's oxide thickness, as in tune.
 .param grid_corner = {sw_tox_lv_corner > 4.22e-9 ? 1 : (sw_tox_lv_corner < 4.07e-9 ? 2 : 0)}
-* the grid point's 2.0 GHz vctl (node vseed; node seedok is 1 on a table point)
+* the 2.0 GHz vctl, bilinear between the grid points (node vseed; node seedok is 0 outside the grid's span)
 .include benches/tune_seed.inc
 .control
 set num_threads=1

@@ -120,9 +120,10 @@ pub const PAIR_UNITS: usize = 4;
 pub const LOAD_UNITS: usize = 4;
 pub const PAIR_L_UM: f64 = 0.15;
 
-/// Extracted wiring of an output (Magic, signoff pex of the hand-sized stage: 16.2 fF on
-/// outp, 16.6 fF on outn).
-pub const C_WIRING_FF: f64 = 16.4;
+/// Extracted wiring of an output (Magic, signoff pex of the sized stage with its p and n
+/// outputs balanced, trim 2.5 um: 14.3 fF on outp, 14.0 fF on outn, stage sign-off of
+/// 2026-12-26). The hand-sized stage had 16.2 and 16.6 fF.
+pub const C_WIRING_FF: f64 = 14.1;
 
 /// The rest of an output's capacitance beyond the devices' own (table cgg and cdd and the
 /// overlap's Miller share), the wiring, the trim, the load and the route: junction area

@@ -5,9 +5,9 @@ load a phase, route capacitance a node and the grid of corners, temperatures
 and supplies) into designs/NAME/design.toml, and `veering netlist` turns that
 into the cell netlists and the sizes the Magic scripts draw. For the default
 target, 2.0 GHz at 1.8 V, `make design` writes designs/mpro4/design.toml,
-cells/mpro_stage.spice, cells/mpro_tail.spice and build/design/params.tcl, and
-`make design-check` (in `make test`) fails if the committed files differ from
-what the tools write now.
+the cell netlists in cells/ and build/design/params.tcl, closing the trim on the
+drawn routes (below), and `make design-check` (in `make test`) fails if the
+committed files differ from what the tools write now.
 
 ## What is sized
 
@@ -121,6 +121,46 @@ The second (trim 2.85 um) took the ring's large-signal factors as constants and
 missed ring4_margin_hi by 2 MHz; the factors' dependence on the devices' share
 of C_L replaced them. Both were signed off, SIGNOFF PASS, before being
 replaced.
+
+## The routes' load
+
+The drawn routes load every phase node, so the trim is sized last, from a
+C_par that includes them. `make design` (layout/design_loop.sh) closes the
+loop: it sizes, writes the netlists, draws the leaves, tiles mpro4, extracts
+it with `signoff extract signoff/mpro4.toml mpro4 mpro_stage`, and measures
+the routes' load with layout/route_load.py. That load, c_route_ff, is the
+mean over the eight phase nets of the extracted block's load minus the ring of
+extracted leaves', each capacitor weighted as it loads the node in the wanted
+mode: once to a supply or the substrate, (1 - cos dtheta) times between two
+phase nets dtheta apart (twice for a p-n pair, 0.29 times at 45 degrees;
+design review DR22). The sizer then sizes again with it (`veering size --route`),
+and the loop stops when the sizes no longer change, after at most three rounds.
+The committed designs/mpro4/route.toml is the load measured on the committed
+layout, and the design file records the c_route_ff it was sized with, so
+`make design-check` reproduces both. `make route-closure` (in `make test`)
+sizes again from the sign-off's own extraction and fails if the sizes move.
+
+The loop also closes on frequency. The stage configuration's ring benches
+(stage_ac, ring4, tail_tran, bias_tran and the f(vctl) scan) load every phase
+node with c_route beside the 10 fF, from cells/route_load.inc, which `veering
+netlist` writes from the design file. Once the sizes settle, the loop runs tune
+on extracted mpro4 and ring4 at tt, 27 C, 1.8 V and fails unless both rails
+agree within 2 % (benches/rails_match.py). The same comparison runs in
+`make test` on the two sign-off runs (`make rails-match`).
+
+| run | rounds | c_route_ff | trim | f_lo mpro4 / ring4 | f_hi mpro4 / ring4 |
+|---|---|---|---|---|---|
+| first loop, earlier stage leaf | 2 | 6.629 fF | 2.8 to 2.5 um | 1.380 / 1.383 GHz (-0.17 %) | 2.938 / 2.943 GHz (-0.14 %) |
+| balanced stage leaf | 1 | 6.638 fF | 2.5 um | 1.406 / 1.408 GHz (-0.17 %) | 2.989 / 2.994 GHz (-0.15 %) |
+
+(`make design`, 2026-12-26, 1 min 17 s wall for the second.) The first loop
+started from the design sized for no route and moved the trim one step per
+3.3 fF of route load, as C_mim = (C_L - C_par)/2 asks. The second started from
+the committed route load after the stage leaf was redrawn so that its p and n
+pins carry equal loads (2.5 fF less on every phase node), which the sizer's
+wiring figure does not follow, so the trim stayed. The trim's room for routes
+fell from 16.58 to 9.76 fF a node with the shrink, and the drawn routes take
+6.3 to 7.2 fF of it.
 
 ## Checks against the benches
 
