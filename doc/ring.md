@@ -36,14 +36,16 @@ transient is 10 ns from a full-swing differential start in the wanted mode.
 1. The first two runs are the rails, vctl = 0 and vctl = vdd, which give
    f_lo_ghz and f_hi_ghz. When 2.000 GHz is outside them the bench stops
    there, and the nearer rail's frequency is the figure, which fails the row.
-2. The third run is at the seed, the vctl at which the extracted ring of the
-   stage configuration (ring4) locked at this grid point.
+2. The third run is at the seed, the vctl at which extracted mpro4 locked at
+   this grid point in its last sign-off.
 3. The fourth and fifth runs are secant steps on z = ln(y / (1 - y)), where y
    is the frequency's place between the two rails. The tails' split makes
    f(vctl) an S-curve, which is close to a straight line in z. The first step
    takes 15 per volt, from the 13 to 23 per volt of ring4 at its lock points,
-   and no step is larger than 100 mV or leaves the bracket of runs below and
-   above the target.
+   and no step is larger than 300 mV or leaves the bracket of runs below and
+   above the target. A run within 1 % of the span from a rail sits on the
+   S-curve's flat foot or top, where the extracted ring's f dips or creeps, so
+   no secant is drawn through it and the next step keeps 15 per volt.
 
 The bench stops inside 0.2 % of the target, and after five transients in any
 case, and keeps the run nearest the target. Its frequency comes from the
@@ -59,17 +61,32 @@ figures and fails its rows instead of voiding the run.
 
 The specification's corners carry no grid index, so the deck reads the corner
 from the kit's oxide thickness parameter (sw_tox_lv_corner: thicker at ss,
-thinner at ff) and looks its seed up in benches/tune_seed.inc. A grid point
-missing from the table is an error of the deck, which voids the run.
+thinner at ff) and looks its seed up in benches/tune_seed.inc. Between grid
+points the seed is interpolated in temperature and supply from the four grid
+points around it (at 50 C and 1.7 V, for example), and exact on them. A
+temperature or supply outside the grid's span, or a corner that is not a grid
+corner, has no seed, which is an error of the deck and voids the run.
 
 ### Seeds
 
 benches/tune_seed.csv and tune_seed.inc are written by benches/tune_seed.py
-from the ring4 runs of a stage sign-off (`make tune-seed`), and
-`make tune-seed-check` (part of `make test`) holds them to the last run within
-5 mV. The seeds come from the extracted ring and never from the schematic. The
-generator refuses a point within 5 mV of a rail, an unlocked point, a missing
-point and a duplicate, and writes nothing then.
+from the tune runs of mpro4's last sign-off (`make tune-seed`), and
+`make tune-seed-check` (part of `make test`, after the mpro4 sign-off) holds
+them to that run within 5 mV. After a change of the leaves or the routes the
+first table comes from the stage sign-off's ring4 runs (`make tune-seed
+TUNE_RUNS=build/signoff/mpro_stage/spec/ring4`), which load every phase node
+with the routes' share and so lock within about 20 mV of the block. The seeds
+come from an extracted ring and never from the schematic. The generator
+refuses a point within 5 mV of a rail, an unlocked point, a missing point and
+a duplicate, and writes nothing then.
+
+A seed far from the lock point is the search's weak spot. From the table's
+seed moved by 300 mV the deck locks the stand-in of its tests, but on the ring
+of extracted leaf cells it ended at 2.0041 and 2.0075 GHz (tt, 27 C, 1.8 V),
+2.0016 GHz (ss, 85 C, 1.62 V) and 1.975 to 1.987 GHz (tt and ss, -40 C, 1.98 V)
+(signoff sim runs of 2026-12-26). A seed on the flat foot of f(vctl) tells the
+search nothing in the three transients left after the rails, so seeds are kept
+from the block's own runs and the case stays on signoff/pending.
 
 The schematic is far faster than the extracted ring, because it has none of
 the wiring that the sizer counts in C_par: at tt, 27 C, 1.8 V its rails are
@@ -345,9 +362,65 @@ veering:sizer_tail_units) and a bias with less divider current.
 ## Extracted mpro4
 
 Since the tiler draws mpro4 (doc/tiler.md), the tune and startup rows run on the
-extracted block in `signoff run signoff/mpro4.toml`. In the part-by-part CI run of
-2026-12-25 (doc/budget.md) every binding row passed there: reach_2g 1.9972 to
-2.0024 GHz over the 27 points, idd 4.739 mA, least swing 848.43 mVpp, spacings
-43.38 to 46.40 degrees at tt, and start-up 40 of 40 at both temperatures with no
-voided run. The routes cost the high side 0.08 GHz: f_hi at ss, 85 C, 1.62 V is
-2.145 GHz, against 2.226 GHz on the ring of extracted leaf cells.
+extracted block in `signoff run signoff/mpro4.toml`. The trim is sized for the
+drawn routes (c_route_ff 6.639 fF, trim 2.6 um; "The sizer and the netlister",
+section The routes' load), and the stage leaf carries equal loads on its p and
+n pins. On that block every binding row passed (`signoff run
+signoff/mpro4.toml`, 2026-12-26, 5 min 57 s wall, 39.9 CPU-minutes with its
+faults):
+
+| row | figure | where |
+|---|---|---|
+| reach_2g | 1.9983 to 2.0034 GHz over the 27 points | least at ff, 85 C, 1.62 V |
+| idd | 4.738 mA | tt, 27 C, 1.8 V |
+| swing | least 902.58 mVpp | ss, -40 C, 1.62 V |
+| spacing_lo, spacing_hi | 43.51 and 46.38 degrees | tt, 27 C, 1.8 V |
+| startup | 40 of 40 samples wanted at -40 and at 85 C | ss, 1.62 V |
+| area | 9931.6 um2 | |
+| tune_margin_lo (stretch) | greatest f_lo 1.756 GHz against 1.8 | ff, -40 C, 1.98 V |
+| tune_margin_hi (stretch) | least f_hi 2.263 GHz against 2.2 | ss, 85 C, 1.62 V |
+
+Both tuning margins are met now; before the trim followed the routes, f_hi at
+ss, 85 C, 1.62 V was 2.145 GHz. The tune runs of that sign-off, seeded from
+the stage sign-off's ring4 runs:
+
+| corner | temp (C) | vdd (V) | f_lo (GHz) | f_hi (GHz) | vctl_lock (V) | f_lock (GHz) | swing (mVpp) | spacing (deg) | idd (mA) | transients |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff | -40 | 1.62 | 1.686 | 3.541 | 1.024 | 2.0000 | 1064 | 43.82 .. 46.01 | 4.48 | 5 |
+| ff | -40 | 1.8 | 1.724 | 3.696 | 1.133 | 2.0001 | 1165 | 43.83 .. 45.97 | 4.83 | 5 |
+| ff | -40 | 1.98 | 1.756 | 3.838 | 1.243 | 2.0001 | 1258 | 43.79 .. 45.98 | 5.15 | 5 |
+| ff | 27 | 1.62 | 1.605 | 3.383 | 1.028 | 2.0008 | 1079 | 43.80 .. 46.06 | 4.59 | 4 |
+| ff | 27 | 1.8 | 1.641 | 3.522 | 1.136 | 2.0015 | 1174 | 43.81 .. 46.04 | 4.92 | 4 |
+| ff | 27 | 1.98 | 1.671 | 3.646 | 1.246 | 2.0022 | 1260 | 43.81 .. 46.01 | 5.22 | 4 |
+| ff | 85 | 1.62 | 1.531 | 3.237 | 1.041 | 1.9983 | 1089 | 43.80 .. 46.11 | 4.67 | 4 |
+| ff | 85 | 1.8 | 1.567 | 3.370 | 1.147 | 1.9985 | 1183 | 43.79 .. 46.11 | 4.99 | 4 |
+| ff | 85 | 1.98 | 1.595 | 3.485 | 1.256 | 1.9988 | 1267 | 43.79 .. 46.09 | 5.28 | 4 |
+| ss | -40 | 1.62 | 1.210 | 2.501 | 1.139 | 2.0016 | 903 | 43.26 .. 46.55 | 4.10 | 4 |
+| ss | -40 | 1.8 | 1.243 | 2.631 | 1.244 | 2.0018 | 1002 | 43.25 .. 46.56 | 4.46 | 4 |
+| ss | -40 | 1.98 | 1.267 | 2.737 | 1.354 | 2.0018 | 1090 | 43.22 .. 46.57 | 4.78 | 4 |
+| ss | 27 | 1.62 | 1.145 | 2.377 | 1.167 | 2.0004 | 922 | 43.25 .. 46.48 | 4.23 | 4 |
+| ss | 27 | 1.8 | 1.180 | 2.499 | 1.269 | 2.0001 | 1014 | 43.27 .. 46.50 | 4.57 | 4 |
+| ss | 27 | 1.98 | 1.203 | 2.592 | 1.377 | 2.0000 | 1095 | 43.26 .. 46.51 | 4.86 | 4 |
+| ss | 85 | 1.62 | 1.087 | 2.263 | 1.203 | 2.0000 | 926 | 43.27 .. 46.47 | 4.30 | 4 |
+| ss | 85 | 1.8 | 1.125 | 2.387 | 1.298 | 1.9997 | 1019 | 43.27 .. 46.45 | 4.63 | 4 |
+| ss | 85 | 1.98 | 1.147 | 2.474 | 1.403 | 1.9995 | 1098 | 43.27 .. 46.49 | 4.91 | 4 |
+| tt | -40 | 1.62 | 1.414 | 2.951 | 1.085 | 2.0023 | 987 | 43.49 .. 46.37 | 4.29 | 4 |
+| tt | -40 | 1.8 | 1.448 | 3.088 | 1.194 | 2.0028 | 1087 | 43.47 .. 46.40 | 4.64 | 4 |
+| tt | -40 | 1.98 | 1.475 | 3.209 | 1.305 | 2.0034 | 1179 | 43.46 .. 46.40 | 4.96 | 4 |
+| tt | 27 | 1.62 | 1.344 | 2.813 | 1.102 | 1.9994 | 1005 | 43.51 .. 46.34 | 4.41 | 4 |
+| tt | 27 | 1.8 | 1.378 | 2.938 | 1.209 | 1.9994 | 1099 | 43.51 .. 46.38 | 4.74 | 4 |
+| tt | 27 | 1.98 | 1.403 | 3.043 | 1.319 | 1.9994 | 1183 | 43.47 .. 46.41 | 5.03 | 4 |
+| tt | 85 | 1.62 | 1.280 | 2.686 | 1.124 | 1.9988 | 1013 | 43.50 .. 46.31 | 4.49 | 4 |
+| tt | 85 | 1.8 | 1.315 | 2.808 | 1.229 | 1.9984 | 1105 | 43.50 .. 46.38 | 4.81 | 4 |
+| tt | 85 | 1.98 | 1.339 | 2.906 | 1.338 | 1.9983 | 1187 | 43.49 .. 46.41 | 5.09 | 4 |
+
+The spacings alternate between about 43.5 and 46.4 degrees at every point,
+although the eight phase nets' loads now lie within 1.7 % of their mean
+(doc/tiler.md), so the alternation does not come from the routes' load.
+
+The planted faults on the block are all caught in the same run: cut_res and
+forward_open by mpro4's lvs, forward_open's reach entry at tt, 27 C, 1.8 V
+(1.602 GHz), and half_tail by the swing row at ss, 1.62 V, where the least
+swing falls to 368.69 mVpp at 85 C (470.51 mVpp at -40 C). On the schematic
+mpro4 half_tail had left 589 mVpp at the same point: only the extracted block,
+with its wiring, shows it (design review DR16).
