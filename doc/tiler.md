@@ -100,7 +100,8 @@ neighbours before any extraction: 0.078 fF/um to the substrate, and the coupling
 between parallel wires of two phase nets on one layer from the plan's metal 2
 figures (11.4 to 2.2 fF a 100 um at 0.14 to 2 um), counted (1 - cos dtheta) times.
 It refuses to write when a net exceeds the room the sizer reports for the trim
-(2 x (C_mim(2.8 um) - C_mim(2.0 um)) = 16.58 fF).
+(2 x (C_mim(side) - C_mim(2.0 um)), 11.95 fF a node for the 2.6 um trim, which
+the routes' 6.6 fF have already shrunk from 2.8 um).
 
 | net | drawn (um) | estimate (fF) |
 |---|---|---|
@@ -116,39 +117,50 @@ It refuses to write when a net exceeds the room the sizer reports for the trim
 The figures are from `make layout` of 2026-12-25. Before the paired input stubs
 went to metal 4, p1 and p5 ran side by side for 15.9 um and p3 and p7 for 15.7 um at
 0.16 um, and the estimates spread from 5.38 to 9.99 fF; now no pair runs side by
-side, and they spread from 5.34 to 6.12 fF. The eight nets' loads in the extracted
-block must lie within 2 % of their mean, a check not built yet (signoff/pending).
+side, and they spread from 5.34 to 6.12 fF.
 
-The estimate is held against the extracted block by tests/crosscheck/route_cap.py
-(`make route-cap`, in `make test`). It weights every capacitor of a phase net in
-signoff's flat extraction of mpro4 as above (once to any other net, 1 - cos dtheta to
-another phase net) and subtracts the same sum for the ring of extracted leaves, whose
-nets it joins as cells/mpro4.spice does. The difference, c_route, is the routes'
-load on the node in the wanted mode.
+The estimate is held against the extracted block by layout/route_load.py
+(`make route-cap`, in `make test`), which also gives the sizer its route load
+("The sizer and the netlister", section The routes' load). It weights every
+capacitor of a phase net in signoff's flat extraction of mpro4 as above (once to
+any other net, 1 - cos dtheta to another phase net) and subtracts the same sum
+for the ring of extracted leaves, whose nets it joins as cells/mpro4.spice does.
+The difference, c_route, is the routes' load on the node in the wanted mode.
 
 | net | leaf ring (fF) | extracted mpro4 (fF) | c_route (fF) | estimate (fF) | estimate / c_route |
 |---|---|---|---|---|---|
-| p0 | 29.742 | 36.960 | 7.218 | 5.70 | 0.790 |
-| p1 | 29.742 | 36.195 | 6.453 | 6.01 | 0.931 |
-| p2 | 29.732 | 36.063 | 6.331 | 5.34 | 0.843 |
-| p3 | 29.881 | 36.788 | 6.908 | 5.60 | 0.811 |
-| p4 | 30.891 | 37.325 | 6.435 | 5.49 | 0.853 |
-| p5 | 30.891 | 37.281 | 6.390 | 5.54 | 0.867 |
-| p6 | 30.900 | 37.475 | 6.574 | 5.57 | 0.847 |
-| p7 | 30.752 | 37.452 | 6.701 | 6.12 | 0.913 |
+| p0 | 27.439 | 34.662 | 7.222 | 5.70 | 0.789 |
+| p1 | 27.439 | 33.901 | 6.461 | 6.01 | 0.930 |
+| p2 | 27.429 | 33.772 | 6.344 | 5.34 | 0.842 |
+| p3 | 27.438 | 34.349 | 6.911 | 5.60 | 0.810 |
+| p4 | 27.460 | 33.882 | 6.422 | 5.49 | 0.855 |
+| p5 | 27.460 | 33.894 | 6.434 | 5.54 | 0.861 |
+| p6 | 27.471 | 34.090 | 6.619 | 5.57 | 0.841 |
+| p7 | 27.462 | 34.160 | 6.698 | 6.12 | 0.914 |
 
-The extraction is that of `signoff run signoff/mpro4.toml` in the part-by-part CI
-run of 2026-12-25 (doc/budget.md). c_route lies between 6.33 fF (p2) and 7.22 fF
-(p0), 6.63 fF on the mean. The estimate is low on every net, by 0.44 to 1.52 fF
-(0.79 to 0.93 of c_route): it counts no coupling between wires on different layers
-(a metal 4 stub over a metal 3 bus or a metal 2 track), and c_route also holds what
-the routes take from the leaves' own capacitance by shielding it. The room is
-16.58 fF, so the 1.5 fF the estimate misses is well inside it; the next step sizes
-the trim from c_route itself.
+The extraction is that of `signoff run signoff/mpro4.toml` on the block with the
+2.6 um trim (2026-12-26). c_route lies between 6.34 fF (p2) and 7.22 fF (p0),
+6.64 fF on the mean. The estimate is low on every net, by 0.44 to 1.52 fF (0.79
+to 0.93 of c_route): it counts no coupling between wires on different layers (a
+metal 4 stub over a metal 3 bus or a metal 2 track), and c_route also holds what
+the routes take from the leaves' own capacitance by shielding it.
 
-Before the paired input stubs went to metal 4, c_route spread from 6.03 to
-9.18 fF, and the estimate was within 0.92 fF of it on every net (`signoff run
-signoff/mpro4.toml` on that first layout, 2026-12-25).
+## Equal phase loads
+
+Unequal loads on the eight phase nets move the spacings directly, so the
+extracted block's weighted loads (the block column above) must lie within 2 %
+of their mean. `make phase-loads` (in `make test`, `layout/route_load.py
+--loads`) checks it on the sign-off's extraction. On the block above they lie
+from -0.93 % (p2) to +1.68 % (p0) around 34.09 fF.
+
+Most of the spread used to come from the stage leaf. With outp on its left
+edge and outn on its right, outn and inn carried about 1.1 fF more than outp
+and inp, and the block's loads spread from -2.4 % to +1.4 %. The leaf now picks
+each unit's drain side by its position, cuts its tracks to their last via, lets
+the inner outp track follow the trim and narrows the inn track past the vss
+strap; the ring of extracted leaves agrees within 0.08 % for every trim side
+from 2.0 to 2.8 um, and every phase node carries about 2.5 fF less. What is left
+is the routes' own spread, p0's 0.6 fF above the mean the most.
 
 ## DC nets and supplies
 
@@ -177,29 +189,21 @@ src/tile/). tests/crosscheck/route_lengths.py measures the routes again on the w
 GDS with KLayout (`make route-check`, in `make test`). `signoff run
 signoff/mpro4.toml` judges the layout.
 
-In the part-by-part CI run of 2026-12-25 (commit acb04a7, doc/budget.md)
-`signoff run signoff/mpro4.toml` passed drc (Magic and the KLayout deck) and lvs
-(netgen) on mpro4, and every binding row on the extracted block:
+`signoff run signoff/mpro4.toml` on the block with the 2.6 um trim (2026-12-26)
+passed drc (Magic and the KLayout deck) and lvs (netgen) on mpro4 and every
+binding row on the extracted block; the figures are in "mpro4: the ring and its
+tune and startup benches", section Extracted mpro4. Both tuning margins are met
+there (greatest f_lo 1.756 GHz, least f_hi 2.263 GHz). On the first drawn block,
+with the trim still sized for no route, f_hi had fallen to 2.145 GHz at ss,
+85 C, 1.62 V.
 
-| row | figure | where |
-|---|---|---|
-| reach_2g | 1.9972 to 2.0024 GHz over the 27 grid points | least at ss, 85 C, 1.8 V |
-| idd | 4.739 mA | tt, 27 C, 1.8 V |
-| swing | least 848.43 mVpp | ss, -40 C, 1.62 V |
-| spacing_lo, spacing_hi | 43.38 and 46.40 degrees | tt, 27 C, 1.8 V |
-| startup | 40 of 40 samples wanted at -40 and at 85 C | ss, 1.62 V |
-| area | 9931.6 um2 | |
-
-The stretch row tune_margin_hi is missed: f_hi falls to 2.145 GHz at ss, 85 C,
-1.62 V against 2.2 GHz, from 2.226 GHz on the ring of extracted leaves, because the
-routes add 6.3 to 7.2 fF to every phase node and the trim is still sized for none
-(c_route_ff = 0 in the design file). tune_margin_lo is met (at most 1.659 GHz).
-
-The fault forward_open, the tiler patched to draw no forward route, is caught by
-both entries: mpro4's lvs (the forward pairs' gates are on no net), and reach_2g,
-whose 27 values lie between 1.16 and 1.93 GHz. The tune bench's post script needs
-five cycles of p0 in its 6 ns window; with ten, as it first did, the faulty ring's
-9 cycles at tt, 27 C, 1.8 V voided the runs and the row could not fail.
+The faults on the block are caught in the same run. forward_open, the tiler
+patched to draw no forward route, fails mpro4's lvs (the forward pairs' gates
+are on no net) and the reach row at tt, 27 C, 1.8 V (1.602 GHz). cut_res, one
+load resistor of the stage leaf cut, fails mpro4's lvs in all four stages. The
+tune bench's post script needs five cycles of p0 in its 6 ns window; with ten,
+as it first did, the faulty ring's 9 cycles at tt, 27 C, 1.8 V voided the runs
+and the row could not fail.
 
 ## Time
 
