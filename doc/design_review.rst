@@ -62,12 +62,16 @@ it ran something.
        the same extracted cells at tt, 27 C, 1.8 V and ss, 85 C, 1.62 V
        within 5 %, and its wiring share of C_par to the extracted outputs
        within 10 %
-     - met: the sizer's f0 is -2.4 to +0.9 % off stage_ac at both points on
-       the sized stage (trim 2.8 um) in the stage sign-off run of
-       2026-12-25, and its 16.4 fF of wiring is 0.6 % over the extraction's
-       ("The sizer and the netlister", section Checks against the benches);
-       on the 1.6 GHz study's cells f0 is within 2.2 % and the wiring 7.9 %
-       under the extraction.
+     - met: on the stage sized for the drawn routes (trim 2.6 um, balanced
+       p and n pins) the sizer's f0 is -2.8 to +0.5 % off stage_ac at both
+       points, with the routes' 6.64 fF on both sides, and its 14.1 fF of
+       wiring is 1.0 % under the extraction's (``make size-bench-check`` on
+       the stage sign-off run of 2026-12-26, "The sizer and the netlister",
+       section Checks against the benches). The wiring figure had been the
+       hand-sized stage's 16.4 fF, which the check failed at +16 % once the
+       stage leaf was balanced; the sizer now holds the balanced leaf's.
+       On the 1.6 GHz study's cells f0 is within 2.2 % and the wiring 7.9 %
+       under the extraction (2026-12-25, earlier leaf).
    * - DR3
      - Gain was checked at ss cold and headroom from 27 C tables. With a fixed
        tail current gm/ID falls about 30 % from -40 to 85 C, so at ss, 85 C the
@@ -265,9 +269,13 @@ figures of this round are hand estimates.
        from 2.8 to 2.4 um) and fails at 40 fF with a message naming
        C_par, the C_L needed and the trim's minimum; the layout scripts
        refuse a trim under 2.0 um before Magic draws it
-       (tests/layout/params_test.sh). The tune bench (step 5,
-       mpro4:spec:reach_2g) and the tiler (step 6, veering:tiler) are not
-       built yet. The layout part is met: every leaf build fails when Magic's log shows
+       (tests/layout/params_test.sh). On the drawn block the loop of
+       ``make design`` moved the trim from 2.8 to 2.5 um for 6.63 fF of
+       route a node, and to 2.6 um once the sizer's wiring followed the
+       balanced leaf; tune on extracted mpro4 meets reach_2g at all 27
+       points with f_hi at least 2.263 GHz (ss, 85 C, 1.62 V) and f_lo at
+       most 1.756 GHz (ff, -40 C, 1.98 V) (``signoff run
+       signoff/mpro4.toml``, 2026-12-26). The layout part is met: every leaf build fails when Magic's log shows
        one of the kit generators' limit messages (layout/clamp_messages.txt),
        and tests/layout/clamp_test.sh (`make test-layout`) builds copies of
        layout/mpro_stage.tcl with a 1.9 and a 1.99 um trim, loads of 0.34 and
@@ -296,8 +304,15 @@ figures of this round are hand estimates.
        schematic the finding holds and is larger than the review's 12 %: the
        range lies 35 to 40 % higher, all nine ff points start above
        2.000 GHz at vctl = 0, and seeds more than 100 mV away end 0.6 to 3.3 %
-       off (signoff/pending, veering:tune_far_seed). mpro4's own extracted
-       ring waits for the tiler (step 6).
+       off (signoff/pending, veering:tune_far_seed). On extracted mpro4 the
+       seeds now come from the block's own tune runs (``make tune-seed`` on
+       build/signoff/mpro4/spec/tune); seeded from the stage sign-off's
+       ring4, whose benches carry the routes' load, the block locked all 27
+       points, the three ff, -40 C points at 2.0000 and 2.0001 GHz, and with
+       its own seeds every point locked at the seed in three transients,
+       1.9981 to 2.0033 GHz (signoff runs of 2026-12-26). A seed 300 mV off
+       locks the deck's stand-in but ends up to 1.2 % off on the extracted
+       ring (veering:tune_far_seed).
    * - DR15
      - A vref filter with its corner under 577 kHz has a time constant over
        276 ns and holds vref near 0.13 V at the end of the start-up run, so
@@ -331,7 +346,7 @@ figures of this round are hand estimates.
        unchanged (architecture, section 12).
      - half_tail on the schematic mpro4, swing near 330 mVpp at ss, 85 C,
        1.62 V; then on extracted mpro4
-     - fixed against the stage, open against mpro4: the patch
+     - met: the patch
        changes the tail's unit length in designs/mpro4/design.toml and
        cells/mpro_tail.spice only, mpro_bias's devices are entries of their
        own ([bias] in the design file), and the fault's build
@@ -344,8 +359,12 @@ figures of this round are hand estimates.
        2026-12-25). On the schematic mpro4 the fault leaves the least swing
        at 589 mVpp at the same point, above mpro4's 400 mVpp, so the
        review's 330 mVpp does not hold there (a fault run of signoff run
-       signoff/mpro4.toml, 2026-12-25). Against extracted mpro4 it waits for
-       the tiler (step 6, veering:fault:half_tail_mpro4).
+       signoff/mpro4.toml, 2026-12-25). On extracted mpro4 it is caught: the
+       fault entry judges the swing at ss, 1.62 V, -40 and 85 C (the row
+       swing_ss_1v62 of signoff/mpro4.toml), where the least swing falls to
+       368.69 mVpp at 85 C against 400 (470.51 mVpp at -40 C), and against
+       the stage it fails ring4_swing at 10 of 27 points, least 367.57 mVpp
+       (signoff runs of both configurations, 2026-12-26).
    * - DR17
      - The admissibility rule keeps roots for alpha = -0.01 (x 0.986), 1.01
        (x 144, A_min 141) and 1.5 (x 5.24), which look like results.
@@ -487,12 +506,15 @@ It worked by reading and hand estimates and ran no simulation.
        file.
      - the stage sign-off and ``make size-bench-check`` after the first trim
        loop, with ring4's rails against extracted mpro4's at tt within 2 %
-     - not built yet: the route loop (step 7). The tiler reads the room
-       (16.58 fF for the 2.8 um trim, size::trim_room_ff) and refuses to write
-       past it; tune on extracted mpro4 meets reach_2g at all 27 points (1.9972
-       to 2.0024 GHz) but f_hi falls to 2.145 GHz at ss, 85 C, 1.62 V, from
-       2.226 GHz without routes (``signoff run signoff/mpro4.toml`` in the
-       part-by-part CI run of 2026-12-25, doc/budget.md)
+     - met: stage_ac, ring4, tail_tran, bias_tran and the f(vctl) scan load
+       every phase node with c_route from cells/route_load.inc, which
+       ``veering netlist`` writes from the design file. After the loop the
+       stage sign-off passed (SIGNOFF PASS, ring4's greatest f_lo 1.759 GHz
+       at ff, -40 C, 1.98 V, least f_hi 2.268 GHz at ss, 85 C, 1.62 V),
+       ``make size-bench-check`` passed, and extracted mpro4's rails at tt,
+       27 C, 1.8 V lie -0.16 % and -0.14 % off ring4's (1.3778 against
+       1.3800 GHz and 2.9384 against 2.9423 GHz; ``make design`` and ``make
+       rails-match``, 2026-12-26)
    * - DR20
      - Phase pins in a row in the specification's order drag four of the
        eight nets across the block, and the 2 % equal-load rule forces every
@@ -536,7 +558,15 @@ It worked by reading and hand estimates and ran no simulation.
      - Each coupling between phase nets dtheta apart counts (1 - cos dtheta)
        on each, and the loop also closes on frequency.
      - a test of the weighting and the rails comparison in the loop's run
-     - not built yet: the route loop (step 7)
+     - met: layout/route_load.py weights every capacitor between phase nets
+       (1 - cos dtheta) on each; tests/layout/route_load_test.py holds a p-n,
+       a 45-degree and a 90-degree capacitor against literal figures (2,
+       0.2929 and 1 times) among its 161 cases. ``make design`` sizes the trim
+       from the weighted mean (6.639 fF a node), settles in one round and
+       fails unless extracted mpro4's rails at tt, 27 C, 1.8 V lie within
+       2 % of ring4's; they lie -0.16 and -0.14 % off (2026-12-26).
+       ``make route-closure`` and ``make rails-match`` repeat both on the
+       sign-off runs in ``make test``.
    * - DR23
      - The start-up bench asked for stage 0's tail split, which needs
        ammeters between the stage and its tail. The extracted block is flat

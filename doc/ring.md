@@ -414,9 +414,22 @@ the stage sign-off's ring4 runs:
 | tt | 85 | 1.8 | 1.315 | 2.808 | 1.229 | 1.9984 | 1105 | 43.50 .. 46.38 | 4.81 | 4 |
 | tt | 85 | 1.98 | 1.339 | 2.906 | 1.338 | 1.9983 | 1187 | 43.49 .. 46.41 | 5.09 | 4 |
 
-The spacings alternate between about 43.5 and 46.4 degrees at every point,
-although the eight phase nets' loads now lie within 1.7 % of their mean
-(doc/tiler.md), so the alternation does not come from the routes' load.
+Off the grid, at 50 C and 1.7 V, the seed comes from the four grid points
+around it, and the search locked at every corner in four transients (`signoff
+sim signoff/mpro4.toml tune --corner C --at vdd=1.7 --at temp=50`, 2026-12-26):
+
+| corner | seed (V) | vctl_lock (V) | f at the seed (GHz) | f_lock (GHz) | f_lo, f_hi (GHz) | swing (mVpp) | spacing (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.1582 | 1.1572 | 2.0055 | 2.0005 | 1.336, 2.823 | 1051 | 43.50 .. 46.38 |
+| ss | 1.2253 | 1.2223 | 2.0121 | 2.0000 | 1.141, 2.394 | 968 | 43.30 .. 46.47 |
+| ff | 1.0811 | 1.0797 | 2.0063 | 2.0002 | 1.593, 3.389 | 1127 | 43.77 .. 46.10 |
+
+The spacings follow one pattern at every point, from about 43.5 degrees
+(p6 to p7) to 46.4 degrees (p3 to p4), although the eight phase nets' weighted
+loads lie within 1.7 % of their mean (doc/tiler.md). The weighting counts
+every capacitor as it loads its own node in the wanted mode, and what moves a
+phase is also where the coupling comes from, so the pattern is not explained
+by the loads' spread alone; it is inside the spacing rows (41 to 49 degrees).
 
 The planted faults on the block are all caught in the same run: cut_res and
 forward_open by mpro4's lvs, forward_open's reach entry at tt, 27 C, 1.8 V
@@ -424,3 +437,32 @@ forward_open by mpro4's lvs, forward_open's reach entry at tt, 27 C, 1.8 V
 swing falls to 368.69 mVpp at 85 C (470.51 mVpp at -40 C). On the schematic
 mpro4 half_tail had left 589 mVpp at the same point: only the extracted block,
 with its wiring, shows it (design review DR16).
+
+### Crossings
+
+The block also ran once, outside CI, at the crossings of the passives against
+the transistors: ss with resistors and capacitors low and ff with both high,
+each at -40, 27 and 85 C and 1.62, 1.8 and 1.98 V (`make crossings`, that is
+`signoff run signoff/mpro4_crossings.toml`, 2026-12-26, 4 min 44 s wall, 34.3
+CPU-minutes). DRC and LVS pass, and so do the swing (least 938 mVpp, ss with RC
+low, -40 C, 1.62 V), the start-up row (40 of 40 samples at -40 and at 85 C,
+ss with RC low, 1.62 V) and both tuning margins (greatest f_lo 1.718 GHz,
+least f_hi 2.463 GHz). The reach row fails at 6 of 18 points and the run ends
+SIGNOFF FAIL:
+
+| crossing | temp (C) | vdd (V) | seed (V) | f at the seed (GHz) | f_lock (GHz) |
+|---|---|---|---|---|---|
+| ff, RC high | -40 | 1.62 | 1.024 | 1.463 | 2.0137 |
+| ff, RC high | -40 | 1.8 | 1.133 | 1.464 | 2.0193 |
+| ff, RC high | -40 | 1.98 | 1.243 | 1.462 | 2.0242 |
+| ss, RC low | -40 | 1.62 | 1.139 | 2.659 | 2.0225 |
+| ss, RC low | -40 | 1.8 | 1.244 | 2.657 | 2.0264 |
+| ss, RC low | -40 | 1.98 | 1.354 | 2.663 | 2.0309 |
+
+The ring reaches 2.0 GHz at every crossing point, since its rails bracket it,
+but the search does not find it within five transients. The seed table holds
+the grid's corners only, so a crossing starts from the seed of its transistor
+corner, 100 to 130 mV from its own lock point, where f(vctl) rises 5 to
+6 GHz/V, and the two secant steps left after the rails and the seed end 0.7 to
+1.6 % off. The other 12 points lock inside 0.5 %. The case is listed on
+signoff/pending (veering:crossings_reach) with the far-seed case it belongs to.
