@@ -545,10 +545,14 @@ It worked by reading and hand estimates and ran no simulation.
        cells (2026-12-25). CI takes 90.8 CPU-minutes in all, 70.6 of them
        the stage sign-off and 6.6 the mpro4 sign-off on the schematic (each
        part of ``make test`` timed on a clean clone, doc/budget.md). On the
-       extracted block the mpro4 sign-off takes 40.4 CPU-minutes with its
-       faults and CI 120.6 in all (commit acb04a7, doc/budget.md).
-       forward_open's reach entry runs over the whole grid, because
-       signoff's spec items are rows, not points.
+       extracted block, with the faults at their fixed points, the mpro4
+       sign-off takes 32.4 CPU-minutes with its five faults against its 100,
+       and CI 113.3 in all against 180 (part-by-part run at commit 459ffc6,
+       2026-12-26, doc/budget.md). signoff's spec items are rows, not
+       points, so the faults are judged by two rows of signoff/mpro4.toml
+       that hold the locked reach and swing rows at the fault's points:
+       forward_open's reach entry runs one tune run (tt, 27 C, 1.8 V) and
+       half_tail two (ss, 1.62 V, -40 and 85 C).
    * - DR22
      - c_route_ff as a plain sum counts p-n coupling as capacitance to
        ground, though it loads a node twice, and 45-degree neighbours only

@@ -28,7 +28,13 @@ the extracted block.
 | tune | 27 | 1 | at most 5: the two rails, the seed and two search steps; 2 where 2.000 GHz lies outside the rails | 10, step at most 5 ps | 1 operating point |
 | startup | 2 (ss, 1.62 V, -40 and 85 C) | 40 | 2 (the lock vctl and vdd), each from power-up with the kick at 20 ns | 25.3, step at most 10 ps | 2 operating points |
 | fault forward_open | - | - | - | - | Magic and netgen only, after `make layout` in signoff's copy |
-| fault forward_open_reach | 27 (signoff runs reach_2g over the grid) | 1 | at most 5 | 10 | as tune |
+| fault forward_open_reach | 1 (tt, 27 C, 1.8 V, the row reach_2g_tt) | 1 | at most 5 | 10 | as tune |
+| fault half_tail | 2 (ss, 1.62 V, -40 and 85 C, the row swing_ss_1v62) | 1 | at most 5 | 10 | as tune, after `make -B layout` in signoff's copy |
+| fault cut_res | - | - | - | - | Magic and netgen only, after the stage leaf and `make layout` in signoff's copy |
+
+The two rows reach_2g_tt and swing_ss_1v62 hold the locked reach and swing rows at
+the points where the faults are judged (design review DR21), and their points
+are among the grid's tune runs.
 
 ## Outside the benches
 
@@ -46,7 +52,11 @@ the extracted block.
 | ms per time point, ring of four extracted stage and tail pairs with the extracted mpro_bias | 3.54 ms (21.33 s of transient analysis over 6027 time points, 3 transients) | ngspice with `rusage all` added on signoff's tune deck for tt, 27 C, 1.8 V of `make tune-extracted` (build/signoff/tune_extracted/spec/tune/tt_temp_27_vdd_1.8/run.sp), 2026-12-25, on an idle machine |
 | tune on the ring of extracted leaf cells, 27 points | 81 transients (3 a point), 84 s wall on 8 cores, 9.2 CPU-minutes | `make tune-extracted`, 2026-12-25 |
 | tune on the schematic, 27 points | 102 transients (2 at the ten points whose f_lo is above 2.000 GHz, 5 elsewhere), 52 s wall on 3 cores, 1.8 CPU-minutes | `make tune-schematic`, 2026-12-25 |
-| whole mpro4 sign-off on the extracted block, faults included | 7 min 13 s wall on 8 cores, 40.4 CPU-minutes (spec 254 s, faults 178 s) | the part-by-part run below, 2026-12-25 (SIGNOFF OPEN: only the small leaves' lvs on signoff/pending) |
+| whole mpro4 sign-off on the extracted block, faults included | 4 min 44 s wall on 8 cores, 32.4 CPU-minutes (spec 224 s, faults 60 s) | the part-by-part run below, 2026-12-26 (SIGNOFF OPEN: only the small leaves' lvs on signoff/pending) |
+| the same on the first drawn block, before the faults were held to their points | 7 min 13 s wall, 40.4 CPU-minutes (spec 254 s, faults 178 s) | part-by-part run of 2026-12-25 |
+| tune on extracted mpro4, 27 points, seeded from its own runs | 81 transients (3 a point), 81 s wall on 8 cores, 9.2 CPU-minutes | `signoff sim signoff/mpro4.toml tune`, 2026-12-26 |
+| `make design`, one round and the rails comparison | 1 min 7 s wall, 1.1 CPU-minutes | `time make design`, 2026-12-26 |
+| mpro4 at the crossings (`make crossings`) | 4 min 44 s wall, 34.3 CPU-minutes | 2026-12-26 |
 | `make layout` from no GDS (nine Magic leaves and `veering tile`) | 13.7 s wall, 9.4 s CPU | `time make layout GDS_DIR=build/bench_layout`, 2026-12-25 |
 | whole stage sign-off with mpro_bias, faults included | 13 min 5 s wall, 73.5 CPU-minutes (spec 476 s, faults 308 s) | `time signoff run signoff/mpro_stage.toml`, 2026-12-25 (SIGNOFF PASS) |
 | time points of one ring4 run | 10045 (5 transients of 2009) | ngspice on signoff's deck for tt, 27 C, 1.8 V (build/signoff/mpro_stage/spec/ring4/tt_temp_27_vdd_1.8/run.sp), with `rusage all` added, first extracted layout of 2026-12-25 |
@@ -80,28 +90,28 @@ takes 22.6. Extracted mpro4, with its routes, will take more per time point.
 
 Each part of `make test` was timed on its own with `/usr/bin/time`, in the
 order `make test` runs them, on a clean clone with an empty HOME on this
-8-core machine (commit acb04a7, 2026-12-25). CPU time is user plus system of
+8-core machine (commit 459ffc6, 2026-12-26). CPU time is user plus system of
 the part and its children.
 
 | part | wall (s) | CPU (min) |
 |---|---|---|
-| `make test-model` (cargo build and tests, numpy cross-check, macromodel) | 56 | 3.0 |
+| `make test-model` (cargo build and tests, numpy cross-check, macromodel) | 53 | 2.8 |
 | `make design-check` | 0.7 | 0.0 |
-| `make layout` (nine Magic leaves and `veering tile`) | 7.5 | 0.1 |
-| `make test-layout` | 107 | 2.6 |
-| `make test-benches` (startup_test among them) | 232 | 9.3 |
-| `make route-check` | 0.6 | 0.0 |
-| `signoff run signoff/mpro_stage.toml` | 633 | 65.2 |
-| ring4-lock-check, tune-seed-check, size-bench-check | 0.5 | 0.0 |
-| `signoff run signoff/mpro4.toml` (tune and startup on extracted mpro4, h3_sign, forward_open, forward_open_reach) | 433 | 40.4 |
-| `make startup-check` and `make route-cap` | 3.6 | 0.1 |
-| total | 1474 | 120.6 |
+| `make layout` (nine Magic leaves and `veering tile`) | 7.3 | 0.1 |
+| `make test-layout` | 100 | 2.4 |
+| `make test-benches` (startup_test among them) | 251 | 10.3 |
+| `make route-check` | 0.7 | 0.0 |
+| `signoff run signoff/mpro_stage.toml` | 623 | 65.2 |
+| ring4-lock-check, size-bench-check | 0.4 | 0.0 |
+| `signoff run signoff/mpro4.toml` (tune and startup on extracted mpro4, h3_sign, forward_open, forward_open_reach, cut_res, half_tail) | 284 | 32.4 |
+| tune-seed-check, rails-match, startup-check, route-cap, phase-loads, route-closure | 4.2 | 0.1 |
+| total | 1328 | 113.3 |
 
-CI needs about 121 CPU-minutes, under the 180 of the budget. On a 2-core
-machine the parallel parts take at least half their CPU time, about 60
+CI needs about 113 CPU-minutes, under the 180 of the budget. On a 2-core
+machine the parallel parts take at least half their CPU time, about 57
 minutes, and the serial ones (Magic's layout tests, the cargo build) a few
-minutes more, so CI ends inside its 120 minutes. The mpro4 sign-off grew from
-6.6 to 40.4 CPU-minutes when its rows moved to the extracted block: its spec
-check took 254 s wall and its faults 178 s, most of that the tune bench over the
-grid on the block without forward routes (forward_open_reach).
-
+minutes more, so CI ends inside its 120 minutes. The mpro4 sign-off, faults
+included, takes 32.4 CPU-minutes against its budget of 100. It fell from 40.4
+when forward_open's reach entry moved from the whole grid to its one point,
+although cut_res and half_tail joined it; its tune runs now take three
+transients a point, because every seed comes from the block's own last run.

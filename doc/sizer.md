@@ -97,7 +97,7 @@ stop the sizer (see Headroom below).
 |---|---|---|---|
 | pair W (L 0.15 um) | 14 um (4 x 3.5) | 13 um (4 x 3.25) | gm/ID at a_hi 13.12 at 3.25 um, 12.78 at 3.0 um, against 13 |
 | load length (4 a side) | 4.75 um | 4.75 um | at 4.5 um the gain at a_hi is 3.785 against 3.861 (3.677 and 5 %) at ff, 85 C, 1.98 V |
-| trim | 2.35 um | 2.8 um | 2.0 GHz in the middle of the predicted range 1.760 .. 2.255 GHz |
+| trim | 2.35 um | 2.6 um | 2.0 GHz in the middle of the predicted range 1.756 .. 2.268 GHz, with the drawn routes' 6.64 fF a node (below) |
 | tail | 28 units of 25 uA | the same | the tail's template |
 
 The pair is one step narrower and the trim larger. The hand-sized trim left
@@ -105,14 +105,16 @@ the ring's low rail 7.7 % under 2.0 GHz at ff, -40 C, 1.98 V and the high rail
 18 % over it at ss, 85 C, 1.62 V. The centred trim balances the two, which is
 what the stretch rows ring4_margin_lo and ring4_margin_hi ask. The generated
 cells are the signed-off ones now: `signoff run signoff/mpro_stage.toml` on
-them (2026-12-25, 14 min 18 s wall on 8 cores, sharing the machine with the
-study's run) ended SIGNOFF PASS, with every binding row met at the 27 points:
-least gain at a_hi 3.91 against 3.677, ring4 reach at every point, least swing
-898 mVpp, and both planted faults caught (half_tail fails ring4_swing at 15 of
-27 points, least 349 mVpp). Every stretch row of the stage configuration is met
+them, with the 2.6 um trim, the balanced stage leaf and the routes' load in
+the ring benches (part-by-part CI run of 2026-12-26, doc/budget.md), ended
+SIGNOFF PASS, with every binding row met at the 27 points: least gain at a_hi
+3.91 against 3.677, ring4 reach 1.9961 to 2.0010 GHz, least swing 900 mVpp,
+and both planted faults caught (half_tail fails ring4_swing at 10 of 27
+points, least 368 mVpp). Every stretch row of the stage configuration is met
 but the mismatch row tail_alpha_hi_mc, which is the tail's: ring4_margin_lo
-(greatest f_lo 1.733 GHz against 1.8), ring4_margin_hi (least f_hi 2.221 GHz
-against 2.2) and pole_hi (2.013 GHz against 2.0).
+(greatest f_lo 1.759 GHz against 1.8), ring4_margin_hi (least f_hi 2.268 GHz
+against 2.2) and pole_hi (2.032 GHz against 2.0), in the stage sign-off run of
+2026-12-26 on the same cells.
 
 Two sized stages came before this one on the same day. The first (load 5.0 um,
 trim 2.65 um) used the kit's documented resistor spread, which put the gain at
@@ -169,28 +171,32 @@ design file's figures to the sign-off run of the same cells, and fails past
 5 % on f0 and gain, past 15 % on the swing and past 10 % on the wiring, which it
 sums from every extracted capacitor on outp and on outn in the sign-off's
 netlist of the stage (tests/crosscheck/sizer_bench.py, with its own cases in
-sizer_bench_test.py). On the stage sign-off run of 2026-12-25:
+sizer_bench_test.py). On the stage sign-off run of 2026-12-26 (2.6 um trim,
+balanced leaf, the routes' 6.64 fF on both sides of the comparison):
 
 | bench | point | figure | sizer | bench | difference |
 |---|---|---|---|---|---|
-| stage_ac | tt, 27 C, 1.8 V | f0 at alpha 0 | 1.060 GHz | 1.072 GHz | -1.1 % |
-| stage_ac | tt, 27 C, 1.8 V | f0 at a_hi | 1.032 GHz | 1.058 GHz | -2.4 % |
+| stage_ac | tt, 27 C, 1.8 V | f0 at alpha 0 | 1.062 GHz | 1.078 GHz | -1.5 % |
+| stage_ac | tt, 27 C, 1.8 V | f0 at a_hi | 1.034 GHz | 1.064 GHz | -2.8 % |
 | stage_ac | tt, 27 C, 1.8 V | gain at alpha 0 | 3.864 | 3.771 | +2.5 % |
 | stage_ac | tt, 27 C, 1.8 V | gain at a_hi | 4.777 | 4.699 | +1.7 % |
-| stage_ac | ss, 85 C, 1.62 V | f0 at alpha 0 | 0.853 GHz | 0.845 GHz | +0.9 % |
-| stage_ac | ss, 85 C, 1.62 V | f0 at a_hi | 0.828 GHz | 0.834 GHz | -0.7 % |
+| stage_ac | ss, 85 C, 1.62 V | f0 at alpha 0 | 0.858 GHz | 0.854 GHz | +0.5 % |
+| stage_ac | ss, 85 C, 1.62 V | f0 at a_hi | 0.832 GHz | 0.842 GHz | -1.1 % |
 | stage_ac | ss, 85 C, 1.62 V | gain at alpha 0 | 4.092 | 3.951 | +3.6 % |
 | stage_ac | ss, 85 C, 1.62 V | gain at a_hi | 5.099 | 4.964 | +2.7 % |
-| ring4 | tt, 27 C, 1.8 V | swing at the lock | 980 mVpp | 1016 mVpp | -3.5 % |
-| extraction | outp and outn | wiring (mean) | 16.4 fF | 16.3 fF | +0.6 % |
+| ring4 | tt, 27 C, 1.8 V | swing at the lock | 981 mVpp | 1094 mVpp | -10.3 % |
+| extraction | outp and outn | wiring (mean) | 14.1 fF | 14.2 fF | -1.0 % |
 
-Since ring4 runs on mpro_bias instead of the bench's ideal sources, its swing
-at tt, 27 C, 1.8 V is 1095 mVpp and the sizer's 980 mVpp lies 10.5 % under it,
-inside the check's 15 % (`make size-bench-check` on the stage sign-off run of
-2026-12-25 with mpro_bias). The stage_ac and wiring figures do not depend on
-the bias.
+The sizer's wiring was the hand-sized stage's 16.4 fF until the stage leaf
+was redrawn with equal loads on its p and n pins; the check then failed at
++16 % (14.1 fF extracted), and the sizer took the balanced leaf's figure.
 
-Over the whole grid, the predicted rails against ring4 in the same run:
+ring4 runs on mpro_bias instead of the bench's ideal sources, which is why its
+swing lies 10.3 % over the sizer's, inside the check's 15 %. The stage_ac and
+wiring figures do not depend on the bias.
+
+Over the whole grid, the predicted rails against ring4 in the stage sign-off run
+of 2026-12-25 (2.8 um trim, earlier leaf, no route load):
 
 | corner | temp (C) | vdd (V) | f_lo sizer | f_lo ring4 | f_hi sizer | f_hi ring4 | swing sizer (mVpp) | swing ring4 (mVpp) |
 |---|---|---|---|---|---|---|---|---|
