@@ -2,8 +2,8 @@
 """Tests of benches/tune_seed.py on made-up ring4 and tune run folders (build/tests/tune_seed/).
 
 The generated include is also run through ngspice on and between the grid points,
-where node vseed must be the table entry or its bilinear interpolation by hand and
-node seedok 1, and outside the grid's span, where seedok must be 0.
+where node vseed must be the table entry or its bilinear interpolation (worked out
+in the test from the table) and node seedok 1, and outside the grid's span, where seedok must be 0.
 """
 import re
 import shutil
