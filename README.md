@@ -48,7 +48,11 @@ tiles mpro4, extracts it and sizes the trim again for the routes' load until
 the sizes settle (at most three rounds), then holds extracted mpro4's tuning
 rails against ring4's at tt, 27 C, 1.8 V. It then runs `signoff run
 signoff/mpro4.toml`, whose last line is the verdict. On a fresh clone of this
-machine (8 cores) it took RING_TIME (RING_RUN).
+machine (8 cores, commit 459ffc6, 2026-12-26) it took 6 min 10 s wall and
+36.4 CPU-minutes, settled in one round, left every committed file as it was,
+and ended SIGNOFF OPEN: every check passes but the small leaves' LVS, which
+signoff cannot judge on a cell with no device (a tool: row of
+signoff/pending). Only a last line SIGNOFF PASS is signed off.
 
 The tool is built with `make veering` (target/release/veering):
 
