@@ -226,13 +226,7 @@ phase-loads:
 # The committed sizes must be those the sizer gives for the route load of the block just
 # extracted: the loop of make design is closed on the committed layout.
 route-closure: veering
-	@mkdir -p build/design/closure
-	python3 layout/route_load.py $(ROUTE_CAP_NETLISTS)/mpro4.spice $(ROUTE_CAP_NETLISTS)/mpro_stage.spice cells/mpro4.spice --write build/design/closure/route.toml
-	target/release/veering size --route build/design/closure/route.toml --out build/design/closure/design.toml > /dev/null
-	@echo "route-closure: c_route_ff committed $$(sed -n 's/^c_route_ff = //p' $(ROUTE_FILE)) fF, extracted $$(sed -n 's/^c_route_ff = //p' build/design/closure/route.toml) fF"
-	@cmp -s <(sed -n '/^\[stage\]/,/^\[figures\]/p' $(DESIGN_FILE)) <(sed -n '/^\[stage\]/,/^\[figures\]/p' build/design/closure/design.toml) \
-	  || { echo "route-closure: the extracted block's route load gives other sizes than $(DESIGN_FILE) (run make design)"; exit 1; }
-	@echo "route-closure: the committed sizes are the sizer's for the drawn routes"
+	@bash layout/design_loop.sh --closure $(ROUTE_CAP_NETLISTS)
 
 # veering tile's printed route lengths against a second measurement on mpro4's GDS, through
 # KLayout's Python in PYTHON_EXE
