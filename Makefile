@@ -175,7 +175,7 @@ tune-seed-check:
 	python3 benches/tune_seed.py --check build/signoff/mpro4/spec/tune
 
 # tune on mpro4 at the 27 grid points, outside CI: on the schematic, and on the schematic
-# ring of extracted stage, tail and bias cells (no routes until the tiler draws mpro4)
+# ring of extracted stage, tail and bias cells (without the routes between them)
 tune-schematic: veering
 	signoff sim signoff/mpro4.toml tune --schematic --out build/signoff/tune_schematic
 

@@ -4,7 +4,8 @@ Review table
 The findings come from "veering: design review of the plan" (its first table
 and its sections "Review of the changed plan" and "Review of the tiler, the
 route loop and the start-up bench") and from the cases of the issue
-"Cases from a second review of the plan". Every finding and case has a row below with the failing case,
+"Cases from a second review of the plan", and, in the last table, gaps
+found after the reviews. Every finding and case has a row below with the failing case,
 its severity, the fix or the reason for none, the test or run that covers it
 and its result now. A figure names the run that made it. "Not built yet"
 names the step of the plan's order of work ("veering: architecture",
@@ -592,3 +593,23 @@ It worked by reading and hand estimates and ran no simulation.
        at 85 C (``signoff run signoff/mpro4.toml``, 2026-12-25). The tiler
        names its instances after the schematic (GDS property 61), so the
        probes of xdut.xt0.dm and xdut.xt0.df find their nets.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 14 18 18 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Result now
+   * - S1
+     - Start-up figures need 20 uA on ibias from power-up; no document said so.
+     - low
+     - The pin tables and the startup bench name it.
+     - none: words only
+     - met in doc/ring.md and doc/bias.md

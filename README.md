@@ -10,8 +10,8 @@ SKY130 devices from the kit's models and Magic's device generators.
 This release holds the three leaf cells of the ring, **mpro_stage** (the summer
 and its pole), **mpro_tail** (the stage's tail current, steered by vctl between
 the main and forward pairs) and **mpro_bias** (vtail and vref from the 20 uA into
-ibias), with their layouts, benches and sign-off, and the schematic of the ring,
-**mpro4**, with its tune and startup benches. Of the Rust tool, the solver of the paper's model
+ibias), with their layouts, benches and sign-off, and the drawn ring,
+**mpro4**, with its layout and its tune and startup benches. Of the Rust tool, the solver of the paper's model
 is built (`veering model`, described in doc/model.md), and so are the gm/ID
 tables of the pair device with the gamma fit (`veering gmid`, `veering gamma`,
 described in doc/gmid.md), the sizer and netlister (`veering size`, `veering

@@ -11,7 +11,7 @@ cannot move the bias with it. It has no ideal element.
 | pin | meaning |
 |---|---|
 | vdd, vss | supply |
-| ibias | 20 uA into the pin from an ideal source |
+| ibias | 20 uA into the pin from an ideal source, on from power-up |
 | vtail | gate of the tails' fixed units (XMF) and steering tails (XTS), 80 unit gates in all |
 | vref | gate of the four steering pairs' reference side (XSB) |
 

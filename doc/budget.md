@@ -84,7 +84,8 @@ one capacitor's value only.
 The plan's estimate for the start-up row was 160 transients of 31 ns and about
 59 CPU-minutes on the extracted ring. With the 5 ns after the kick and the
 10 ps step ceiling of design review DR21, the ring of extracted leaf cells
-takes 22.6. Extracted mpro4, with its routes, will take more per time point.
+takes 22.6. On extracted mpro4, with its routes, the row runs inside the whole
+mpro4 sign-off above.
 
 ## CI, part by part
 

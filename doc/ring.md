@@ -7,7 +7,7 @@ file, with the pins in the order every view uses.
 | pin | kind | meaning |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| ibias | analog in | 20 uA sunk into the block |
+| ibias | analog in | 20 uA sunk into the block, on the pin from power-up; capacitance added on the ibias line delays start-up (see The startup bench) |
 | vctl | analog in | tail control, 0 V to vdd |
 | p0 .. p7 | analog out | pk at k x 45 degrees: p0 .. p3 are the + outputs of S0 .. S3, p4 .. p7 their - outputs |
 
@@ -23,9 +23,9 @@ n, which is the only place the ring's sign enters.
 | S3 | p2, p6 | p1, p5 | p3, p7 |
 
 Tail k feeds stage k through sm and sf, and every tail shares vtail, vref and
-vctl. mpro4 has no layout yet: the tiler (the plan's order of work, step 6)
-places and routes it. Until then its rows are measured on two netlists, the
-schematic and a ring of the extracted leaf cells without routes.
+vctl. The tiler draws mpro4 (doc/tiler.md), and its rows are judged on the
+extracted block (Extracted mpro4 below); the schematic and the ring of
+extracted leaf cells are run beside it.
 
 ## The tune bench
 
@@ -197,9 +197,8 @@ same bias, whose lock points the seeds are.
 
 The spacings spread by up to 0.9 degrees on the extracted cells against 0.01
 on the schematic. Which of the extracted cells' capacitances causes it was not
-traced. The tiler's routes will move every
-figure here: the reach margins of 0.026 GHz on the high side and 0.040 GHz on
-the low side are what the routes may use up before the trim must shrink.
+traced. This ring has no routes between its cells; Extracted mpro4 below
+gives the figures of the drawn block, with its routes.
 
 
 ## The startup bench
@@ -208,11 +207,16 @@ benches/startup.sp holds mpro4 under the same bench conditions as tune and
 runs it twice a sample, at the grid point's 2.0 GHz vctl from
 benches/tune_seed.inc and at vctl = vdd, where the loop gain margin is least.
 Each run starts from every node at 0 (uic) and ramps vdd and vctl from 0 in
-1 ns. At 20 ns a current source on every phase pin draws 1.5 mA for 300 ps,
-which pulls all eight outputs to about 0.1 V and puts the tails in triode, and
-the run ends at 25.3 ns. The time step is at most 10 ps. The deck writes
-p0 .. p7 of each run to startup_lock.txt and startup_vdd.txt, and
-`veering measure mode` classifies them as the bench's post script.
+1 ns. The 20 uA flows into ibias from t = 0, before the supply, and nothing
+else loads the pin. When ibias rises with vdd, the 20 uA alone must charge the
+ibias line to the diode's voltage before the tails turn on. A long or
+decoupled bias line then delays the start and can miss the 20 ns of the
+start-up row, so such a line needs ibias up before vdd. At 20 ns a current
+source on every phase pin draws 1.5 mA for 300 ps, which pulls all eight
+outputs to about 0.1 V and puts the tails in triode, and the run ends at
+25.3 ns. The time step is at most 10 ps. The deck writes p0 .. p7 of each run
+to startup_lock.txt and startup_vdd.txt, and `veering measure mode` classifies
+them as the bench's post script.
 
 The classifier looks at two windows a run: the last four cycles of p0 - p4
 before the kick (searched over the 3 ns before it) and the last four before
